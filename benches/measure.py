@@ -1,0 +1,412 @@
+"""Figures of the FunnelFilter benches, read from the raw files that each deck writes."""
+
+import argparse
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+CLOCK_PERIOD = 20e-9
+TONES = (0.4e6, 0.8e6, 2e6, 4e6, 8e6)
+PASSBAND = (0.4e6, 0.8e6, 2e6, 4e6)
+CORNER = 2e6
+RESPONSE_START = 1.1e-6
+RESPONSE_SAMPLES = 125
+SETTLE_BAND = 1e-3
+STARTUP_BAND = 2e-3
+WAKE_BAND = 0.01
+CM_WINDOW = 200e-9
+CM_FLOOR = 1e-3
+CONFIRMING_SAMPLES = 3
+BEFORE_EDGE = 0.2e-9
+
+
+class MeasureError(Exception):
+    pass
+
+
+# RAW FILES
+
+def read_raw(path):
+    """{vector name: array} of the first plot in an ngspice raw file, binary or ASCII, real data only."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such raw file")
+    data = path.read_bytes()
+    header, count, points, names = {}, None, None, []
+    position = 0
+    while True:
+        end = data.find(b"\n", position)
+        if end < 0:
+            raise MeasureError(f"{path}: the header ends before the data")
+        line = data[position:end].decode("latin-1").rstrip("\r")
+        position = end + 1
+        key, _, value = line.partition(":")
+        key = key.strip().lower()
+        if key == "flags":
+            header["flags"] = value.strip().lower()
+        elif key == "no. variables":
+            count = int(value)
+        elif key == "no. points":
+            points = int(value)
+        elif key == "variables":
+            for _ in range(count or 0):
+                end = data.find(b"\n", position)
+                if end < 0:
+                    raise MeasureError(f"{path}: the list of variables is cut short")
+                words = data[position:end].decode("latin-1").split()
+                position = end + 1
+                if len(words) < 3:
+                    raise MeasureError(f"{path}: unreadable variable line {' '.join(words)!r}")
+                names.append(words[1].lower())
+        elif key in ("binary", "values"):
+            break
+    if count is None or points is None or len(names) != count:
+        raise MeasureError(f"{path}: the header lacks the number of variables or points")
+    if "complex" in header.get("flags", ""):
+        raise MeasureError(f"{path}: complex data is not read here")
+    if key == "binary":
+        body = data[position:]
+        if len(body) < 8 * count * points:
+            raise MeasureError(f"{path}: truncated, {len(body)} of {8 * count * points} bytes of data")
+        table = np.frombuffer(body[: 8 * count * points], dtype="<f8").reshape(points, count)
+    else:
+        words = data[position:].decode("latin-1").split()
+        table = np.empty((points, count))
+        try:
+            for point in range(points):
+                chunk = words[point * (count + 1): (point + 1) * (count + 1)]
+                if len(chunk) < count + 1 or int(chunk[0]) != point:
+                    raise MeasureError(f"{path}: truncated at point {point} of {points}")
+                table[point] = [float(word.split(",")[0]) for word in chunk[1:]]
+        except ValueError as error:
+            raise MeasureError(f"{path}: unreadable value ({error})") from None
+    if points < 2 or not np.all(np.isfinite(table)):
+        raise MeasureError(f"{path}: too few points or a value that is not finite")
+    vectors = {name: table[:, index].copy() for index, name in enumerate(names)}
+    if "time" in vectors and np.any(np.diff(vectors["time"]) < 0):
+        raise MeasureError(f"{path}: time runs backwards")
+    return vectors
+
+
+def vector(vectors, name, source="raw file"):
+    for key in (name.lower(), f"v({name.lower()})"):
+        if key in vectors:
+            return vectors[key]
+    raise MeasureError(f"the {source} has no vector {name} (it has {', '.join(sorted(vectors))})")
+
+
+# WAVEFORMS
+
+def crossings(time, values, level, edge):
+    """Times where values cross level going up (edge 'rise') or down ('fall'), linearly interpolated."""
+    above = values >= level
+    if edge == "rise":
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    elif edge == "fall":
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    else:
+        raise ValueError(edge)
+    share = (level - values[index]) / (values[index + 1] - values[index])
+    return time[index] + share * (time[index + 1] - time[index])
+
+
+def at(time, values, when):
+    when = np.asarray(when, dtype=float)
+    if np.any(when < time[0]) or np.any(when > time[-1]):
+        raise MeasureError("a sampling instant lies outside the run")
+    return np.interp(when, time, values)
+
+
+def half(values):
+    return 0.5 * float(np.max(values))
+
+
+def edges(time, values, edge):
+    return crossings(time, values, half(values), edge)
+
+
+def last_outside(time, values, target, band, start, stop):
+    """Time from start to the last instant in [start, stop] where |values - target| exceeds band, and whether the
+    waveform is inside the band at stop."""
+    inside = (time >= start) & (time <= stop)
+    error = np.abs(values[inside] - target) > band
+    if not np.any(error):
+        return 0.0, True
+    times = time[inside]
+    last = np.nonzero(error)[0][-1]
+    if last == len(times) - 1:
+        return stop - start, False
+    return times[last + 1] - start, True
+
+
+def settled_from(times, samples, band, final=None):
+    """Index of the first sample from which every later sample lies within band of final (the last sample)."""
+    samples = np.atleast_2d(samples)
+    final = samples[:, -1:] if final is None else np.atleast_2d(final).T
+    outside = np.any(np.abs(samples - final) > band, axis=0)
+    if not np.any(outside):
+        return 0
+    index = int(np.nonzero(outside)[0][-1]) + 1
+    if len(times) - index < CONFIRMING_SAMPLES:
+        raise MeasureError(f"only {len(times) - index} samples after settling; the run is too short to show it")
+    return index
+
+
+def tone(times, samples, frequency):
+    """Complex amplitude of one tone, by a DFT at the true sampling instants."""
+    return 2 * np.mean(samples * np.exp(-2j * np.pi * frequency * times))
+
+
+def butterworth_db(frequency):
+    return -10 * np.log10(1 + (np.asarray(frequency) / CORNER) ** 6)
+
+
+def later(*values):
+    return max(values)
+
+
+def worst_high(named):
+    """(name, value) of the largest value."""
+    return max(named.items(), key=lambda item: item[1])
+
+
+def worst_low(named):
+    return min(named.items(), key=lambda item: item[1])
+
+
+# BENCHES
+
+def response(folder):
+    raw = read_raw(folder / "response.raw")
+    time = vector(raw, "time")
+    falls = edges(time, vector(raw, "valid"), "fall") - BEFORE_EDGE
+    falls = falls[falls >= RESPONSE_START][:RESPONSE_SAMPLES]
+    if len(falls) < RESPONSE_SAMPLES:
+        raise MeasureError(f"only {len(falls)} of {RESPONSE_SAMPLES} output samples after {RESPONSE_START * 1e6:g} us")
+    output = at(time, vector(raw, "loadp") - vector(raw, "loadn"), falls)
+    source = at(time, vector(raw, "srcp") - vector(raw, "srcn"), falls)
+    dc_gain = np.mean(output) / np.mean(source)
+    if not 0.5 < dc_gain < 2:
+        raise MeasureError(f"DC gain {dc_gain:.3g}: the output is not the filtered input, or it is sampled on the wrong edge")
+    gains = {frequency: abs(tone(falls, output, frequency)) / abs(tone(falls, source, frequency)) / dc_gain
+             for frequency in TONES}
+    relative = {frequency: 20 * np.log10(gain) for frequency, gain in gains.items()}
+    error = {frequency: abs(relative[frequency] - butterworth_db(frequency)) for frequency in PASSBAND}
+    inside = (time >= falls[0]) & (time <= falls[-1])
+    supply = np.mean(vector(raw, "vddm")[inside] * vector(raw, "ivdd")[inside])
+    reference = abs(np.mean(vector(raw, "vcmm")[inside] * vector(raw, "ivcm")[inside]))
+    figures = {"dc_gain": dc_gain}
+    figures |= {f"gain_{frequency / 1e6:g}m_db".replace(".", "p"): value for frequency, value in relative.items()}
+    figures |= {"gain_2m_db": relative[2e6], "stop_8m_db": relative[8e6], "resp_err_db": worst_high(error)[1],
+                "power_mw": (supply + reference) * 1e3, "vcm_power_mw": reference * 1e3}
+    return figures
+
+
+def _stretched_phase(time, amplify):
+    rises, falls = edges(time, amplify, "rise"), edges(time, amplify, "fall")
+    falls = falls[falls > rises[0]]
+    lengths = falls[: len(rises)] - rises[: len(falls)]
+    if len(lengths) < 3:
+        raise MeasureError("fewer than three amplify phases in the reference run")
+    normal = np.median(lengths)
+    long = np.nonzero(lengths > 1.5 * normal)[0]
+    if not len(long):
+        raise MeasureError("the reference run has no stretched amplify phase")
+    return rises[long[0]]
+
+
+def settle(folder):
+    run, ref = read_raw(folder / "settle_run.raw"), read_raw(folder / "settle_ref.raw")
+    start = _stretched_phase(vector(ref, "time"), vector(ref, "pa"))
+
+    def phase(vectors):
+        time, amplify = vector(vectors, "time"), vector(vectors, "pa")
+        rises = edges(time, amplify, "rise")
+        rise = rises[np.argmin(np.abs(rises - start))]
+        if abs(rise - start) > 1e-9:
+            raise MeasureError("the runs do not share the measured amplify phase")
+        sample = edges(time, vector(vectors, "pae"), "fall")
+        sample = sample[sample > rise][0]
+        following = rises[rises > sample]
+        if not len(following):
+            raise MeasureError("the run ends before the next amplify phase")
+        output = vector(vectors, "outp") - vector(vectors, "outn")
+        summing = vector(vectors, "sump") - vector(vectors, "sumn")
+        return time, output, summing, rise, sample, following[0]
+
+    time, output, summing, rise, sample, following = phase(run)
+    ref_time, ref_output, _, _, ref_sample, ref_following = phase(ref)
+    amplify_final = at(ref_time, ref_output, ref_sample - BEFORE_EDGE)
+    hold_final = at(ref_time, ref_output, ref_following - BEFORE_EDGE)
+    step = amplify_final - at(time, output, rise)
+    band = SETTLE_BAND * abs(step)
+    # an output still outside the band at the sampling edge, or at the end of hold, reads the whole cycle
+    amplify_time, settled = last_outside(time, output, amplify_final, band, rise, sample - BEFORE_EDGE)
+    if not settled:
+        amplify_time = following - rise
+    hold_time, settled = last_outside(time, output, hold_final, band, sample, following - BEFORE_EDGE)
+    if not settled:
+        hold_time = following - rise
+    return {"settle_ns": later(amplify_time, hold_time) * 1e9, "amp_settle_ns": amplify_time * 1e9,
+            "hold_settle_ns": hold_time * 1e9, "window_ns": (sample - rise) * 1e9,
+            "residual_mv": at(time, summing, sample) * 1e3, "step_mv": step * 1e3}
+
+
+def startup(folder):
+    raw = read_raw(folder / "startup.raw")
+    time = vector(raw, "time")
+    release = edges(time, vector(raw, "release"), "rise")
+    if not len(release):
+        raise MeasureError("release never rises")
+    release = release[0]
+    outp, outn = vector(raw, "outp"), vector(raw, "outn")
+    charge = [at(time, outp - vector(raw, "sump"), release), at(time, outn - vector(raw, "sumn"), release)]
+    samples = edges(time, vector(raw, "pae"), "fall") - BEFORE_EDGE
+    samples = samples[samples > release]
+    if len(samples) < CONFIRMING_SAMPLES + 1:
+        raise MeasureError("too few sampling edges after release")
+    index = settled_from(samples, np.vstack([at(time, outp, samples), at(time, outn, samples)]), STARTUP_BAND)
+    return {"startup_ns": (samples[index] - release) * 1e9, "cf_mv": worst_high({"p": abs(charge[0]), "n": abs(charge[1])})[1] * 1e3}
+
+
+def wakeup(folder):
+    raw = read_raw(folder / "wakeup.raw")
+    time, vcm = vector(raw, "time"), vector(raw, "vcm")
+    enable = edges(time, vector(raw, "en"), "rise")
+    ready = edges(time, vector(raw, "ready"), "rise")
+    if not len(enable):
+        raise MeasureError("en never rises")
+    if not len(ready):
+        raise MeasureError("ready never rises")
+    enable, ready = enable[0], ready[0]
+    samples = edges(time, vector(raw, "valid"), "fall") - BEFORE_EDGE
+    samples = samples[samples > enable]
+    output = at(time, vector(raw, "loadp") - vector(raw, "loadn"), samples)
+    final = output[-1]
+    settled = samples[settled_from(samples, output, WAKE_BAND * abs(final))]
+    figures = {"wake_us": (later(settled, ready) - enable) * 1e6, "settle_us": (settled - enable) * 1e6,
+               "ready_us": (ready - enable) * 1e6, "ready_margin_ns": (ready - settled) * 1e9,
+               "final_mv": final * 1e3}
+
+    release = edges(time, vector(raw, "release"), "rise")
+    clocks_on = edges(time, vector(raw, "clk_on"), "rise")
+    if not len(release) or not len(clocks_on):
+        raise MeasureError("release or clk_on never rises")
+    edges_of = {"in": edges(time, vector(raw, "p1e"), "fall"), "mid": edges(time, vector(raw, "p2e"), "fall"),
+                "out": edges(time, vector(raw, "p1e"), "fall")}
+    errors = {}
+    for name, node in (("in", "v1"), ("mid", "v2"), ("out", "v3")):
+        positive, negative = vector(raw, node + "p"), vector(raw, node + "n")
+        common = (positive + negative) / 2 - vcm
+        late = edges_of[name][edges_of[name] >= time[-1] - CM_WINDOW] - BEFORE_EDGE
+        if not len(late):
+            raise MeasureError(f"no sampling edge of integrator_{name} in the last {CM_WINDOW * 1e9:g} ns")
+        errors[name] = np.max(np.abs(at(time, common, late)))
+        figures[f"cm_at_clk_on_mv_{name}"] = at(time, common, clocks_on[0]) * 1e3
+        before = (time >= release[0]) & (time <= clocks_on[0])
+        figures[f"excursion_mv_{name}"] = np.max(np.maximum(np.abs(positive - vcm), np.abs(negative - vcm))[before]) * 1e3
+    figures["cm_err_mv"] = worst_high(errors)[1] * 1e3
+    cmfb, integrator = edges(time, vector(raw, "c1"), "rise"), edges(time, vector(raw, "p1"), "rise")
+    if not len(cmfb) or not len(integrator):
+        raise MeasureError("the CMFB or integrator phases never start")
+    figures["cmfb_lead_ns"] = (integrator[0] - cmfb[0]) * 1e9
+    return figures
+
+
+def powerdown(folder):
+    raw = read_raw(folder / "powerdown.raw")
+    time = vector(raw, "time")
+    cycles = int((time[-1] - time[0]) / 2 / CLOCK_PERIOD)
+    if cycles < 10:
+        raise MeasureError(f"the run holds only {cycles} clock cycles after settling")
+    inside = time >= time[-1] - cycles * CLOCK_PERIOD
+
+    def average(values):
+        return np.trapezoid(values[inside], time[inside]) / (time[inside][-1] - time[inside][0])
+
+    supply, reference = average(vector(raw, "ivdd")), average(vector(raw, "ivcm"))
+    figures = {"idd_ua": (supply + abs(reference)) * 1e6, "idd_vdd_ua": supply * 1e6, "idd_vcm_ua": reference * 1e6,
+               "vdda_v": average(vector(raw, "vdda"))}
+    for stage in ("in", "mid", "out"):
+        for side in ("p", "n"):
+            figures[f"idn_{stage}_{side}_na"] = average(vector(raw, f"idn_{stage}_{side}")) * 1e9
+    return figures
+
+
+def clockgen(folder):
+    raw = read_raw(folder / "clockgen.raw")
+    time = vector(raw, "time")
+    level = half(vector(raw, "p1"))
+    rise = {name: crossings(time, vector(raw, name), level, "rise") for name in ("p1", "p2")}
+    fall = {name: crossings(time, vector(raw, name), level, "fall") for name in ("p1", "p2", "p1e", "p2e")}
+    start = max(rise["p1"][0], rise["p2"][0]) if len(rise["p1"]) and len(rise["p2"]) else None
+    if start is None:
+        raise MeasureError("p1 or p2 never rises")
+    highs, gaps, leads, windows = [], [], [], []
+    for name, other in (("p1", "p2"), ("p2", "p1")):
+        for up in rise[name][rise[name] >= start]:
+            down = fall[name][fall[name] > up]
+            early = fall[name + "e"][fall[name + "e"] > up]
+            if not len(down) or not len(early):
+                continue
+            if name == "p1":
+                highs.append(down[0] - up)
+            leads.append(down[0] - early[0])
+            windows.append(early[0] - up)
+            next_rise = rise[other][rise[other] > down[0]]
+            if len(next_rise):
+                gaps.append(next_rise[0] - down[0])
+    if len(highs) < 3 or not gaps:
+        raise MeasureError("fewer than three whole clock cycles")
+    return {"high_ns": float(np.mean(highs)) * 1e9, "high_spread_ns": (max(highs) - min(highs)) * 1e9,
+            "gap_ns": min(gaps) * 1e9, "lead_ns": min(leads) * 1e9, "window_ns": min(windows) * 1e9}
+
+
+def common_mode_ratios(times, errors):
+    """Largest and smallest ratio of successive CM errors while above the floor, and the sign changes among them."""
+    errors = np.asarray(errors)
+    large = np.abs(errors) > CM_FLOOR
+    ratios = [errors[index + 1] / errors[index] for index in range(len(errors) - 1) if large[index] and large[index + 1]]
+    if not ratios:
+        raise MeasureError("the common-mode error never exceeds the floor on two successive refreshes")
+    signs = np.sign(errors[large])
+    return max(ratios), min(ratios), int(np.sum(signs[1:] != signs[:-1]))
+
+
+def cmfb(folder):
+    figures = {}
+    for mode in ("stopped", "running"):
+        raw = read_raw(folder / f"cmfb_{mode}.raw")
+        time = vector(raw, "time")
+        samples = edges(time, vector(raw, "ca"), "fall") - BEFORE_EDGE
+        common = (vector(raw, "outp") + vector(raw, "outn")) / 2 - vector(raw, "vcm")
+        largest, smallest, changes = common_mode_ratios(samples, at(time, common, samples))
+        figures |= {f"cm_ratio_max_{mode}": largest, f"cm_ratio_min_{mode}": smallest, f"sign_changes_{mode}": changes}
+    return figures
+
+
+BENCHES = {"response": response, "settle": settle, "startup": startup, "wakeup": wakeup, "powerdown": powerdown,
+           "clockgen": clockgen, "cmfb": cmfb}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("bench", choices=sorted(BENCHES))
+    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"), help="run folder (default: $SIGNOFF_DIR)")
+    args = parser.parse_args(argv)
+    if not args.dir:
+        parser.error("no run folder: give --dir or set SIGNOFF_DIR")
+    try:
+        figures = BENCHES[args.bench](Path(args.dir))
+    except MeasureError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
