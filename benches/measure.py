@@ -91,7 +91,7 @@ def read_raw(path):
 
 
 def vector(vectors, name, source="raw file"):
-    for key in (name.lower(), f"v({name.lower()})"):
+    for key in (name.lower(), f"v({name.lower()})", f"i({name.lower()})"):
         if key in vectors:
             return vectors[key]
     raise MeasureError(f"the {source} has no vector {name} (it has {', '.join(sorted(vectors))})")
@@ -361,7 +361,22 @@ def clockgen(folder):
     if len(highs) < 3 or not gaps:
         raise MeasureError("fewer than three whole clock cycles")
     return {"high_ns": float(np.mean(highs)) * 1e9, "high_spread_ns": (max(highs) - min(highs)) * 1e9,
-            "gap_ns": min(gaps) * 1e9, "lead_ns": min(leads) * 1e9, "window_ns": min(windows) * 1e9}
+            "gap_ns": min(gaps) * 1e9, "lead_ns": min(leads) * 1e9, "window_ns": min(windows) * 1e9,
+            "cmfb_gap_ns": _smallest_gap(time, vector(raw, "c1"), vector(raw, "c2"), level, start) * 1e9}
+
+
+def _smallest_gap(time, first, second, level, start):
+    """Smallest time from one phase falling to the other rising, both orders."""
+    gaps = []
+    for one, other in ((first, second), (second, first)):
+        rises = crossings(time, other, level, "rise")
+        for down in crossings(time, one, level, "fall"):
+            following = rises[rises > down]
+            if down >= start and len(following):
+                gaps.append(following[0] - down)
+    if not gaps:
+        raise MeasureError("the CMFB phases never alternate")
+    return min(gaps)
 
 
 def common_mode_ratios(times, errors):

@@ -5,13 +5,14 @@ xclock clk en cmfb_on clk_on p1 p1b valid p1eb p2 p2b p2e p2eb c1 c1b c2 c2b seq
 
 * HOLD DRIVER
 * hold and holdb reach every clamp of the three integrators, about 1 pF each
-xhold1p nhold1 release vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ first stage, light load on release
+* pfets are 0.2 um long, because at 0.15 um an off pfet leaks about 40 nA/um at ff, 85 C
+xhold1p nhold1 release vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ first stage, light load on release
 xhold1n nhold1 release vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ first stage
-xhold2p nhold2 nhold1 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ taper of four
+xhold2p nhold2 nhold1 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ taper of four
 xhold2n nhold2 nhold1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ taper of four
-xhold3p hold nhold2 vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 1 pF in about 1 ns
+xhold3p hold nhold2 vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 1 pF in about 1 ns
 xhold3n hold nhold2 vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 1 pF in about 1 ns
-xhold4p holdb hold vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ holdb follows hold within an edge
+xhold4p holdb hold vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ holdb follows hold within an edge
 xhold4n holdb hold vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ holdb follows hold within an edge
 
 * AMPLIFIER SUPPLY

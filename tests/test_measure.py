@@ -277,6 +277,7 @@ def test_clockgen_takes_the_smallest_gap(tmp_path, gaps):
     assert figures["high_ns"] == pytest.approx(high * 1e9, abs=1e-3)
     assert figures["lead_ns"] == pytest.approx(0.4, abs=1e-3)
     assert figures["window_ns"] == pytest.approx(high * 1e9 - 0.6, abs=1e-3)
+    assert figures["cmfb_gap_ns"] == pytest.approx(0.8, abs=1e-3)
 
 
 # CMFB

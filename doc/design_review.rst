@@ -1,0 +1,89 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in it. They worked concrete cases through the plan and reported only faults they could show. A second reading of the plan and the specification found three more cases (C1 to C3), which were then run on the circuit. The table keeps each finding with its failing case, its severity, the fix and the test or run that covers it. Where a test is not built yet, the table says so, and the item is on the pending list (signoff/pending).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - A dead zone of 0.25 mV half-width at each summing node gives -44.6 to -46.6 dBc THD for 400 mVpp at 200 kHz, because the rest-point error is carried into every integrator through its branches, nearly in phase.
+     - Serious
+     - Budget the signal-correlated summing-node residual at the sampling edge to 0.08 mV on every integrator, with the highest stage-1 times stage-2 gain in integrator_in. The model keeps every summing node as a state.
+     - settle_in, settle_mid and settle_out print residual_mv now. The model test with a forced 0.25 mV dead zone and the thd row need the model, which is not built yet (pending).
+   * - R2
+     - The common-mode path through the leapfrog is positive feedback (1.17 per cycle with the CMFBs idle). Sized by branch over CF, the CM loop of integrator_mid grows by 1.2 to 2.8 per cycle.
+     - Serious
+     - Each CMFB removes 30% to 70% of its output CM error per refresh at every corner, with the integrator clocks stopped and running.
+     - cmfb bench (integrator_mid, cmc 100 mV off, clocks stopped and running) with the project rows cmfb_ratio_* and cmfb_sign_*; cm_settled; wakeup prints each output CM at the clk_on edge.
+   * - R3
+     - After pe falls, the summing node floats with CF only and a light load, a 7 to 18 times faster loop, kicked by the summing-node switches. A limit cycle in hold passes any settle row timed from the amplify edge.
+     - Serious
+     - settle_ns is the later of amplify settling and hold settling, the hold phase timed from pe falling with its real light load.
+     - settle_out, settle_in, settle_mid and settle_mismatch; wakeup prints each integrator's largest excursion between release and clk_on.
+   * - R4
+     - Gate-delay non-overlap doubles at ss, -40 C, so the next stage samples before the 8 ns that the settle row allows. A settle figure taken to the value at the end of the same phase cannot fail.
+     - Serious
+     - Non-overlap gap and early lead from res_high_po and MIM delays, window of at least 8.3 ns at every corner, settle reference from a stretched amplify phase, valid from p1e.
+     - clockgen bench with the project rows clock_high, clock_gap and clock_window at every corner, and at the crossings outside CI; the settle benches print window_ns.
+   * - R5
+     - In power-down at ff, 1.98 V, 85 C, the output nfet with VCM on its drain conducts tens to hundreds of uA per half from the vcm pin, which a vdd-only figure never sees.
+     - Serious
+     - Output-stage gate clamps while hold is high, ring-amplifier n-wells on vdd, and the power-down figure sums the vdd and vcm pin currents.
+     - powerdown at fast (pd_current), printing vdda, both pin currents and every output nfet current; at ff, 85 C, 1.62 V outside CI.
+   * - R6
+     - A header switched on at en charges CF to about 0.9 V against the clamps in the 60 ns before release, so the filter wakes from a rail.
+     - Serious
+     - The header is switched by release, on the edge that opens the clamps.
+     - startup prints cf_mv at release (project row cf_at_release, below 5 mV); wakeup at every corner.
+   * - R7
+     - The starting capacitor values give -3.56 dB at 2 MHz and a 1.56 dB response error.
+     - Minor
+     - model/coefficients.py fits CF of integrator_in and integrator_out (0.890 pF) to the prototype at 2 MHz.
+     - tests/test_coefficients.py; the response bench (gain_2m, function_tt).
+   * - R8
+     - A full step on V2 moves the output only 33 mV, while the 2 pF load reset to VCM pulls an output at 150 mV per side back by 117 mV every cycle.
+     - Minor
+     - settle_out holds the output at its largest level with the load reset to VCM.
+     - settle_out.
+   * - R9
+     - A 20 mV tone at 2 MHz reads -4.0 dB where 200 mV reads -3.0 dB, because the dead zone reads as loss.
+     - Minor
+     - Response tones of at least 50 mV.
+     - response (60 mV differential per tone).
+   * - R10
+     - CI time rests on an unmeasured 600 points per cycle, and 75 to 95 runs.
+     - Minor
+     - Measure points per cycle on settle_out first, record each bench's CPU time, start the longest runs first.
+     - doc/cpu_time.md; the first full CI run's time.
+   * - R11
+     - The serial wake-up order cannot reach the 1 us stretch.
+     - Minor
+     - The CMFB settles during amplifier start-up, and the integrator clocks start about 200 ns after en.
+     - wakeup at every corner (wakeup, wakeup_stretch).
+   * - R12
+     - pfet_01v8 leaks about 2.4 nA/um at ff, 100 C, so the header alone can take the power-down share.
+     - Minor
+     - One header device simulated at fast before sizing.
+     - powerdown at fast; the header check in doc/clocking.md.
+   * - C1
+     - With both output gates clamped, stage 2's dead-zone resistor sits between vdd and vss (0.2 mA per half at 10 kohm), and stage 2's pfet can conduct from a clamped drain back into vdda.
+     - Serious
+     - A transmission gate, off while hold is high, between stage 2's upper output and the clamped output-pfet gate. The ring amplifier has hold, holdb and vdd ports, and settling is tuned with the switch in place.
+     - powerdown at fast (pd_current).
+   * - C2
+     - A fixed ready count can raise ready before the output has settled at the slow corner, or after 2 us, and the wakeup row passes either way.
+     - Serious
+     - The ready count is stated in the sequencer. wake_us is the later of ready and 1% settling.
+     - wakeup at every corner, with the project row ready_after_settling (ready_margin_ns of at least 0).
+   * - C3
+     - One set of phases cannot start the CMFB before the integrators.
+     - Serious
+     - Separate CMFB phases (c1, c2 and complements) gated by cmfb_on, integrator phases gated by clk_on, and separate CMFB phase ports on every integrator.
+     - wakeup with the project row cmfb_starts_first (cmfb_lead_ns above 0).
