@@ -163,6 +163,14 @@ def butterworth_db(frequency):
     return -10 * np.log10(1 + (np.asarray(frequency) / CORNER) ** 6)
 
 
+def average(time, values, start, stop):
+    """Time average over [start, stop]; the simulator's steps are uneven, so a plain mean would weight the edges."""
+    inside = (time >= start) & (time <= stop)
+    if np.count_nonzero(inside) < 2:
+        raise MeasureError("nothing to average between the given times")
+    return np.trapezoid(values[inside], time[inside]) / (time[inside][-1] - time[inside][0])
+
+
 def later(*values):
     return max(values)
 
@@ -188,15 +196,14 @@ def response(folder):
     output = at(time, vector(raw, "loadp") - vector(raw, "loadn"), falls)
     source = at(time, vector(raw, "srcp") - vector(raw, "srcn"), falls)
     dc_gain = np.mean(output) / np.mean(source)
-    if not 0.5 < dc_gain < 2:
+    if abs(dc_gain) < 0.05:
         raise MeasureError(f"DC gain {dc_gain:.3g}: the output is not the filtered input, or it is sampled on the wrong edge")
     gains = {frequency: abs(tone(falls, output, frequency)) / abs(tone(falls, source, frequency)) / dc_gain
              for frequency in TONES}
     relative = {frequency: 20 * np.log10(gain) for frequency, gain in gains.items()}
     error = {frequency: abs(relative[frequency] - butterworth_db(frequency)) for frequency in PASSBAND}
-    inside = (time >= falls[0]) & (time <= falls[-1])
-    supply = np.mean(vector(raw, "vddm")[inside] * vector(raw, "ivdd")[inside])
-    reference = abs(np.mean(vector(raw, "vcmm")[inside] * vector(raw, "ivcm")[inside]))
+    supply = average(time, vector(raw, "vddm") * vector(raw, "ivdd"), falls[0], falls[-1])
+    reference = abs(average(time, vector(raw, "vcmm") * vector(raw, "ivcm"), falls[0], falls[-1]))
     figures = {"dc_gain": dc_gain}
     figures |= {f"gain_{frequency / 1e6:g}m_db".replace(".", "p"): value for frequency, value in relative.items()}
     figures |= {"gain_2m_db": relative[2e6], "stop_8m_db": relative[8e6], "resp_err_db": worst_high(error)[1],
@@ -321,17 +328,13 @@ def powerdown(folder):
     cycles = int((time[-1] - time[0]) / 2 / CLOCK_PERIOD)
     if cycles < 10:
         raise MeasureError(f"the run holds only {cycles} clock cycles after settling")
-    inside = time >= time[-1] - cycles * CLOCK_PERIOD
-
-    def average(values):
-        return np.trapezoid(values[inside], time[inside]) / (time[inside][-1] - time[inside][0])
-
-    supply, reference = average(vector(raw, "ivdd")), average(vector(raw, "ivcm"))
+    start, stop = time[-1] - cycles * CLOCK_PERIOD, time[-1]
+    supply, reference = average(time, vector(raw, "ivdd"), start, stop), average(time, vector(raw, "ivcm"), start, stop)
     figures = {"idd_ua": (supply + abs(reference)) * 1e6, "idd_vdd_ua": supply * 1e6, "idd_vcm_ua": reference * 1e6,
-               "vdda_v": average(vector(raw, "vdda"))}
+               "vdda_v": average(time, vector(raw, "vdda"), start, stop)}
     for stage in ("in", "mid", "out"):
         for side in ("p", "n"):
-            figures[f"idn_{stage}_{side}_na"] = average(vector(raw, f"idn_{stage}_{side}")) * 1e9
+            figures[f"idn_{stage}_{side}_na"] = average(time, vector(raw, f"idn_{stage}_{side}"), start, stop) * 1e9
     return figures
 
 

@@ -45,7 +45,7 @@ xsamplep voutp loadp valid vcmpin vddpin 0 adc_sampler
 xsamplen voutn loadn valid vcmpin vddpin 0 adc_sampler
 cseqclk seqclk 0 5f
 
-.tran 50p 3.63u
+.tran 0.2n 3.63u
 .control
 set num_threads=1
 save loadp loadn valid srcp srcn vddpin vcmpin vivdd#branch vivcm#branch

@@ -302,3 +302,12 @@ def test_common_mode_ratios_count_sign_changes():
 def test_common_mode_below_the_floor_fails():
     with pytest.raises(measure.MeasureError, match="floor"):
         measure.common_mode_ratios(np.arange(3), [0.0005, 0.0002, 0.0001])
+
+
+def test_average_weights_uneven_steps():
+    # dense points on a spike and sparse ones elsewhere, as the simulator writes them
+    time = np.concatenate([np.linspace(0, 9e-9, 10), np.linspace(9.001e-9, 10e-9, 1000)])
+    values = np.where(time > 9e-9, 1.0, 0.0)
+    assert measure.average(time, values, 0, 10e-9) == pytest.approx(0.1, abs=0.002)
+    with pytest.raises(measure.MeasureError):
+        measure.average(time, values, 11e-9, 12e-9)
