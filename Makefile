@@ -10,7 +10,7 @@ all: sequencer
 # SEQUENCER NETLIST
 sequencer: build/wake_sequencer.sp
 
-build/wake_sequencer.sp: rtl/wake_sequencer.sv flow/synth.ys
+build/wake_sequencer.sp: rtl/wake_sequencer.sv flow/synth.ys flow/map_cells.tcl
 	mkdir -p build
 	TMPDIR=/tmp yosys -q -s flow/synth.ys
 
