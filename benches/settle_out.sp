@@ -1,0 +1,78 @@
+FunnelFilter integrator_out settling at its largest output, ADC load reset every cycle
+
+* SUPPLY AND VCM
+vsupply supply 0 {vdd}
+rsupply supply vddpin 0.5
+vref ref 0 {vcm}
+rref ref vcmpin 200
+
+* CLOCK
+* stretch = 1 holds the clock high 32 ns longer in the tenth cycle, which gives the reference amplify phase.
+.param stretch=0
+vclock clocksource 0 pwl(0 0 5n 0 5.2n {vdd} 14.8n {vdd} 15n 0 25n 0 25.2n {vdd} 34.8n {vdd} 35n 0 45n 0
++ 45.2n {vdd} 54.8n {vdd} 55n 0 65n 0 65.2n {vdd} 74.8n {vdd} 75n 0 85n 0 85.2n {vdd} 94.8n {vdd} 95n 0 105n 0
++ 105.2n {vdd} 114.8n {vdd} 115n 0 125n 0 125.2n {vdd} 134.8n {vdd} 135n 0 145n 0 145.2n {vdd} 154.8n {vdd}
++ 155n 0 165n 0 165.2n {vdd} 174.8n {vdd} 175n 0 185n 0 185.2n {vdd} {194.8n+stretch*32n} {vdd}
++ {195n+stretch*32n} 0 {205n+stretch*32n} 0 {205.2n+stretch*32n} {vdd} {214.8n+stretch*32n} {vdd}
++ {215n+stretch*32n} 0 {225n+stretch*32n} 0 {225.2n+stretch*32n} {vdd} {234.8n+stretch*32n} {vdd}
++ {235n+stretch*32n} 0 {245n+stretch*32n} 0 {245.2n+stretch*32n} {vdd} {254.8n+stretch*32n} {vdd}
++ {255n+stretch*32n} 0)
+rclock clocksource clk 50
+xclock clk vddpin vddpin vddpin p1 p1b p1e p1eb p2 p2b p2e p2eb c1 c1b c2 c2b seqclk vddpin 0 clockgen
+cseqclk seqclk 0 5f
+
+* POWER-DOWN CONTROLS
+* The clamps hold every node at VCM for the operating point and open at 2 ns, before the first clock edge.
+vhold hold 0 pwl(0 {vdd} 2n {vdd} 2.2n 0)
+vholdb holdb 0 pwl(0 0 2n 0 2.2n {vdd})
+
+* INPUT V2
+* The output settles near -300 mV until V2 changes sign in the sample phase before the measured amplify phase, which
+* then starts from the largest output and takes a step of about 130 mV with the ADC load reset to VCM.
+vinputp srcp 0 pwl(0 {vcm - 0.129} 176n {vcm - 0.129} 176.2n {vcm + 0.129})
+vinputn srcn 0 pwl(0 {vcm + 0.129} 176n {vcm + 0.129} 176.2n {vcm - 0.129})
+rsourcep srcp v2p 50
+rsourcen srcn v2n 50
+
+* INTEGRATOR
+xdut v2p v2n outp outn vcmpin p1 p1b p1e p1eb p2 p2b p2e p2eb c1 c1b c2 c2b hold holdb vddpin vddpin 0 integrator_out
+
+* NEXT STAGES
+* V3 branch of integrator_mid: samples on p1, transfers on p2 into a summing node held at VCM
+xb3p b3lp b3rp sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+xb3n b3ln b3rn sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+xsample3p outp b3lp p1 p1b vddpin 0 tgate
+xsample3n outn b3ln p1 p1b vddpin 0 tgate
+xbottom3p b3rp vcmpin p1e 0 nswitch
+xbottom3n b3rn vcmpin p1e 0 nswitch
+xtransfer3p b3rp vcmpin p2e 0 nswitch
+xtransfer3n b3rn vcmpin p2e 0 nswitch
+xshort3 b3lp b3ln p2 p2b vddpin 0 tgate
+* ADC sampler, 2 pF per side through a switch of about 300 ohm, reset to VCM while valid (p1e) is low
+xadcp outp loadp p1e p1eb vddpin 0 tgate wn=16 wp=32
+xadcn outn loadn p1e p1eb vddpin 0 tgate wn=16 wp=32
+xresetp loadp vcmpin p1eb 0 nswitch w=4
+xresetn loadn vcmpin p1eb 0 nswitch w=4
+xloadp loadp 0 sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
+xloadn loadn 0 sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
+
+.control
+set num_threads=1
+save outp outn xdut.sump xdut.sumn p1 p1e
+tran 20p 240n
+let sump = v(xdut.sump)
+let sumn = v(xdut.sumn)
+let pa = v(p1)
+let pae = v(p1e)
+write settle_run.raw outp outn sump sumn pa pae
+alterparam stretch=1
+reset
+save outp outn xdut.sump xdut.sumn p1 p1e
+tran 20p 272n
+let sump = v(xdut.sump)
+let sumn = v(xdut.sumn)
+let pa = v(p1)
+let pae = v(p1e)
+write settle_ref.raw outp outn sump sumn pa pae
+.endc
+.end
