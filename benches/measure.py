@@ -247,8 +247,9 @@ def settle(folder):
     ref_time, ref_output, _, _, ref_sample, ref_following = phase(ref)
     amplify_final = at(ref_time, ref_output, ref_sample - BEFORE_EDGE)
     hold_final = at(ref_time, ref_output, ref_following - BEFORE_EDGE)
+    # 0.1% of the step, or of the final value where the output returns to a level after a load kick
     step = amplify_final - at(time, output, rise)
-    band = SETTLE_BAND * abs(step)
+    band = SETTLE_BAND * max(abs(step), abs(amplify_final))
     # an output still outside the band at the sampling edge, or at the end of hold, reads the whole cycle
     amplify_time, settled = last_outside(time, output, amplify_final, band, rise, sample - BEFORE_EDGE)
     if not settled:
@@ -258,7 +259,8 @@ def settle(folder):
         hold_time = following - rise
     return {"settle_ns": later(amplify_time, hold_time) * 1e9, "amp_settle_ns": amplify_time * 1e9,
             "hold_settle_ns": hold_time * 1e9, "window_ns": (sample - rise) * 1e9,
-            "residual_mv": at(time, summing, sample) * 1e3, "step_mv": step * 1e3}
+            "residual_mv": at(time, summing, sample - BEFORE_EDGE) * 1e3, "step_mv": step * 1e3,
+            "final_mv": amplify_final * 1e3}
 
 
 def startup(folder):

@@ -1,4 +1,5 @@
 FunnelFilter integrator_out start-up from power-down with its amplifier supply, zero differential input
+.include adc_sampler.sp
 
 * SUPPLY AND VCM
 vsupply supply 0 {vdd}
@@ -45,13 +46,9 @@ xbottom3n b3rn vcmpin p1e 0 nswitch
 xtransfer3p b3rp vcmpin p2e 0 nswitch w=4
 xtransfer3n b3rn vcmpin p2e 0 nswitch w=4
 xshort3 b3lp b3ln p2 p2b vddpin 0 tgate
-* ADC sampler, 2 pF per side through a switch of about 300 ohm, reset to VCM while valid (p1e) is low
-xadcp outp loadp p1e p1eb vddpin 0 tgate wn=16 wp=32
-xadcn outn loadn p1e p1eb vddpin 0 tgate wn=16 wp=32
-xresetp loadp vcmpin p1eb 0 nswitch w=4
-xresetn loadn vcmpin p1eb 0 nswitch w=4
-xloadp loadp 0 sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
-xloadn loadn 0 sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
+* ADC SAMPLER
+xadcp outp loadp p1e vcmpin vddpin 0 adc_sampler
+xadcn outn loadn p1e vcmpin vddpin 0 adc_sampler
 
 .control
 set num_threads=1

@@ -179,6 +179,20 @@ def test_unsettled_amplify_reads_the_whole_cycle(tmp_path):
     assert figures["settle_ns"] > 8
 
 
+def test_settle_band_follows_the_final_value_after_a_load_kick(tmp_path):
+    # output held at 300 mV, kicked 100 mV toward zero at the phase start and recovering with 1 ns
+    case = settle_case(tmp_path, amplify_tau=1e-9, hold_amplitude=0.0, hold_tau=1e-9, step=-0.1)
+    for name in ("run", "ref"):
+        vectors = measure.read_raw(case / f"settle_{name}.raw")
+        plain = {key.removeprefix("v(").removesuffix(")"): values for key, values in vectors.items()}
+        plain["outp"], plain["outn"] = plain["outp"] + 0.15 + 0.05, plain["outn"] - 0.15 - 0.05
+        write_raw(case / f"settle_{name}.raw", plain)
+    figures = measure.settle(case)
+    assert figures["final_mv"] == pytest.approx(300, abs=0.01)
+    # 0.1% of 300 mV from a 100 mV kick: ln(100 / 0.3) time constants
+    assert figures["amp_settle_ns"] == pytest.approx(math.log(100 / 0.3), abs=0.02)
+
+
 def test_settle_without_a_stretched_phase_fails(tmp_path):
     case = settle_case(tmp_path, amplify_tau=1e-9, hold_amplitude=0.0, hold_tau=1e-9)
     (case / "settle_ref.raw").write_bytes((case / "settle_run.raw").read_bytes())
