@@ -385,8 +385,12 @@ def _smallest_gap(time, first, second, level, start):
 
 
 def common_mode_ratios(times, errors):
-    """Largest and smallest ratio of successive CM errors while above the floor, and the sign changes among them."""
-    errors = np.asarray(errors)
+    """Largest and smallest ratio of successive CM errors while above the floor, and the sign changes among them.
+
+    The errors are taken from the settled value (the last sample), so a CMFB of finite gain is judged on what its
+    loop removes per refresh; the static error that stays is printed apart.
+    """
+    errors = np.asarray(errors) - errors[-1]
     large = np.abs(errors) > CM_FLOOR
     ratios = [errors[index + 1] / errors[index] for index in range(len(errors) - 1) if large[index] and large[index + 1]]
     if not ratios:
@@ -402,8 +406,10 @@ def cmfb(folder):
         time = vector(raw, "time")
         samples = edges(time, vector(raw, "ca"), "fall") - BEFORE_EDGE
         common = (vector(raw, "outp") + vector(raw, "outn")) / 2 - vector(raw, "vcm")
-        largest, smallest, changes = common_mode_ratios(samples, at(time, common, samples))
-        figures |= {f"cm_ratio_max_{mode}": largest, f"cm_ratio_min_{mode}": smallest, f"sign_changes_{mode}": changes}
+        errors = at(time, common, samples)
+        largest, smallest, changes = common_mode_ratios(samples, errors)
+        figures |= {f"cm_ratio_max_{mode}": largest, f"cm_ratio_min_{mode}": smallest, f"sign_changes_{mode}": changes,
+                    f"cm_static_mv_{mode}": errors[-1] * 1e3, f"cm_start_mv_{mode}": errors[0] * 1e3}
     return figures
 
 

@@ -296,19 +296,19 @@ def test_clockgen_takes_the_smallest_gap(tmp_path, gaps):
 
 # CMFB
 
-def test_common_mode_ratios_of_a_geometric_decay():
-    errors = 0.1 * 0.5 ** np.arange(8)
-    assert measure.common_mode_ratios(np.arange(8), errors) == pytest.approx((0.5, 0.5, 0))
+def test_common_mode_ratios_of_a_geometric_decay_to_a_static_error():
+    errors = 0.003 + 0.1 * 0.5 ** np.arange(20)
+    assert measure.common_mode_ratios(np.arange(20), errors) == pytest.approx((0.5, 0.5, 0), abs=1e-3)
 
 
-@pytest.mark.parametrize("errors, smallest", [([0.1, 0.06, 0.03, 0.024], 0.5), ([0.1, 0.08, 0.032, 0.016], 0.4)])
+@pytest.mark.parametrize("errors, smallest", [([0.1, 0.06, 0.03, 0.024, 0.0], 0.5), ([0.1, 0.08, 0.032, 0.016, 0.0], 0.4)])
 def test_common_mode_ratios_in_both_orders(errors, smallest):
-    assert measure.common_mode_ratios(np.arange(4), errors)[:2] == pytest.approx((0.8, smallest))
+    assert measure.common_mode_ratios(np.arange(5), errors)[:2] == pytest.approx((0.8, smallest))
 
 
 def test_common_mode_ratios_count_sign_changes():
-    errors = [0.1, -0.05, 0.025, -0.0125]
-    largest, smallest, changes = measure.common_mode_ratios(np.arange(4), errors)
+    errors = [0.1, -0.05, 0.025, -0.0125, 0.0]
+    largest, smallest, changes = measure.common_mode_ratios(np.arange(5), errors)
     assert changes == 3
     assert smallest == pytest.approx(-0.5)
 
