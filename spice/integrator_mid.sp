@@ -23,8 +23,8 @@ xfrozenp frozen frozenb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.2 ad=0.29 as=0.2
 xfrozenn frozen frozenb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ drives four gate switches and two clamps
 
 * AMPLIFIERS
-xampp sump outp cmc frozen frozenb vdda vdd vss ringamp
-xampn sumn outn cmc frozen frozenb vdda vdd vss ringamp
+xampp sump outp cmc frozen frozenb vdda vdd vss ringamp deadl=4.5 $ dead-zone resistor 1.5 times the default; the feedback factor is near 0.73 here and 3 um rang at tt
+xampn sumn outn cmc frozen frozenb vdda vdd vss ringamp deadl=4.5 $ dead-zone resistor 1.5 times the default; the feedback factor is near 0.73 here and 3 um rang at tt
 
 * COMMON-MODE FEEDBACK
 xcmfb outp outn vcm cmc ca cab cs csb hold holdb vdda vdd vss cmfb
@@ -68,12 +68,14 @@ xshortb3 b3lp b3ln pa pab vdd vss tgate
 * opposite plate of the other side, which leaves the two capacitors with equal and opposite voltages: their
 * differential charge is kept and their common-mode charge is emptied. integrator_mid has no damping of its
 * own, and without this the switch charge would walk the common-mode charge on CF away every cycle.
+* Cd reaches CF only through its two switches while it amplifies, so they are sized for Cd, not for a branch.
+* With the branch sizes Cd followed CF with a 1.4 ns lag and the output overshot by half its step.
 xcmdp cmdlp cmdrp sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21 $ Cd = 1 pF empties 43% of the CM charge per cycle; CF + Cd = 2.326 pF integrates the signal
-xcmdsp cmdlp sump pae vss nswitch w=4 $ about 1 kohm
-xcmdop cmdrp outp pa pab vdd vss tgate
+xcmdsp cmdlp sump pae vss nswitch w=16 $ about 250 ohm; with the tgate, Cd follows CF within 0.45 ns
+xcmdop cmdrp outp pa pab vdd vss tgate wn=8 wp=16 $ four times the default tgate, for the same reason
 xcmdn cmdln cmdrn sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21 $ Cd = 1 pF empties 43% of the CM charge per cycle; CF + Cd = 2.326 pF integrates the signal
-xcmdsn cmdln sumn pae vss nswitch w=4 $ about 1 kohm
-xcmdon cmdrn outn pa pab vdd vss tgate
+xcmdsn cmdln sumn pae vss nswitch w=16 $ about 250 ohm; with the tgate, Cd follows CF within 0.45 ns
+xcmdon cmdrn outn pa pab vdd vss tgate wn=8 wp=16 $ four times the default tgate, for the same reason
 xcmdx1 cmdlp cmdrn ps psb vdd vss tgate
 xcmdx2 cmdln cmdrp ps psb vdd vss tgate
 

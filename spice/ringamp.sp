@@ -1,4 +1,4 @@
-.subckt ringamp in out cmc hold holdb vdda vdd vss
+.subckt ringamp in out cmc hold holdb vdda vdd vss deadl=3
 
 * STAGE 1
 xin1 a1 in vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sets the stage-1 current at VCM; 0.5 um has the lower lvt threshold at ss
@@ -9,7 +9,7 @@ xcp1 a1 cmc vdda vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 
 * STAGE 2
 xin2 lower a1 vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ lvt, 0.12 to 0.2 V below the output nfet, which adds to the dead zone
 xip2 upper a1 vdda vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ short channel, lower threshold than the output pfet
-xdead upper lower vss sky130_fd_pr__res_high_po w=0.35 l=3 $ about 3.7 kohm; its IR drop and the output devices' higher thresholds form the dead zone
+xdead upper lower vss sky130_fd_pr__res_high_po w=0.35 l={deadl} $ about 3.7 kohm at the default 3 um; its IR drop and the output devices' higher thresholds form the dead zone
 
 * OUTPUT GATE SWITCHES
 * Both gates are cut off from stage 2 before they are clamped, so the clamps never pull on stage 2 or its resistor.

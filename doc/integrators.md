@@ -23,7 +23,8 @@ also have higher thresholds than stage 2's: the output nfet is regular and 0.18 
 (0.1 to 0.2 V), and the output pfet is 0.3 um against 0.15 um (0.12 to 0.4 V). Threshold offsets suppress the output
 current more at -40 C than at 85 C for the same voltage, which is the direction the slow corner needs, while the
 resistor's drop grows with the stage-2 current at fast. The resistor length (3 um) is the compromise between the
-settling time at fast and the damping at tt.
+settling time at fast and the damping at tt. It is the ringamp parameter deadl. integrator_mid uses 4.5 um, because
+its feedback factor is near 0.73 (about 0.45 in integrator_in and 0.56 in _out) and 3 um rang there at tt.
 
 ### Output stage switched off in hold
 
@@ -72,6 +73,10 @@ shorted to the opposite plate of the other side. That leaves the two capacitors 
 which keeps their differential charge and empties their common-mode charge, 43% of the total each cycle. Without
 it the switch charge on the summing nodes (about 1 fC per side per cycle) would walk the trip point away.
 
+While the integrator amplifies, Cd reaches CF only through its two switches. They are four times the branch sizes,
+so Cd follows CF within about 0.45 ns. With the branch sizes Cd lagged by 1.4 ns, and the output overshot by more than
+half its step and settled only after about 11 ns at tt.
+
 ## Switches
 
 | Use | Cell | Size | Why |
@@ -79,6 +84,7 @@ it the switch charge on the summing nodes (about 1 fC per side per cycle) would 
 | Summing node, branch and damping side | nswitch (lvt, 0.15 um) | 4 um | about 1 kohm at VCM at tt, 0.3 ns with a branch |
 | VCM plates of the branches | nswitch | 2 um | about 2 kohm; bottom plate, opens on pse |
 | Source sampling, left-plate short, damping output side | tgate (lvt 0.15 um, pfet 0.2 um) | 2 / 4 um | covers VCM +/- 0.2 V at tt and fast |
+| Cd of integrator_mid, summing side / output side | nswitch / tgate | 16 um / 8 / 16 um | Cd follows CF within 0.45 ns |
 | Clamps | nswitch | 1 um | only holds nodes at VCM |
 
 The summing-node and VCM switches open on the early phases, before the signal switches. Every pfet that is off in
@@ -97,16 +103,22 @@ ADC load is 2 pF per side through a tgate of wn = 16, wp = 32 um (about 300 ohm)
 | settle_out | window_ns | 8.70 | 8.29 | 8.98 | |
 | settle_in | settle_ns | 5.85 | 20 (not settled) | 4.01 | 8 |
 | settle_in | residual_mv | -0.083 | -16.1 | 0.054 | |
-| settle_mid | settle_ns | 20 (about 11) | 20 (not settled) | 5.44 | 8 |
-| settle_mid | residual_mv | 0.13 | 8.9 | -0.005 | |
+| settle_mid | settle_ns | 7.58 | not rerun | 4.46 | 8 |
+| settle_mid | residual_mv | -0.018 | not rerun | -0.045 | |
+| settle_mid | window_ns | 9.13 | not rerun | 9.41 | |
 | startup | startup_ns | 176 | not settled in the run | 196 | 200 |
 | startup | cf_mv | 0.12 | not read | 0.20 | 5 |
-| cmfb | cm_ratio_min / max, stopped | 0.43 / 1.00 | -2.07 / 1.59 | 0.48 / 1.00 | 0.3 / 0.7 |
-| cmfb | cm_ratio_min / max, running | 0.50 / 0.97 | 0.47 / 1.90 | 0.54 / 0.98 | 0.3 / 0.7 |
+| cmfb | cm_ratio_min / max, stopped | 0.40 / 0.44 | -2.07 / 1.59 | 0.48 / 1.00 | 0.3 / 0.7 |
+| cmfb | cm_ratio_min / max, running | 0.45 / 0.67 | 0.47 / 1.90 | 0.54 / 0.98 | 0.3 / 0.7 |
 | cmfb | sign_changes, stopped / running | 0 / 0 | 4 / 1 | 0 / 0 | 0 |
 
 The residual at integrator_out's sampling edge includes the charge of the summing-node switches opening on that edge;
 the settle benches read it at the pae fall. The settle_mismatch row (20 seeds) was not run with the final cells.
+
+The settle_mid rows at tt and fast and the cmfb column at tt were run with the current integrator_mid
+(`signoff sim signoff/funnelfilter.toml settle_mid --corner tt --samples 0`, the same with `--corner fast`, and
+`signoff sim signoff/funnelfilter.toml cmfb --corner tt --samples 0`). The slow and fast cmfb columns predate the current
+integrator_mid and were not rerun.
 
 At tt the two halves of integrator_out draw 258 uA from vdda with the CMFB (average over five cycles of settle_out),
 about 125 uA per half. CPU time at tt on one core: settle_out 87 s, settle_in and settle_mid 92 s, startup 94 s,
@@ -118,9 +130,12 @@ cmfb 200 s. settle_out computes about 1000 time points per clock cycle.
   (nfet_01v8_lvt 680 kohm um at 0.91 V, pfet_01v8 1.05 Mohm um), so the branches cannot be sampled in a phase, and
   the amplifiers' first stages run at 1 to 5 uA, five times slower than at tt. This needs boosted gate drive for the
   signal switches or another supply or VCM choice.
-- integrator_mid overshoots by about 50% on a large summing-node step and settles in about 11 ns at tt.
+- integrator_mid settles in 7.58 ns at tt, 0.42 ns inside the limit. The last part is a damped ring of the
+  amplifier loop with a period of about 3 ns. A larger summing-node capacitor to vss damped it further but broke
+  the CMFB ratios. A capacitor between the two summing nodes would lower only the differential
+  feedback factor and has not been tried.
 - The CMFB removes 40 to 60% of a large error per refresh without a sign change, but settles to a static error of
-  2 to 3 mV with the clocks stopped and 8 to 9 mV with them running, so the ratios approach 1 near the end. The
-  stopped part is the auto-zeroed inverter's finite gain; the running part is not yet explained.
+  2.6 mV with the clocks stopped and 5.6 mV with them running (tt, current integrator_mid). The stopped part is
+  the auto-zeroed inverter's finite gain; the running part is not yet explained.
 - startup meets 200 ns at tt and fast with little margin at fast (196 ns): the output common mode still drifts a few
   mV after clk_on while the common-mode charge settles with the clocks running.
