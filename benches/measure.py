@@ -15,7 +15,9 @@ RESPONSE_START = 1.1e-6
 RESPONSE_SAMPLES = 125
 SETTLE_BAND = 1e-3
 STARTUP_BAND = 2e-3
+STARTUP_RUN = 300e-9  # half as long again as the start-up time that the specification allows
 WAKE_BAND = 0.01
+WAKE_RUN = 2.02e-6  # just over the wake-up time that the specification allows
 CM_WINDOW = 200e-9
 CM_FLOOR = 1e-3
 CONFIRMING_SAMPLES = 3
@@ -276,8 +278,17 @@ def startup(folder):
     samples = samples[samples > release]
     if len(samples) < CONFIRMING_SAMPLES + 1:
         raise MeasureError("too few sampling edges after release")
-    index = settled_from(samples, np.vstack([at(time, outp, samples), at(time, outn, samples)]), STARTUP_BAND)
-    return {"startup_ns": (samples[index] - release) * 1e9, "cf_mv": worst_high({"p": abs(charge[0]), "n": abs(charge[1])})[1] * 1e3}
+    if time[-1] - release < STARTUP_RUN:
+        raise MeasureError(f"the run ends {(time[-1] - release) * 1e9:.0f} ns after release, too short to judge start-up")
+    figures = {"cf_mv": worst_high({"p": abs(charge[0]), "n": abs(charge[1])})[1] * 1e3}
+    # an output that has not settled by the end of the run reads the whole run after release
+    try:
+        index = settled_from(samples, np.vstack([at(time, outp, samples), at(time, outn, samples)]), STARTUP_BAND)
+        figures["startup_ns"] = (samples[index] - release) * 1e9
+    except MeasureError as error:
+        print(f"startup: not settled within the run ({error})", file=sys.stderr)
+        figures["startup_ns"] = (time[-1] - release) * 1e9
+    return figures
 
 
 def wakeup(folder):
@@ -294,7 +305,14 @@ def wakeup(folder):
     samples = samples[samples > enable]
     output = at(time, vector(raw, "loadp") - vector(raw, "loadn"), samples)
     final = output[-1]
-    settled = samples[settled_from(samples, output, WAKE_BAND * abs(final))]
+    # an output that has not settled by the end of the run reads as settling at the end
+    try:
+        settled = samples[settled_from(samples, output, WAKE_BAND * abs(final))]
+    except MeasureError as error:
+        print(f"wakeup: not settled within the run ({error})", file=sys.stderr)
+        settled = time[-1]
+    if time[-1] - enable < WAKE_RUN:
+        raise MeasureError(f"the run ends {(time[-1] - enable) * 1e6:.2f} us after en, too short to judge wake-up")
     figures = {"wake_us": (later(settled, ready) - enable) * 1e6, "settle_us": (settled - enable) * 1e6,
                "ready_us": (ready - enable) * 1e6, "ready_margin_ns": (ready - settled) * 1e9,
                "final_mv": final * 1e3}

@@ -28,9 +28,9 @@ xsamplep voutp loadp valid vcmpin vddpin 0 adc_sampler
 xsamplen voutn loadn valid vcmpin vddpin 0 adc_sampler
 cready ready 0 10f $ controller input and wire
 
-* The step is capped at 0.2 ns, about 45 points in every clock phase. A 50 ps cap takes 20 minutes of CPU at tt,
-* over the 15 minutes that one run may take.
-.tran 0.1n 2.3u 0 0.2n
+* The step is capped at 0.2 ns, about 45 points in every clock phase. The run ends 2.05 us after en, just long
+* enough to show settling within the specification's 2 us.
+.tran 0.1n 2.15u 0 0.2n
 .control
 set num_threads=1
 save en ready valid loadp loadn voutp voutn vcmpin xdut.release xdut.cmfb_on xdut.clk_on

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it. They worked concrete cases through the plan and reported only faults they could show. A second reading of the plan and the specification found three more cases (C1 to C3), which were then run on the circuit. The table keeps each finding with its failing case, its severity, the fix and the test or run that covers it. Where a test is not built yet, the table says so, and the item is on the pending list (signoff/pending).
+The plan was reviewed before design work by reviewers who had no part in it. They worked concrete cases through the plan and reported only faults they could show. A second reading of the plan and the specification found three more cases (C1 to C3), which were then run on the circuit. Design work found one more at the slow corner (N1), which needs an architecture change and therefore the same review before it is fixed. The table keeps each finding with its failing case, its severity, the fix and the test or run that covers it. Where a test is not built yet, the table says so, and the item is on the pending list (signoff/pending).
 
 .. list-table::
    :header-rows: 1
@@ -76,14 +76,19 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - With both output gates clamped, stage 2's dead-zone resistor sits between vdd and vss (0.2 mA per half at 10 kohm), and stage 2's pfet can conduct from a clamped drain back into vdda.
      - Serious
      - A transmission gate, off while hold is high, between stage 2's upper output and the clamped output-pfet gate. The ring amplifier has hold, holdb and vdd ports, and settling is tuned with the switch in place.
-     - powerdown at fast (pd_current).
+     - powerdown at fast (pd_current): 0.037 uA from the vdd and vcm pins together, each output nfet near 1 pA, in the schematic signoff run of 2026-12-20.
    * - C2
      - A fixed ready count can raise ready before the output has settled at the slow corner, or after 2 us, and the wakeup row passes either way.
      - Serious
      - The ready count is stated in the sequencer. wake_us is the later of ready and 1% settling.
-     - wakeup at every corner, with the project row ready_after_settling (ready_margin_ns of at least 0).
+     - wakeup at every corner, with the project row ready_after_settling (ready_margin_ns of at least 0). Ready rises 1.2255 us after en (READY_COUNT = 60), 269 ns after settling at tt and 249 ns at fast. At slow the output has not settled when ready rises (pending, see N1).
    * - C3
      - One set of phases cannot start the CMFB before the integrators.
      - Serious
      - Separate CMFB phases (c1, c2 and complements) gated by cmfb_on, integrator phases gated by clk_on, and separate CMFB phase ports on every integrator.
-     - wakeup with the project row cmfb_starts_first (cmfb_lead_ns above 0).
+     - wakeup with the project row cmfb_starts_first (cmfb_lead_ns of at least 20). The CMFB phases start 140 ns before the integrator phases at every corner.
+   * - N1
+     - Found in design work, after the review. At ss, 1.62 V, -40 C an nfet_01v8_lvt switch with its source at VCM has about 41 kohm um against 4.1 kohm um at tt, a pfet_01v8 with its n-well on vdd about 9 Mohm um, and the two thresholds add to more than the supply. The branches cannot be sampled or transferred in a phase, and the first stages of the ring amplifiers run at 1 to 5 uA. No integrator settles, and the filter loses its gain (gain_2m -18.9 dB).
+     - Serious
+     - None yet. The signal and summing-node switches need boosted or bootstrapped gate drive, or the supply and VCM plan needs more overdrive. Either changes the architecture and gets the same review before it is built.
+     - settle_out, settle_in, settle_mid, startup, cmfb, response and wakeup at slow, all run in CI. The rows they fail at slow are in signoff/pending.

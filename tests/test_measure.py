@@ -217,6 +217,28 @@ def test_startup_counts_from_release(tmp_path, offsets):
     assert figures["cf_mv"] == pytest.approx(max(abs(0.02 - offsets[0]), abs(-0.02 - offsets[1])) * 1e3, abs=0.05)
 
 
+def test_startup_that_never_settles_reads_the_whole_run(tmp_path):
+    time = grid(700e-9, 50e-12)
+    early = np.where(time > 300e-9, phase(time, PERIOD, 1e-9, 9.5e-9), 0.0)
+    ramp = 0.05 * np.clip(time - 160e-9, 0, None) / 540e-9
+    vectors = {"time": time, "outp": 0.9 + ramp, "outn": 0.9 - ramp, "sump": np.full_like(time, 0.9),
+               "sumn": np.full_like(time, 0.9), "release": np.where(time > 160e-9, 1.8, 0.0), "pae": early}
+    write_raw(tmp_path / "startup.raw", vectors)
+    figures = measure.startup(tmp_path)
+    assert figures["startup_ns"] == pytest.approx(700 - 160, abs=0.1)
+    assert figures["cf_mv"] == pytest.approx(0, abs=0.01)
+
+
+def test_startup_run_too_short_after_release_fails(tmp_path):
+    time = grid(400e-9, 50e-12)
+    vectors = {"time": time, "outp": np.full_like(time, 0.9), "outn": np.full_like(time, 0.9),
+               "sump": np.full_like(time, 0.9), "sumn": np.full_like(time, 0.9),
+               "release": np.where(time > 160e-9, 1.8, 0.0), "pae": phase(time, PERIOD, 1e-9, 9.5e-9)}
+    write_raw(tmp_path / "startup.raw", vectors)
+    with pytest.raises(measure.MeasureError, match="too short"):
+        measure.startup(tmp_path)
+
+
 # WAKEUP
 
 def wakeup_case(tmp_path, ready_at, common=(0.004, 0.002, 0.001)):
@@ -252,6 +274,28 @@ def test_wakeup_ready_before_settling(tmp_path):
     figures = measure.wakeup(wakeup_case(tmp_path, ready_at=500e-9))
     assert figures["ready_margin_ns"] < 0
     assert figures["wake_us"] == pytest.approx(figures["settle_us"])
+
+
+def test_wakeup_that_never_settles_reads_the_end_of_the_run(tmp_path):
+    case = wakeup_case(tmp_path, ready_at=1.2e-6)
+    vectors = measure.read_raw(case / "wakeup.raw")
+    plain = {key.removeprefix("v(").removesuffix(")"): values for key, values in vectors.items()}
+    # a 20 mV jump 40 ns before the end: only two samples follow it
+    jump = np.where(plain["time"] > 2.36e-6, 0.01, 0.0)
+    plain["loadp"], plain["loadn"] = plain["loadp"] + jump, plain["loadn"] - jump
+    write_raw(case / "wakeup.raw", plain)
+    figures = measure.wakeup(case)
+    assert figures["wake_us"] == pytest.approx(2.4 - 0.1, abs=1e-3)
+    assert figures["ready_margin_ns"] == pytest.approx(1200 - 2400, abs=1)
+
+
+def test_wakeup_run_too_short_fails(tmp_path):
+    case = wakeup_case(tmp_path, ready_at=1.2e-6)
+    vectors = measure.read_raw(case / "wakeup.raw")
+    keep = vectors["time"] <= 2.0e-6
+    write_raw(case / "wakeup.raw", {key.removeprefix("v(").removesuffix(")"): values[keep] for key, values in vectors.items()})
+    with pytest.raises(measure.MeasureError, match="too short"):
+        measure.wakeup(case)
 
 
 @pytest.mark.parametrize("common", [(0.001, 0.002, 0.006), (0.006, 0.002, 0.001)])
