@@ -36,7 +36,7 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - In power-down at ff, 1.98 V, 85 C, the output nfet with VCM on its drain conducts tens to hundreds of uA per half from the vcm pin, which a vdd-only figure never sees.
      - Serious
      - Output-stage gate clamps while hold is high, ring-amplifier n-wells on vdd, and the power-down figure sums the vdd and vcm pin currents.
-     - powerdown at fast (pd_current), printing vdda, both pin currents and every output nfet current; at ff, 85 C, 1.62 V outside CI.
+     - powerdown at fast (pd_current), printing vdda, both pin currents and every output nfet current, and at every corner (pd_current_corners). At ff, 85 C, 1.62 V outside CI it reads 0.028 uA (`signoff sim signoff/funnelfilter.toml powerdown --corner fast --at vdd=1.62`, schematic).
    * - R6
      - A header switched on at en charges CF to about 0.9 V against the clamps in the 60 ns before release, so the filter wakes from a rail.
      - Serious

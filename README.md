@@ -19,30 +19,31 @@ conversions and a small sequencer wakes it and raises ready within 2 us of enabl
 
 ## Results
 
-Schematic figures of the whole circuit and its blocks, from `signoff run signoff/funnelfilter.toml` on 2026-12-20
-(the run whose per-bench folders are build/signoff/funnelfilter/spec/). tt is tt, 1.8 V, 27 C; slow is ss, 1.62 V,
+Schematic figures of the whole circuit and its blocks, from the CI run of `signoff run signoff/funnelfilter.toml`
+on 2026-12-20 (commit "CPU time of every bench; settle_mid met at tt"). tt is tt, 1.8 V, 27 C; slow is ss, 1.62 V,
 -40 C; fast is ff, 1.98 V, 85 C. No block is drawn yet, so no figure is extracted, and the model is not built.
 
 | Row | Limit | tt | slow | fast | Status |
 |---|---|---|---|---|---|
-| gain_2m (dB) | -3.5 to -2.5 | -3.19 | -18.9 | -3.14 | pending at slow |
-| function, 8 MHz (dB) | at most -30 | -35.4 | -45.2 | -35.5 | met |
-| function_tt, response error (dB) | at most 1.0 | 0.20 | | | met |
-| active_power (mW) | at most 3.0 | 1.85 | | | met |
+| gain_2m (dB) | -3.5 to -2.5 | -3.17 | -19.5 | -3.16 | pending at slow |
+| function, 8 MHz (dB) | at most -30 | -35.6 | -44.8 | -35.6 | met |
+| function_tt, response error (dB) | at most 1.0 | 0.34 | | | met |
+| active_power (mW) | at most 3.0 | 1.84 | | | met |
 | settle, integrator_out (ns) | at most 8 | 4.87 | not settled | 3.16 | pending at slow |
 | settle_mismatch, 20 seeds (ns) | at most 8 | 6.75 (worst) | | | met |
 | settle_in (ns) | at most 8 | 5.75 | not settled | 3.93 | pending at slow |
-| settle_mid (ns) | at most 8 | not settled (about 11) | not settled | 5.44 | pending at tt and slow |
+| settle_mid (ns) | at most 8 | 7.58 | not settled | 4.46 | pending at slow |
 | startup (ns) | at most 200 | 176 | not settled | 196 | pending at slow |
-| wakeup (us) | at most 2.0 | 1.23 | 2.00 | 1.23 | met (see below) |
-| cm_settled (mV) | at most 25 | 2.0 | 93.7 | 3.5 | pending at slow |
-| pd_current (uA) | at most 1.0 | | | 0.037 | met |
+| wakeup (us) | at most 2.0 | 1.23 | 1.92 | 1.23 | met (see below) |
+| cm_settled (mV) | at most 25 | 2.3 | 95.1 | 3.8 | pending at slow |
+| pd_current (uA) | at most 1.0 | 0.013 | 0.012 | 0.037 | met (judged at fast) |
 
 The slow corner is open. At ss, 1.62 V, -40 C the plain switches do not conduct near VCM and the ring amplifiers'
-first stages run at a few uA, so no integrator settles and the filter loses its gain. The wakeup row reads 2.00 us at
-slow only because that output comes to rest at its own, wrong, final value at the end of the run. The project's own
-rows (clock timing, CMFB decay, ready after settling, CMFB phases first, charge on CF at release) and every open item
-with its figure are in signoff/pending and doc/design_review.rst.
+first stages run at a few uA, so no integrator settles and the filter loses its gain. The wakeup row reads 1.92 us
+at slow only because that output comes to rest at its own, wrong, final value (121 mV against 295 mV at tt), and
+ready rises 691 ns before it does. The project's own rows (clock timing, CMFB decay, ready after settling, CMFB phases
+first, charge on CF at release) and every open item with its figure are in signoff/pending and
+doc/design_review.rst. The whole run took 24 minutes on eight cores.
 
 ## Commands
 

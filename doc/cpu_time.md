@@ -37,6 +37,6 @@ a phase).
 ## Whole run
 
 The settle row under mismatch runs settle_out 20 more times at tt. A whole `signoff run` is therefore about 40
-runs, and took 40 minutes on eight cores before the changes above, with another design job on the machine. The
-benches are listed longest first in signoff/funnelfilter.toml, so that the wake-up and response runs start at once.
-The run of 2026-12-20 that CI makes is in the closing figures of the README.
+runs, and took 40 minutes on eight cores before the changes above, with another design job on the machine.
+signoff starts the runs in the order of the rows in the locked limits file, not of the benches in the
+configuration, so wakeup starts after the settle benches.

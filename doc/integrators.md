@@ -92,37 +92,33 @@ power-down with the supply across it is 0.2 um long: at 0.15 um pfet_01v8 leaks 
 
 ## Results
 
-Schematic runs, `signoff sim signoff/funnelfilter.toml BENCH --corner C --samples 0`. The settle benches flip their
-input in the sample phase before the measured amplify phase so that the phase takes a real step; integrator_out's
-ADC load is 2 pF per side through a tgate of wn = 16, wp = 32 um (about 300 ohm) and is reset to VCM every cycle.
+Schematic figures from the CI run of `signoff run signoff/funnelfilter.toml` on 2026-12-20 (commit "CPU time of every bench;
+settle_mid met at tt"). The settle benches flip their input in the sample phase before the measured amplify phase so that
+the phase takes a real step. integrator_out's ADC load is 2 pF per side through a tgate of wn = 16, wp = 32 um
+(about 300 ohm) and is reset to VCM every cycle.
 
 | Bench | Figure | tt | slow | fast | Limit |
 |---|---|---|---|---|---|
-| settle_out | settle_ns | 4.87 | 20 (not settled) | 3.29 | 8 |
-| settle_out | residual_mv | -0.84 | -9.3 | -1.19 | |
-| settle_out | window_ns | 8.70 | 8.29 | 8.98 | |
-| settle_in | settle_ns | 5.85 | 20 (not settled) | 4.01 | 8 |
-| settle_in | residual_mv | -0.083 | -16.1 | 0.054 | |
-| settle_mid | settle_ns | 7.58 | not rerun | 4.46 | 8 |
-| settle_mid | residual_mv | -0.018 | not rerun | -0.045 | |
-| settle_mid | window_ns | 9.13 | not rerun | 9.41 | |
-| startup | startup_ns | 176 | not settled in the run | 196 | 200 |
-| startup | cf_mv | 0.12 | not read | 0.20 | 5 |
-| cmfb | cm_ratio_min / max, stopped | 0.40 / 0.44 | -2.07 / 1.59 | 0.48 / 1.00 | 0.3 / 0.7 |
-| cmfb | cm_ratio_min / max, running | 0.45 / 0.67 | 0.47 / 1.90 | 0.54 / 0.98 | 0.3 / 0.7 |
-| cmfb | sign_changes, stopped / running | 0 / 0 | 4 / 1 | 0 / 0 | 0 |
+| settle_out | settle_ns | 4.87 | 20 (not settled) | 3.16 | 8 |
+| settle_out | residual_mv | 0.053 | 5.5 | 0.087 | |
+| settle_out | window_ns | 8.71 | 8.30 | 8.99 | |
+| settle_out, 20 seeds | settle_ns | 3.43 to 6.75 | | | 8 |
+| settle_in | settle_ns | 5.75 | 20 (not settled) | 3.93 | 8 |
+| settle_in | residual_mv | 0.031 | -15.0 | 0.085 | |
+| settle_mid | settle_ns | 7.58 | 20 (not settled) | 4.46 | 8 |
+| settle_mid | residual_mv | -0.018 | 31.3 | -0.045 | |
+| startup | startup_ns | 176 | 400 (not settled in the run) | 196 | 200 |
+| startup | cf_mv | 0.12 | 0.075 | 0.20 | 5 |
+| cmfb | cm_ratio_min / max, stopped | 0.40 / 0.44 | -1.48 / 6.09 | 0.43 / 0.50 | 0.3 / 0.7 |
+| cmfb | cm_ratio_min / max, running | 0.45 / 0.67 | 0.55 / 0.88 | 0.46 / 0.67 | 0.3 / 0.7 |
+| cmfb | sign_changes, stopped / running | 0 / 0 | 3 / 0 | 0 / 0 | 0 |
+| cmfb | static error (mV), stopped / running | 2.6 / 5.6 | 42 / -11 | 7.4 / 11.5 | |
 
 The residual at integrator_out's sampling edge includes the charge of the summing-node switches opening on that edge;
-the settle benches read it at the pae fall. The settle_mismatch row (20 seeds) was not run with the final cells.
+the settle benches read it at the pae fall.
 
-The settle_mid rows at tt and fast and the cmfb column at tt were run with the current integrator_mid
-(`signoff sim signoff/funnelfilter.toml settle_mid --corner tt --samples 0`, the same with `--corner fast`, and
-`signoff sim signoff/funnelfilter.toml cmfb --corner tt --samples 0`). The slow and fast cmfb columns predate the current
-integrator_mid and were not rerun.
-
-At tt the two halves of integrator_out draw 258 uA from vdda with the CMFB (average over five cycles of settle_out),
-about 125 uA per half. CPU time at tt on one core: settle_out 87 s, settle_in and settle_mid 92 s, startup 94 s,
-cmfb 200 s. settle_out computes about 1000 time points per clock cycle.
+At tt the two halves of integrator_out draw 258 uA from vdda with the CMFB (average over five cycles of settle_out,
+an earlier run of the same cell), about 125 uA per half. doc/cpu_time.md gives the CPU time of every bench.
 
 ## Open items
 
@@ -135,7 +131,7 @@ cmfb 200 s. settle_out computes about 1000 time points per clock cycle.
   the CMFB ratios. A capacitor between the two summing nodes would lower only the differential
   feedback factor and has not been tried.
 - The CMFB removes 40 to 60% of a large error per refresh without a sign change, but settles to a static error of
-  2.6 mV with the clocks stopped and 5.6 mV with them running (tt, current integrator_mid). The stopped part is
+  2.6 mV with the clocks stopped and 5.6 mV with them running at tt. The stopped part is
   the auto-zeroed inverter's finite gain; the running part is not yet explained.
 - startup meets 200 ns at tt and fast with little margin at fast (196 ns): the output common mode still drifts a few
   mV after clk_on while the common-mode charge settles with the clocks running.
