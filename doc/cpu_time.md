@@ -40,3 +40,6 @@ The settle row under mismatch runs settle_out 20 more times at tt. A whole `sign
 runs, and took 40 minutes on eight cores before the changes above, with another design job on the machine.
 signoff starts the runs in the order of the rows in the locked limits file, not of the benches in the
 configuration, so wakeup starts after the settle benches.
+
+The CI run of 2026-12-20 (commit "CPU time of every bench; settle_mid met at tt") took 24 minutes on eight cores,
+with 163 minutes of user CPU in all.

@@ -29,7 +29,7 @@ The first seqclk edge comes 0 to 10 ns after en, because the enable gate passes 
 
 ### Ready count
 
-`READY_COUNT` = 60 was chosen from the wakeup runs below. Settling to 1% took 0.76 us at tt and 0.98 us at fast, and 0.92 to 1.02 us in four earlier tt runs with other step caps, so ready at 1.2255 us leaves at least 0.25 us of margin after settling and 0.77 us below the 2 us limit. At slow the filter did not settle within the run (see below), so the count is not yet confirmed there.
+`READY_COUNT` = 60 was chosen from the wakeup runs. Settling to 1% takes 1.0 us at tt and fast (results below), and took 0.76 to 1.02 us with earlier cells and other step caps, so ready at 1.2255 us leaves at least 0.2 us of margin after settling and 0.77 us below the 2 us limit. At slow the filter does not work yet (see below), so the count is not confirmed there.
 
 ## Synthesis
 
@@ -56,7 +56,7 @@ With en low and the clock stopped, the netlist draws 4.8 nA at ff, 1.98 V, 85 C.
 
 Both benches drive funnelfilter from a 50 MHz clock through 50 ohm with 200 ps edges, each input side through 50 ohm, VCM from {vcm} through 200 ohm and the supply through 0.5 ohm. Each output drives the ADC sampler of benches/adc_sampler.sp (a tgate closed on valid into 2 pF, reset to VCM while valid is low), and ready drives 10 fF.
 
-- **wakeup** (benches/wakeup.sp) applies 300 mV differential DC and raises en at 100 ns. The clock edges sit 5 ns past each multiple of 20 ns, so en lands in a low phase of the clock. It runs to 2.3 us with the time step capped at 0.2 ns and writes only the vectors that measure.py reads.
+- **wakeup** (benches/wakeup.sp) applies 300 mV differential DC and raises en at 100 ns. The clock edges sit 5 ns past each multiple of 20 ns, so en lands in a low phase of the clock. It runs to 2.15 us, 2.05 us after en, with the time step capped at 0.2 ns and the KLU solver, and writes only the vectors that measure.py reads (10 minutes of CPU at tt, doc/cpu_time.md).
 - **powerdown** (benches/powerdown.sp) holds en low with the clock running and the same input, and takes the vdd and vcm pin currents from 0 V sources at the pins. The ADC sampler is fed from the bench side of those sources. The transient starts from the power-down operating point (which converged at both runs below), and measure.py averages the second half of the 1 us run (25 clock cycles).
 
 ### Step cap
@@ -74,34 +74,35 @@ The settling time stayed within 60 ns of the 50 ps run, well inside the margin o
 
 ## Results
 
-All runs are on the schematics of the filter blocks of this first cut, with `signoff sim signoff/funnelfilter.toml BENCH --corner CORNER`, except the powerdown run at 1.62 V, which is the fast run's deck with vdd and vcm changed, outside CI.
+Schematic figures of the filter blocks with the synthesised sequencer, from the CI run of
+`signoff run signoff/funnelfilter.toml` on 2026-12-20 (commit "CPU time of every bench; settle_mid met at tt").
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| wake_us | 1.2255 | 2.077 | 1.2254 |
-| settle_us | 0.756 | 2.077 (not settled) | 0.976 |
+| wake_us | 1.2255 | 1.917 | 1.2254 |
+| settle_us | 0.996 | 1.917 | 0.996 |
 | ready_us | 1.2255 | 1.2258 | 1.2254 |
-| ready_margin_ns | 469 | -851 | 249 |
-| final_mv | 256.6 | 46.6 | 298.8 |
-| cm_err_mv | 0.81 | 67.2 | 4.1 |
-| cm_at_clk_on_mv (in, mid, out) | -0.8, 0.2, -0.7 | -19.0, 9.1, -33.9 | 7.7, 4.6, 7.7 |
-| excursion_mv (in, mid, out) | 360, 399, 424 | 498, 492, 563 | 397, 374, 465 |
+| ready_margin_ns | 229 | -691 | 229 |
+| final_mv | 295.2 | 121.2 | 307.6 |
+| cm_err_mv | 2.3 | 95.1 | 3.8 |
+| cm_at_clk_on_mv (in, mid, out) | -0.8, 0.5, -0.8 | 67.4, 33.5, 92.6 | 3.9, 4.5, 3.9 |
+| excursion_mv (in, mid, out) | 325, 307, 377 | 480, 441, 539 | 338, 285, 348 |
 | cmfb_lead_ns | 140.0 | 140.0 | 140.0 |
-| CPU of the run | 13.2 min | 13.5 min | 12.0 min |
 
-At slow the integrators do not settle. V1 reaches only about 150 mV and the output creeps to 47 mV by the end of the run against about 300 mV at fast, so wake_us, ready_margin_ns and cm_err_mv miss there. The excursions of 360 to 560 mV between release and clk_on show that the integrator outputs leave VCM before their clocks start (design review, R3).
+At slow the integrators do not settle in a phase, and the output comes to rest at 121 mV against about 300 mV at
+tt and fast, 691 ns after ready has risen. wake_us reads 1.92 us there only because the output is judged against its
+own final value. The excursions of 290 to 540 mV between release and clk_on show that the integrator outputs leave
+VCM before their clocks start (design review, R3). They hold their outputs there with the output stages on, and the
+settle benches show that the first amplify phase brings them back.
 
-| Figure | tt (CPU record only) | fast (ff, 1.98 V, 85 C) | ff, 1.62 V, 85 C (outside CI) |
-|---|---|---|---|
-| idd_ua | 65.67 | 93.24 | 48.30 |
-| idd_vdd_ua | 0.016 | 0.484 | 0.278 |
-| idd_vcm_ua | 65.65 | 92.75 | 48.02 |
-| vdda_v | 1.003 | 1.076 | 0.886 |
-| output nfet current, each of six | 0.00001 nA | 0.0012 nA | 0.0020 nA |
-| CPU of the run | 3.7 min | 3.6 min | 2.8 min |
+| Figure | tt | slow | fast (ff, 1.98 V, 85 C) | ff, 1.62 V, 85 C (outside CI) |
+|---|---|---|---|---|
+| idd_ua | 0.013 | 0.012 | 0.037 | 0.028 |
+| idd_vdd_ua | 0.013 | 0.012 | 0.037 | 0.027 |
+| idd_vcm_ua | 0.0002 | 0.0002 | 0.0007 | 0.0007 |
+| vdda_v | 0.98 | 1.13 | 0.92 | 0.87 |
+| output nfet current, each of six | 0.00001 nA | 0.00000001 nA | 0.0012 nA | 0.0012 nA |
 
-The pd_current row is held at fast only. There the power-down current misses the 1 uA limit by two orders of magnitude, nearly all of it from the vcm pin. The output-stage gate clamps work (every output nfet carries about 1 pA). The current flows through the CMFB of each integrator, about 31 uA each at fast: its inverter input (virtual) is parked at VCM, which turns its lvt nfet on, while its output (drive) is also parked at VCM, so the nfet pulls current from the vcm pin through the park switch, as the failure note on the CMFB park switches explains.
-
-![Wake-up at tt](wakeup_tt.png)
-
-The plot is the tt wakeup run above: the four sequencer outputs, and the differential output sampled at each falling edge of valid with its 1% band.
+The crossing at 1.62 V is `signoff sim signoff/funnelfilter.toml powerdown --corner fast --at vdd=1.62`. The
+output-stage gate clamps hold every output nfet off, and the CMFB inverter's output is left unparked, so no path
+from the vcm pin remains (failure note "Power-down current through the CMFB park switches").
