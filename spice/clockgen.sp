@@ -29,8 +29,8 @@ xrise1p rise1_n rise1_p vdd vss clockgen_inv wn=0.5 wp=1.25 $ one NAND input
 xrise2p rise2_n rise2_p vdd vss clockgen_inv wn=0.5 wp=1.25 $ one NAND input
 xearly1n rise1_p fall1_n early1_n vdd vss clockgen_nand wn=1 wp=1.25 $ an inverter and two NANDs
 xearly2n rise2_p fall2_n early2_n vdd vss clockgen_nand wn=1 wp=1.25 $ an inverter and two NANDs
-xearly1 early1_n early1 vdd vss clockgen_inv wn=1 wp=2.5 $ the lead delay
-xearly2 early2_n early2 vdd vss clockgen_inv wn=1 wp=2.5 $ the lead delay
+xearly1 early1_n early1 vdd vss clockgen_inv wn=1 wp=2.5 $ drives the early-phase advance delay
+xearly2 early2_n early2 vdd vss clockgen_inv wn=1 wp=2.5 $ drives the early-phase advance delay
 
 * EARLY LEAD
 * The p side waits for a short delay after the early phase falls. The early side passes an equal NAND.

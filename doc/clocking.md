@@ -22,7 +22,7 @@ The circuit has five parts:
 - cmfb_on and clk_on each pass a latch for each half of the clock. A latch is open only while its half-clock and its phase are both low, so an enable that rises at any time starts with the next whole phase. The latch is reset by its own input, so a falling enable stops its phases at once. This only happens at power-down, when the clamps hold every node.
 - Each line has a driver of three stages for the phase and two for its complement.
 
-The gap, the lead and the window are all differences between poly-MIM delays. The window is the 10 ns half period less the long delay plus the short one. The high time is the window plus the lead, and the gap is the rest of the half period. At ss, 1.62 V, -40 C the sensing inverters add about 0.3 ns to the long delay, and part of that is cancelled by the same inverter on the short delay. The lvt nfet keeps some overdrive at the trip point there. An ordinary inverter on a falling node added 0.9 ns (failure note "Clock generator: window 7.9 ns at the slow corner").
+The gap, the early-phase advance and the window are all differences between poly-MIM delays. The window is the 10 ns half period less the long delay plus the short one. The high time is the window plus that advance, and the gap is the rest of the half period. At ss, 1.62 V, -40 C the sensing inverters add about 0.3 ns to the long delay, and part of that is cancelled by the same inverter on the short delay. The lvt nfet keeps some overdrive at the trip point there. An ordinary inverter on a falling node added 0.9 ns (failure note "Clock generator: window 7.9 ns at the slow corner").
 
 ### Sizes that matter
 
