@@ -156,6 +156,15 @@ def settled_from(times, samples, band, final=None):
     return index
 
 
+def settled_or_end(times, samples, band, end, bench):
+    """Time from which the samples stay within band of the last one; an output still moving reads the end of the run."""
+    try:
+        return times[settled_from(times, samples, band)]
+    except MeasureError as error:
+        print(f"{bench}: not settled within the run ({error})", file=sys.stderr)
+        return end
+
+
 def tone(times, samples, frequency):
     """Complex amplitude of one tone, by a DFT at the true sampling instants."""
     return 2 * np.mean(samples * np.exp(-2j * np.pi * frequency * times))
@@ -280,15 +289,10 @@ def startup(folder):
         raise MeasureError("too few sampling edges after release")
     if time[-1] - release < STARTUP_RUN:
         raise MeasureError(f"the run ends {(time[-1] - release) * 1e9:.0f} ns after release, too short to judge start-up")
-    figures = {"cf_mv": worst_high({"p": abs(charge[0]), "n": abs(charge[1])})[1] * 1e3}
-    # an output that has not settled by the end of the run reads the whole run after release
-    try:
-        index = settled_from(samples, np.vstack([at(time, outp, samples), at(time, outn, samples)]), STARTUP_BAND)
-        figures["startup_ns"] = (samples[index] - release) * 1e9
-    except MeasureError as error:
-        print(f"startup: not settled within the run ({error})", file=sys.stderr)
-        figures["startup_ns"] = (time[-1] - release) * 1e9
-    return figures
+    settled = settled_or_end(samples, np.vstack([at(time, outp, samples), at(time, outn, samples)]), STARTUP_BAND,
+                             time[-1], "startup")
+    return {"cf_mv": worst_high({"p": abs(charge[0]), "n": abs(charge[1])})[1] * 1e3,
+            "startup_ns": (settled - release) * 1e9}
 
 
 def wakeup(folder):
@@ -304,15 +308,10 @@ def wakeup(folder):
     samples = edges(time, vector(raw, "valid"), "fall") - BEFORE_EDGE
     samples = samples[samples > enable]
     output = at(time, vector(raw, "loadp") - vector(raw, "loadn"), samples)
-    final = output[-1]
-    # an output that has not settled by the end of the run reads as settling at the end
-    try:
-        settled = samples[settled_from(samples, output, WAKE_BAND * abs(final))]
-    except MeasureError as error:
-        print(f"wakeup: not settled within the run ({error})", file=sys.stderr)
-        settled = time[-1]
     if time[-1] - enable < WAKE_RUN:
         raise MeasureError(f"the run ends {(time[-1] - enable) * 1e6:.2f} us after en, too short to judge wake-up")
+    final = output[-1]
+    settled = settled_or_end(samples, output, WAKE_BAND * abs(final), time[-1], "wakeup")
     figures = {"wake_us": (later(settled, ready) - enable) * 1e6, "settle_us": (settled - enable) * 1e6,
                "ready_us": (ready - enable) * 1e6, "ready_margin_ns": (ready - settled) * 1e9,
                "final_mv": final * 1e3}
