@@ -30,8 +30,10 @@ xampn sumn outn cmc frozen frozenb vdda vdd vss ringamp
 xcmfb outp outn vcm cmc ca cab cs csb hold holdb vdda vdd vss cmfb
 
 * INTEGRATING CAPACITORS
-xcfp sump outp sky130_fd_pr__cap_mim_m3_1 w=20.95 l=20.95 $ CF = 0.890 pF
-xcfn sumn outn sky130_fd_pr__cap_mim_m3_1 w=20.95 l=20.95 $ CF = 0.890 pF
+* CF, CD and the branch are built from one array of 3.06 um units in the layout (20.7 fF each at typical), so
+* their ratios hold at every corner. mf gives the m copies the mismatch of the whole array, not of one unit.
+xcfp sump outp sky130_fd_pr__cap_mim_m3_1 w=3.06 l=3.06 m=43 mf=43 $ CF = 0.891 pF
+xcfn sumn outn sky130_fd_pr__cap_mim_m3_1 w=3.06 l=3.06 m=43 mf=43 $ CF = 0.891 pF
 
 * AMPLIFIER LOADS
 xcxp sump vss sky130_fd_pr__cap_mim_m3_1 w=17.17 l=17.17 $ summing-node capacitor; lowers the loop gain of the hold with the clocks stopped
@@ -41,12 +43,12 @@ xcoutn outn vss sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24 $ output capacitor; k
 
 * DAMPING
 * CD sits across CF while the integrator amplifies and is emptied to VCM while it samples.
-xcdp damplp damprp sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03 $ CD = 0.250 pF
+xcdp damplp damprp sky130_fd_pr__cap_mim_m3_1 w=3.06 l=3.06 m=12 mf=12 $ CD = 0.249 pF
 xdampsp damplp sump pae vss nswitch w=4 $ about 1 kohm, 0.25 ns with CD
 xdampop damprp outp pa pab vdd vss tgate
 xdamplp damplp vcm ps vss nswitch
 xdamprp damprp vcm ps vss nswitch
-xcdn dampln damprn sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03 $ CD = 0.250 pF
+xcdn dampln damprn sky130_fd_pr__cap_mim_m3_1 w=3.06 l=3.06 m=12 mf=12 $ CD = 0.249 pF
 xdampsn dampln sumn pae vss nswitch w=4 $ about 1 kohm, 0.25 ns with CD
 xdampon damprn outn pa pab vdd vss tgate
 xdampln dampln vcm ps vss nswitch
@@ -55,11 +57,11 @@ xdamprn damprn vcm ps vss nswitch
 * BRANCH FROM V2
 * Sampled against VCM on the right plate, then transferred with both left plates shorted, so the branch
 * carries the differential charge and no common-mode charge from the source or the trip point.
-xb2p b2lp b2rp sky130_fd_pr__cap_mim_m3_1 w=11.91 l=11.91 $ 0.291 pF
+xb2p b2lp b2rp sky130_fd_pr__cap_mim_m3_1 w=3.06 l=3.06 m=14 mf=14 $ 0.290 pF
 xsampleb2p v2p b2lp ps psb vdd vss tgate
 xbottomb2p b2rp vcm pse vss nswitch
 xtransferb2p b2rp sump pae vss nswitch w=4 $ about 1 kohm, 0.3 to 0.5 ns with the branch
-xb2n b2ln b2rn sky130_fd_pr__cap_mim_m3_1 w=11.91 l=11.91 $ 0.291 pF
+xb2n b2ln b2rn sky130_fd_pr__cap_mim_m3_1 w=3.06 l=3.06 m=14 mf=14 $ 0.290 pF
 xsampleb2n v2n b2ln ps psb vdd vss tgate
 xbottomb2n b2rn vcm pse vss nswitch
 xtransferb2n b2rn sumn pae vss nswitch w=4 $ about 1 kohm, 0.3 to 0.5 ns with the branch
