@@ -1,8 +1,9 @@
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
+PYTHON_EXE ?= $(PYTHON)
 CORNER ?= tt
 
-.PHONY: all sequencer coefficients test pytest signoff clean
+.PHONY: all sequencer coefficients layout layout-png test pytest signoff clean
 
 all: sequencer
 	signoff sim signoff/funnelfilter.toml response --corner $(CORNER)
@@ -13,6 +14,19 @@ sequencer: build/wake_sequencer.sp
 build/wake_sequencer.sp: rtl/wake_sequencer.sv flow/synth.ys flow/map_cells.tcl
 	mkdir -p build
 	TMPDIR=/tmp yosys -q -s flow/synth.ys
+
+# LAYOUT
+# The GDS is never committed; the picture in doc/ is, and is remade after a change of the layout.
+layout: build/integrator_out.gds
+
+build/integrator_out.gds: layout/integrator_out.py
+	mkdir -p build
+	$(PYTHON_EXE) layout/integrator_out.py $@
+
+layout-png: doc/integrator_out_layout.png
+
+doc/integrator_out_layout.png: layout/plot_layout.py build/integrator_out.gds
+	$(PYTHON_EXE) layout/plot_layout.py build/integrator_out.gds $@
 
 # MODEL
 coefficients: model/coefficients.txt
@@ -26,7 +40,7 @@ test: pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: sequencer
+signoff: sequencer layout
 	@status=0; for config in $(SIGNOFF_CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 clean:

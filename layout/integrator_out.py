@@ -1,0 +1,947 @@
+import argparse
+import statistics
+
+import klayout.db as db
+
+# SCHEMATIC
+# Each table copies one subcircuit of spice/ in its own order. A size changed there is a number changed here.
+# MOSFET: name, model, drain, gate, source, bulk, w, l
+# resistor: name, "res_high_po", end, end, bulk, w, l
+# capacitor: name, "cap_mim_m3_1", top plate, bottom plate, w, l, units
+# instance: name, subcircuit, nets in port order, parameters
+
+NSWITCH = (["a", "b", "g", "vss"], {"w": 2}, [
+    ("xswitch", "nfet_01v8_lvt", "a", "g", "b", "vss", "w", 0.15),
+])
+
+TGATE = (["a", "b", "g", "gb", "vdd", "vss"], {"wn": 2, "wp": 4}, [
+    ("xn", "nfet_01v8_lvt", "a", "g", "b", "vss", "wn", 0.15),
+    ("xp", "pfet_01v8", "a", "gb", "b", "vdd", "wp", 0.2),
+])
+
+RINGAMP = (["in", "out", "cmc", "hold", "holdb", "vdda", "vdd", "vss"], {"deadl": 3}, [
+    ("xin1", "nfet_01v8_lvt", "a1", "in", "vss", "vss", 2, 0.5),
+    ("xip1", "pfet_01v8", "a1", "in", "vdda", "vdd", 2, 0.15),
+    ("xcn1", "nfet_01v8_lvt", "a1", "cmc", "vss", "vss", 0.42, 0.5),
+    ("xcp1", "pfet_01v8", "a1", "cmc", "vdda", "vdd", 2, 0.15),
+    ("xin2", "nfet_01v8_lvt", "lower", "a1", "vss", "vss", 1, 0.15),
+    ("xip2", "pfet_01v8", "upper", "a1", "vdda", "vdd", 2, 0.15),
+    ("xdead", "res_high_po", "upper", "lower", "vss", 0.35, "deadl"),
+    ("xgatep", "tgate", ["upper", "pgate", "holdb", "hold", "vdd", "vss"], {"wn": 1, "wp": 2}),
+    ("xgaten", "tgate", ["lower", "ngate", "holdb", "hold", "vdd", "vss"], {"wn": 1, "wp": 2}),
+    ("xclampp", "pfet_01v8", "pgate", "holdb", "vdd", "vdd", 0.42, 0.2),
+    ("xclampn", "nfet_01v8", "ngate", "hold", "vss", "vss", 0.42, 0.15),
+    ("xon", "nfet_01v8", "out", "ngate", "vss", "vss", 0.8, 0.18),
+    ("xop", "pfet_01v8", "out", "pgate", "vdda", "vdd", 3, 0.3),
+])
+
+CMFB = (["outp", "outn", "vcm", "cmc", "pa", "pab", "ps", "psb", "hold", "holdb", "vdda", "vdd", "vss"], {}, [
+    ("xlate1p", "pfet_01v8", "paln", "pa", "vdd", "vdd", 0.42, 0.2),
+    ("xlate1n", "nfet_01v8", "paln", "pa", "vss", "vss", 0.42, 0.15),
+    ("xlatec", "cap_mim_m3_1", "paln", "vss", 2.09, 2.09, 1),
+    ("xlate2p", "pfet_01v8", "palate", "paln", "vdd", "vdd", 0.84, 0.2),
+    ("xlate2n", "nfet_01v8", "palate", "paln", "vss", "vss", 0.42, 0.15),
+    ("xsensep", "tgate", ["outp", "sensep", "palate", "paln", "vdd", "vss"], {"wn": 1, "wp": 2}),
+    ("xsensen", "tgate", ["outn", "sensen", "palate", "paln", "vdd", "vss"], {"wn": 1, "wp": 2}),
+    ("xrefp", "nswitch", ["sensep", "vcm", "ps", "vss"], {"w": 1}),
+    ("xrefn", "nswitch", ["sensen", "vcm", "ps", "vss"], {"w": 1}),
+    ("xcsp", "cap_mim_m3_1", "sensep", "virtual", 6.92, 6.92, 1),
+    ("xcsn", "cap_mim_m3_1", "sensen", "virtual", 6.92, 6.92, 1),
+    ("xan", "nfet_01v8_lvt", "drive", "virtual", "vss", "vss", 2, 2),
+    ("xap", "pfet_01v8", "drive", "virtual", "vdda", "vdd", 6, 0.5),
+    ("xzero", "tgate", ["virtual", "drive", "pa", "pab", "vdd", "vss"], {"wn": 0.42, "wp": 0.84}),
+    ("xci", "cap_mim_m3_1", "cmc", "plate", 9.85, 9.85, 1),
+    ("xclose", "tgate", ["plate", "virtual", "ps", "psb", "vdd", "vss"], {"wn": 0.42, "wp": 0.84}),
+    ("xrefresh", "tgate", ["drive", "cmc", "ps", "psb", "vdd", "vss"], {"wn": 0.42, "wp": 0.84}),
+    ("xch", "cap_mim_m3_1", "cmc", "vss", 9.85, 9.85, 1),
+    ("xparkc", "nswitch", ["cmc", "vcm", "hold", "vss"], {"w": 1}),
+    ("xparkg", "nswitch", ["virtual", "vcm", "hold", "vss"], {"w": 0.42}),
+    ("xparkl", "nswitch", ["plate", "vcm", "hold", "vss"], {"w": 0.42}),
+    ("xparkp", "nswitch", ["sensep", "vcm", "hold", "vss"], {"w": 0.42}),
+    ("xparkn", "nswitch", ["sensen", "vcm", "hold", "vss"], {"w": 0.42}),
+])
+
+UNIT = 3.06  # cap_mim_m3_1 unit of the capacitor array, 20.7 fF at typical
+
+INTEGRATOR_OUT = (["v2p", "v2n", "outp", "outn", "vcm", "pa", "pab", "pae", "paeb", "ps", "psb", "pse", "pseb",
+                   "ca", "cab", "cs", "csb", "hold", "holdb", "vdda", "vdd", "vss"], {}, [
+    ("xrecentp", "pfet_01v8", "recent", "psb", "vdd", "vdd", 0.42, 0.2),
+    ("xrecentn1", "nfet_01v8", "recent", "vdd", "leak", "vss", 0.42, 10),
+    ("xrecentn2", "nfet_01v8", "leak", "vdd", "vss", "vss", 0.42, 10),
+    ("xrecentc", "cap_mim_m3_1", "recent", "vss", 12.10, 12.10, 1),
+    ("xstoppedp", "pfet_01v8", "stopped", "recent", "vdd", "vdd", 0.42, 0.2),
+    ("xstoppedn", "nfet_01v8", "stopped", "recent", "vss", "vss", 0.42, 0.15),
+    ("xidlep1", "pfet_01v8", "idlemid", "pae", "vdd", "vdd", 0.84, 0.2),
+    ("xidlep2", "pfet_01v8", "idle", "stopped", "idlemid", "vdd", 0.84, 0.2),
+    ("xidlen1", "nfet_01v8", "idle", "pae", "vss", "vss", 0.42, 0.15),
+    ("xidlen2", "nfet_01v8", "idle", "stopped", "vss", "vss", 0.42, 0.15),
+    ("xfreezep1", "pfet_01v8", "freezemid", "idle", "vdd", "vdd", 1, 0.2),
+    ("xfreezep2", "pfet_01v8", "frozenb", "hold", "freezemid", "vdd", 1, 0.2),
+    ("xfreezen1", "nfet_01v8", "frozenb", "idle", "vss", "vss", 0.42, 0.15),
+    ("xfreezen2", "nfet_01v8", "frozenb", "hold", "vss", "vss", 0.42, 0.15),
+    ("xfrozenp", "pfet_01v8", "frozen", "frozenb", "vdd", "vdd", 1, 0.2),
+    ("xfrozenn", "nfet_01v8", "frozen", "frozenb", "vss", "vss", 0.42, 0.15),
+    ("xampp", "ringamp", ["sump", "outp", "cmc", "frozen", "frozenb", "vdda", "vdd", "vss"], {}),
+    ("xampn", "ringamp", ["sumn", "outn", "cmc", "frozen", "frozenb", "vdda", "vdd", "vss"], {}),
+    ("xcmfb", "cmfb", ["outp", "outn", "vcm", "cmc", "ca", "cab", "cs", "csb", "hold", "holdb", "vdda", "vdd",
+                       "vss"], {}),
+    ("xcfp", "cap_mim_m3_1", "sump", "outp", UNIT, UNIT, 43),
+    ("xcfn", "cap_mim_m3_1", "sumn", "outn", UNIT, UNIT, 43),
+    ("xcxp", "cap_mim_m3_1", "sump", "vss", 17.17, 17.17, 1),
+    ("xcoutp", "cap_mim_m3_1", "outp", "vss", 27.24, 27.24, 1),
+    ("xcxn", "cap_mim_m3_1", "sumn", "vss", 17.17, 17.17, 1),
+    ("xcoutn", "cap_mim_m3_1", "outn", "vss", 27.24, 27.24, 1),
+    ("xcdp", "cap_mim_m3_1", "damplp", "damprp", UNIT, UNIT, 12),
+    ("xdampsp", "nswitch", ["damplp", "sump", "pae", "vss"], {"w": 4}),
+    ("xdampop", "tgate", ["damprp", "outp", "pa", "pab", "vdd", "vss"], {}),
+    ("xdamplp", "nswitch", ["damplp", "vcm", "ps", "vss"], {}),
+    ("xdamprp", "nswitch", ["damprp", "vcm", "ps", "vss"], {}),
+    ("xcdn", "cap_mim_m3_1", "dampln", "damprn", UNIT, UNIT, 12),
+    ("xdampsn", "nswitch", ["dampln", "sumn", "pae", "vss"], {"w": 4}),
+    ("xdampon", "tgate", ["damprn", "outn", "pa", "pab", "vdd", "vss"], {}),
+    ("xdampln", "nswitch", ["dampln", "vcm", "ps", "vss"], {}),
+    ("xdamprn", "nswitch", ["damprn", "vcm", "ps", "vss"], {}),
+    ("xb2p", "cap_mim_m3_1", "b2lp", "b2rp", UNIT, UNIT, 14),
+    ("xsampleb2p", "tgate", ["v2p", "b2lp", "ps", "psb", "vdd", "vss"], {}),
+    ("xbottomb2p", "nswitch", ["b2rp", "vcm", "pse", "vss"], {}),
+    ("xtransferb2p", "nswitch", ["b2rp", "sump", "pae", "vss"], {"w": 4}),
+    ("xb2n", "cap_mim_m3_1", "b2ln", "b2rn", UNIT, UNIT, 14),
+    ("xsampleb2n", "tgate", ["v2n", "b2ln", "ps", "psb", "vdd", "vss"], {}),
+    ("xbottomb2n", "nswitch", ["b2rn", "vcm", "pse", "vss"], {}),
+    ("xtransferb2n", "nswitch", ["b2rn", "sumn", "pae", "vss"], {"w": 4}),
+    ("xshortb2", "tgate", ["b2lp", "b2ln", "pa", "pab", "vdd", "vss"], {}),
+    ("xparksump", "nswitch", ["sump", "vcm", "hold", "vss"], {"w": 1}),
+    ("xparksumn", "nswitch", ["sumn", "vcm", "hold", "vss"], {"w": 1}),
+    ("xparkoutp", "nswitch", ["outp", "vcm", "hold", "vss"], {"w": 1}),
+    ("xparkoutn", "nswitch", ["outn", "vcm", "hold", "vss"], {"w": 1}),
+    ("xparkdamplp", "nswitch", ["damplp", "vcm", "hold", "vss"], {"w": 1}),
+    ("xparkdampln", "nswitch", ["dampln", "vcm", "hold", "vss"], {"w": 1}),
+    ("xparkdamprp", "nswitch", ["damprp", "vcm", "hold", "vss"], {"w": 1}),
+    ("xparkdamprn", "nswitch", ["damprn", "vcm", "hold", "vss"], {"w": 1}),
+    ("xparkb2lp", "nswitch", ["b2lp", "vcm", "hold", "vss"], {"w": 1}),
+    ("xparkb2ln", "nswitch", ["b2ln", "vcm", "hold", "vss"], {"w": 1}),
+    ("xparkb2rp", "nswitch", ["b2rp", "vcm", "hold", "vss"], {"w": 1}),
+    ("xparkb2rn", "nswitch", ["b2rn", "vcm", "hold", "vss"], {"w": 1}),
+])
+
+SUBCIRCUITS = {"nswitch": NSWITCH, "tgate": TGATE, "ringamp": RINGAMP, "cmfb": CMFB}
+
+# PLACEMENT
+# Rows of transistors from the bottom (next to the capacitors) up, each with its terminals facing a channel of
+# metal2 tracks above ("up") or below ("down"), or facing down into the channel of the "up" row below it
+# ("shares"), where the two rows of the ring amplifiers meet on one set of tracks. An "up" row and a "down" row
+# above it face each other, so their common nets stay within two neighbouring channels. A pair is drawn mirrored about
+# the axis, the first device to the left, listed from the axis outward, and a number is an empty gap (um) that
+# lines a row up with the one it faces. Single devices sit in the middle.
+ROWS = [
+    ("n", "down",
+     [("xtransferb2p.xswitch", "xtransferb2n.xswitch"), ("xdampsp.xswitch", "xdampsn.xswitch"),
+      ("xparksump.xswitch", "xparksumn.xswitch"), ("xparkb2rp.xswitch", "xparkb2rn.xswitch"),
+      ("xbottomb2p.xswitch", "xbottomb2n.xswitch"), ("xparkdamplp.xswitch", "xparkdampln.xswitch"),
+      ("xdamplp.xswitch", "xdampln.xswitch"), ("xdamprp.xswitch", "xdamprn.xswitch"),
+      ("xparkdamprp.xswitch", "xparkdamprn.xswitch"), ("xdampop.xn", "xdampon.xn"),
+      ("xparkoutp.xswitch", "xparkoutn.xswitch"), ("xparkb2lp.xswitch", "xparkb2ln.xswitch"),
+      ("xsampleb2p.xn", "xsampleb2n.xn")],
+     ["xshortb2.xn"]),
+    ("n", "up",
+     [("xampp.xdead", "xampn.xdead"), ("xampp.xin2", "xampn.xin2"), ("xampp.xin1", "xampn.xin1"),
+      ("xampp.xcn1", "xampn.xcn1"), ("xampp.xgatep.xn", "xampn.xgatep.xn"),
+      ("xampp.xgaten.xn", "xampn.xgaten.xn"), ("xampp.xclampn", "xampn.xclampn"), ("xampp.xon", "xampn.xon")],
+     []),
+    ("p", "shares",
+     [6.6, ("xampp.xip2", "xampn.xip2"), ("xampp.xip1", "xampn.xip1"), ("xampp.xcp1", "xampn.xcp1"),
+      ("xampp.xgatep.xp", "xampn.xgatep.xp"), ("xampp.xgaten.xp", "xampn.xgaten.xp"),
+      ("xampp.xclampp", "xampn.xclampp"), ("xampp.xop", "xampn.xop")],
+     []),
+    ("p", "up",
+     [("xcmfb.xsensep.xp", "xcmfb.xsensen.xp"), ("xsampleb2p.xp", "xsampleb2n.xp"), ("xdampop.xp", "xdampon.xp")],
+     ["xrecentp", "xstoppedp", "xidlep1", "xidlep2", "xfreezep1", "xfreezep2", "xfrozenp", "xcmfb.xlate1p",
+      "xcmfb.xlate2p", "xcmfb.xzero.xp", "xcmfb.xap", "xcmfb.xclose.xp", "xcmfb.xrefresh.xp", "xshortb2.xp"]),
+    ("n", "down",
+     [("xcmfb.xsensep.xn", "xcmfb.xsensen.xn"), ("xcmfb.xrefp.xswitch", "xcmfb.xrefn.xswitch"),
+      ("xcmfb.xparkp.xswitch", "xcmfb.xparkn.xswitch")],
+     ["xrecentn1", "xstoppedn", "xidlen1", "xidlen2", "xfreezen1", "xfreezen2", "xfrozenn", "xcmfb.xlate1n",
+      "xcmfb.xlate2n", "xcmfb.xzero.xn", "xcmfb.xan", "xcmfb.xclose.xn", "xcmfb.xrefresh.xn",
+      "xcmfb.xparkc.xswitch", "xcmfb.xparkg.xswitch", "xcmfb.xparkl.xswitch", "xrecentn2"]),
+]
+
+# Capacitor array: columns from the axis outward, mirrored on the right with p and n exchanged. Each column holds
+# one kind, its p units reached from the channel on its left and its n units from the channel on its right.
+# Rows run upward; D is an inner dummy. The full columns of odd height alternate which half has the extra unit.
+ARRAY = [
+    ("xcfp", "xcfn", "pnpnpnp"), ("xb2p", "xb2n", "pnpnpnp"), ("xcfp", "xcfn", "pnnDppn"),
+    ("xcdp", "xcdn", "pnnDppn"), ("xcfp", "xcfn", "pnnDppn"), ("xcfp", "xcfn", "pnnDppn"),
+    ("xb2p", "xb2n", "npnpnpn"), ("xcfp", "xcfn", "pnnDppn"), ("xcdp", "xcdn", "pnnDppn"),
+    ("xcfp", "xcfn", "pnnDppn"), ("xcfp", "xcfn", "pnnDppn"),
+]
+
+# Single capacitors beside the transistors, from the bus region up: mirrored pairs, then the left and right rest.
+SIDE_PAIRS = [("xcxp", "xcxn"), ("xcoutp", "xcoutn"), ("xcmfb.xcsp", "xcmfb.xcsn")]
+SIDE_LEFT = ["xrecentc", "xcmfb.xlatec"]
+SIDE_RIGHT = ["xcmfb.xci", "xcmfb.xch"]
+
+# Nets labelled inside the cell so that benches can probe them.
+PROBED = ["sump", "sumn"]
+
+# LAYERS
+LAYERS = {
+    "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44), "li": (67, 20),
+    "mcon": (67, 44), "m1": (68, 20), "via1": (68, 44), "m2": (69, 20), "via2": (69, 44), "m3": (70, 20),
+    "via3": (70, 44), "m4": (71, 20), "capm": (89, 44), "nsdm": (93, 44), "psdm": (94, 20), "lvtn": (125, 44),
+    "npc": (95, 20), "rpm": (86, 20), "polyres": (66, 13), "m3label": (70, 5), "m4label": (71, 5),
+    "m4pin": (71, 16),
+}
+
+# RULES (um)
+SD = 0.29          # source and drain length, as ad = as = 0.29 w in the schematics
+STUB = 0.26        # metal1 from a terminal up to its track
+TRACK = 0.3        # metal2 track width
+TRACK_PITCH = 0.5
+RISER = 0.4        # metal4 riser width
+RISER_PITCH = 0.8
+BUS = 0.4          # metal3 bus width
+BUS_PITCH = 0.7
+CAPM_TO_M3 = 1.4   # capm to any metal3 of another plate (Magic 1.34, KLayout 1.2 between bottom plates)
+CHANNEL = 3.0      # gap between unit columns: two metal4 tracks, two metal2 tracks and a shield
+ROW_GAP = 1.6      # gap between unit rows, so that a plate is 1.34 from the next capm
+POWER = {"vdd", "vss", "vdda"}
+
+
+def snap(value):
+    return round(value / 0.005) * 0.005
+
+
+# NETLIST
+
+def flatten(subcircuit, nets, prefix, parameters, devices):
+    ports, defaults, elements = subcircuit
+    values = dict(defaults, **parameters)
+    local = dict(zip(ports, nets))
+
+    def net(name):
+        return local.get(name, prefix + name)
+
+    def value(item):
+        return values[item] if isinstance(item, str) else item
+
+    for element in elements:
+        name = prefix + element[0]
+        model = element[1]
+        if model in SUBCIRCUITS:
+            flatten(SUBCIRCUITS[model], [net(n) for n in element[2]], name + ".", element[3], devices)
+        elif model == "cap_mim_m3_1":
+            devices[name] = dict(model=model, top=net(element[2]), bottom=net(element[3]), w=element[4],
+                                 l=element[5], units=element[6])
+        elif model == "res_high_po":
+            devices[name] = dict(model=model, a=net(element[2]), b=net(element[3]), w=element[5],
+                                 l=value(element[6]))
+        else:
+            devices[name] = dict(model=model, d=net(element[2]), g=net(element[3]), s=net(element[4]),
+                                 w=value(element[6]), l=value(element[7]))
+    return devices
+
+
+class Drawing:
+    def __init__(self):
+        self.layout = db.Layout()
+        self.layout.dbu = 0.001
+        self.top = self.layout.create_cell("integrator_out")
+        self.regions = {name: db.Region() for name in LAYERS}
+        self.texts = []
+
+    def box(self, layer, x1, y1, x2, y2):
+        if x1 > x2:
+            x1, x2 = x2, x1
+        if y1 > y2:
+            y1, y2 = y2, y1
+        self.regions[layer].insert(db.Box(round(snap(x1) * 1000), round(snap(y1) * 1000),
+                                          round(snap(x2) * 1000), round(snap(y2) * 1000)))
+
+    def square(self, layer, x, y, size):
+        self.box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+    def label(self, layer, text, x, y):
+        self.texts.append((layer, text, x, y))
+
+    def write(self, path):
+        for name, region in self.regions.items():
+            layer = self.layout.layer(*LAYERS[name])
+            self.top.shapes(layer).insert(region.merged())
+        for layer, text, x, y in self.texts:
+            index = self.layout.layer(*LAYERS[layer])
+            self.top.shapes(index).insert(db.Text(text, round(snap(x) * 1000), round(snap(y) * 1000)))
+        self.layout.write(path)
+
+
+# DEVICES
+# Each device is drawn in its own frame with its diffusion (or resistor body) from y = 0 up. It returns its
+# shapes, its slot width along the row and its terminals, each a metal1 stub that starts at (x, y) and runs up.
+
+def mosfet(device):
+    w, l = device["w"], device["l"]
+    ptype = device["model"].startswith("pfet")
+    length = 2 * SD + l
+    shapes = [("diff", 0, 0, length, w)]
+
+    # SOURCE AND DRAIN
+    count = int((w - 0.12 - 0.17) / 0.34 + 1e-9) + 1
+    first = (w - (2 * count - 1) * 0.17) / 2
+    strip = (first - 0.085, first + (2 * count - 1) * 0.17 + 0.085)
+    vias = int((strip[1] - strip[0] - 0.17) / 0.36 + 1e-9) + 1
+    via_first = (strip[0] + strip[1]) / 2 - (vias - 1) * 0.18
+    pins = []
+    for terminal, x in (("s", 0.145), ("d", length - 0.145)):
+        for index in range(count):
+            y = first + 0.34 * index
+            shapes.append(("licon", x - 0.085, y, x + 0.085, y + 0.17))
+        shapes.append(("li", x - 0.085, strip[0], x + 0.085, strip[1]))
+        for index in range(vias):
+            y = via_first + 0.36 * index
+            shapes.append(("mcon", x - 0.085, y - 0.085, x + 0.085, y + 0.085))
+        pins.append((device[terminal], x, min(strip[0], via_first - 0.145), max(strip[1], via_first + (vias - 1) * 0.36 + 0.145)))
+
+    # GATE
+    # The gate is contacted below the diffusion and taken out beside the source, so that all three terminals
+    # leave on metal1 and the gate stub runs next to the source, not the drain, which would add Miller
+    # capacitance along its whole length.
+    centre = SD + l / 2
+    gate = -0.255
+    shapes += [
+        ("poly", SD, -0.2, SD + l, w + 0.13),
+        ("poly", min(SD, centre - 0.135), -0.53, max(SD + l, centre + 0.135), -0.2),
+        ("licon", centre - 0.085, -0.45, centre + 0.085, -0.28),
+        ("npc", min(SD, centre - 0.185), -0.55, max(SD + l, centre + 0.185), -0.18),
+        ("li", gate - 0.085, -0.45, centre + 0.165, -0.28),
+        ("mcon", gate - 0.085, -0.45, gate + 0.085, -0.28),
+    ]
+    pins.append((device["g"], gate, -0.51, None))
+    shift = 0.4
+    return dict(shapes=[(layer, x1 + shift, y1, x2 + shift, y2) for layer, x1, y1, x2, y2 in shapes],
+                pins=[(net, x + shift, y, top) for net, x, y, top in pins], width=length + 0.97, height=w,
+                diffusion=(shift, shift + length),
+                group="lvt" if device["model"].endswith("lvt") else ("p" if ptype else "n"))
+
+
+def resistor(device):
+    head = 2.08
+    body = device["l"]
+    length = body + 2 * head
+    shapes = [
+        ("poly", 0, 0, length, 0.35), ("polyres", head, 0, head + body, 0.35),
+        ("psdm", -0.11, -0.11, length + 0.11, 0.46), ("npc", -0.095, -0.095, length + 0.095, 0.445),
+        ("rpm", -0.2, -0.46, length + 0.2, 0.81),
+    ]
+    pins = []
+    for terminal, start in (("a", 0), ("b", length - head)):
+        shapes += [
+            ("licon", start + (0.08 if terminal == "a" else 0), 0.08,
+             start + (head if terminal == "a" else head - 0.08), 0.27),
+            ("li", start + (0 if terminal == "a" else -0.08), 0, start + head + (0.08 if terminal == "a" else 0),
+             0.35),
+            ("m1", start + (0.03 if terminal == "a" else -0.055), 0.05,
+             start + head + (0.055 if terminal == "a" else -0.03), 0.30),
+        ]
+        for index in range(6):
+            x = 0.185 + 0.36 * index if terminal == "a" else length - 0.185 - 0.36 * index
+            shapes.append(("mcon", x - 0.085, 0.09, x + 0.085, 0.26))
+        pins.append((device[terminal], start + head / 2, 0.05, None))
+    return dict(shapes=[(layer, x1 + 0.8, y1, x2 + 0.8, y2) for layer, x1, y1, x2, y2 in shapes],
+                pins=[(net, x + 0.8, y, top) for net, x, y, top in pins], width=length + 1.6, height=0.81,
+                diffusion=None,
+                group="res")
+
+
+def draw_device(device):
+    return resistor(device) if device["model"] == "res_high_po" else mosfet(device)
+
+
+# TRANSISTOR ROWS
+
+def place_rows(devices):
+    rows = []
+    for kind, direction, pairs, centre in ROWS:
+        placed = []
+        width = 0
+        previous = None
+        drawings = []
+        for name in centre:
+            drawing = draw_device(devices[name])
+            if previous and previous != drawing["group"]:
+                width += 0.4
+            drawings.append((name, width, drawing))
+            width += drawing["width"]
+            previous = drawing["group"]
+        start = -snap(width / 2) if centre else -0.6
+        for name, x, drawing in drawings:
+            placed.append((name, start + x, False, drawing))
+        edge = start
+        first = drawings[0][2]["group"] if drawings else None
+        for item in pairs:
+            if not isinstance(item, tuple):
+                edge = snap(edge - item)
+                continue
+            left, right = item
+            drawing = draw_device(devices[left])
+            mirror = draw_device(devices[right])
+            if drawing["shapes"] != mirror["shapes"]:
+                raise ValueError(f"{left} and {right} differ, so they cannot be mirrored")
+            gap = 0.4 if first and first != drawing["group"] else 0
+            edge = snap(edge - gap - drawing["width"])
+            placed.append((left, edge, False, drawing))
+            placed.append((right, edge, True, mirror))
+            first = drawing["group"]
+        rows.append(dict(kind=kind, sign=1 if direction == "up" else -1, shares=direction == "shares", placed=placed,
+                         height=max(drawing["height"] for _, _, _, drawing in placed)))
+    return rows
+
+
+def place(x0, mirrored, x):
+    return -(x0 + x) if mirrored else x0 + x
+
+
+def draw_rows(drawing, rows, bases, channels):
+    """Draws the rows, flipped where they face down, and returns every terminal as
+    (channel, net, x, y, direction of its stub)."""
+    pins = []
+    well = None
+    for row, base, channel in zip(rows, bases, channels):
+        sign = row["sign"]
+        tie = "vdd" if row["kind"] == "p" else "vss"
+        left, right = 1e9, -1e9
+        straps = []
+        for name, x0, mirrored, device in row["placed"]:
+            for layer, x1, y1, x2, y2 in device["shapes"]:
+                a, b = place(x0, mirrored, x1), place(x0, mirrored, x2)
+                drawing.box(layer, a, base + sign * y1, b, base + sign * y2)
+                left, right = min(left, a, b), max(right, a, b)
+            for net, x, y, top in device["pins"]:
+                if net == tie and top is not None:
+                    # A source on the ring's own net is strapped to the far side of the ring, which keeps its
+                    # stub out of the channel and away from the drain beside it.
+                    straps.append((place(x0, mirrored, x), base + sign * top))
+                else:
+                    end = base + sign * (y if top is None else top)
+                    pins.append((channel, net, place(x0, mirrored, x), base + sign * y, sign, end))
+
+        # IMPLANTS
+        # One implant (and one lvtn) spans each run of neighbouring devices that need it, so no gap between
+        # them is narrower than the 0.38 um the layers allow.
+        runs = []
+        for name, x0, mirrored, device in sorted(row["placed"], key=lambda item: place(item[1], item[2], 0)):
+            if device["diffusion"] is None:
+                runs.append(None)
+                continue
+            a, b = (place(x0, mirrored, x) for x in device["diffusion"])
+            runs.append((min(a, b), max(a, b), device["height"], device["group"]))
+        implant = "psdm" if row["kind"] == "p" else "nsdm"
+        for layer, margin, member in ((implant, 0.125, lambda group: True),
+                                      ("lvtn", 0.18, lambda group: group == "lvt")):
+            current = None
+            for run in runs + [None]:
+                if run and member(run[3]):
+                    current = run if current is None else (current[0], run[1], max(current[2], run[2]), "")
+                    continue
+                if current:
+                    drawing.box(layer, current[0] - margin, base - sign * margin, current[1] + margin,
+                                base + sign * (current[2] + margin))
+                current = None
+
+        # GUARD RING
+        # A ring of tap around every row ties the substrate (vss) or the n-well (vdd) and guards the row.
+        low, high = sorted((base - sign * 0.9, base + sign * (row["height"] + 0.5)))
+        inner = (left - 0.5, low, right + 0.5, high)
+        outer = (inner[0] - 0.41, inner[1] - 0.41, inner[2] + 0.41, inner[3] + 0.41)
+        tie = "vdd" if row["kind"] == "p" else "vss"
+        implant = "nsdm" if row["kind"] == "p" else "psdm"
+        for x1, y1, x2, y2 in ((outer[0], outer[1], outer[2], inner[1]), (outer[0], inner[3], outer[2], outer[3]),
+                               (outer[0], inner[1], inner[0], inner[3]), (inner[2], inner[1], outer[2], inner[3])):
+            drawing.box("tap", x1, y1, x2, y2)
+            drawing.box(implant, x1 - 0.125, y1 - 0.125, x2 + 0.125, y2 + 0.125)
+            centre_x, centre_y = (x1 + x2) / 2, (y1 + y2) / 2
+            if x2 - x1 > y2 - y1:
+                drawing.box("li", x1 + 0.1, centre_y - 0.125, x2 - 0.1, centre_y + 0.125)
+                count = int((x2 - x1 - 0.6) / 0.5)
+                for step in range(count + 1):
+                    drawing.square("licon", centre_x + (step - count / 2) * 0.5, centre_y, 0.17)
+            else:
+                drawing.box("li", centre_x - 0.125, y1 - 0.1, centre_x + 0.125, y2 + 0.1)
+                count = int((y2 - y1 - 0.6) / 0.5)
+                for step in range(count + 1):
+                    drawing.square("licon", centre_x, centre_y + (step - count / 2) * 0.5, 0.17)
+        if row["kind"] == "p":
+            box = (outer[0] - 0.18, outer[1] - 0.18, outer[2] + 0.18, outer[3] + 0.18)
+            drawing.box("nwell", *box)
+            if well:
+                # Two n-well rows next to each other are joined, as they are closer than 1.27 um.
+                drawing.box("nwell", max(box[0], well[0]), well[3], min(box[2], well[2]), box[1])
+            well = box
+        else:
+            well = None
+        side = (inner[3] + outer[3]) / 2 if sign > 0 else (inner[1] + outer[1]) / 2
+        far = (inner[1] + outer[1]) / 2 if sign > 0 else (inner[3] + outer[3]) / 2
+        for x, top in straps:
+            drawing.box("m1", x - STUB / 2, top, x + STUB / 2, far - sign * 0.145)
+            drawing.square("mcon", x, far, 0.17)
+        for x in (inner[0] - 0.205, inner[2] + 0.205):
+            drawing.square("mcon", x, side, 0.17)
+            pins.append((channel, tie, x, side - sign * 0.145, sign, side + sign * 0.145))
+        row["extent"] = (outer[0] - 0.18, outer[2] + 0.18)
+    return pins
+
+
+def row_channels(rows):
+    """The channel that each row faces, counted from the bottom, and the number of channels."""
+    channels = []
+    for index, row in enumerate(rows):
+        if row["shares"]:
+            if not index or rows[index - 1]["sign"] < 0:
+                raise ValueError("a row that shares a channel needs an up row below it")
+            channels.append(channels[-1])
+        else:
+            channels.append(channels[-1] + 1 if channels else 0)
+    return channels, channels[-1] + 1
+
+
+def row_span(row):
+    # below and above the diffusion base, rings and n-well included
+    inside, outside = 0.9 + 0.41 + 0.18 + 0.3, row["height"] + 0.5 + 0.41 + 0.18 + 0.3
+    return (inside, outside) if row["sign"] > 0 else (outside, inside)
+
+
+# CAPACITORS
+
+def mim(drawing, x, y, w):
+    """A cap_mim_m3_1 of w by w with its lower left corner at (x, y). The top plate is reached by one small
+    metal4 patch on a cluster of via3 at its centre. Returns that centre."""
+    # Magic counts metal4 over the capm as coupling to the plate below, which the capm in fact shields, so the
+    # patch is kept small. Every unit has the same patch, so the ratios stay exact.
+    drawing.box("capm", x, y, x + w, y + w)
+    drawing.box("m3", x - 0.14, y - 0.14, x + w + 0.14, y + w + 0.14)
+    centre_x, centre_y = x + w / 2, y + w / 2
+    for dx in (-0.2, 0.2):
+        for dy in (-0.2, 0.2):
+            drawing.square("via3", centre_x + dx, centre_y + dy, 0.2)
+    drawing.box("m4", centre_x - 0.365, centre_y - 0.365, centre_x + 0.365, centre_y + 0.365)
+    return centre_x, centre_y
+
+
+def array_columns():
+    """Left edges of the unit columns, ring columns included, and each column's devices and rows."""
+    count = 2 * len(ARRAY) + 2
+    pitch = UNIT + CHANNEL
+    lefts = [snap((index - count // 2) * pitch + CHANNEL / 2) for index in range(count)]
+    columns = [None] * count
+    swap = str.maketrans("pn", "np")
+    for index, (p_device, n_device, pattern) in enumerate(ARRAY):
+        columns[count // 2 - 1 - index] = (p_device, n_device, pattern)
+        columns[count // 2 + index] = (p_device, n_device, pattern.translate(swap))
+    return lefts, columns
+
+
+def draw_array(drawing, devices, y0):
+    """Draws the array with its dummy ring and returns its vertical tracks: (net, x, layer, y from)."""
+    lefts, columns = array_columns()
+    rows = len(ARRAY[0][2]) + 2
+    pitch_y = UNIT + ROW_GAP
+    bottoms = [y0 + index * pitch_y for index in range(rows)]
+    tracks = []
+    units = {}
+
+    # ACTIVE UNITS
+    # A p unit is reached from the channel on its left (metal4 to the top plate, metal2 to the plate), an n unit
+    # from the channel on its right. A grounded metal2 shield runs down the middle of every channel.
+    for column, left in enumerate(lefts):
+        if columns[column] is None:
+            continue
+        p_device, n_device, pattern = columns[column]
+        for row, kind in enumerate(pattern, start=1):
+            bottom = bottoms[row]
+            centre_x, centre_y = mim(drawing, left, bottom, UNIT)
+            if kind == "D":
+                # Inner dummy: its plate joins the unit below and its top plate is tied to that plate.
+                drawing.box("m3", left - 0.14, bottom - ROW_GAP, left + UNIT + 0.14, bottom)
+                drawing.square("via3", centre_x, bottom - ROW_GAP / 2, 0.2)
+                drawing.box("m4", centre_x - 0.165, bottom - ROW_GAP / 2 - 0.165, centre_x + 0.165, centre_y)
+                continue
+            device = p_device if kind == "p" else n_device
+            units[device] = units.get(device, 0) + 1
+            side = -1 if kind == "p" else 1
+            edge = left if kind == "p" else left + UNIT
+            plate_y = bottom + 0.3 * UNIT
+            drawing.box("m4", edge + side * 0.7, centre_y - 0.2, centre_x, centre_y + 0.2)
+            drawing.box("m3", edge + side * 0.52, plate_y - 0.2, edge, plate_y + 0.2)
+            drawing.box("via2", edge + side * 0.42, plate_y - 0.1, edge + side * 0.22, plate_y + 0.1)
+            drawing.box("m2", edge + side * 1.1, plate_y - 0.15, edge, plate_y + 0.15)
+        for kind, device in (("p", p_device), ("n", n_device)):
+            side = -1 if kind == "p" else 1
+            edge = left if kind == "p" else left + UNIT
+            tracks.append((devices[device]["top"], edge + side * 0.5, "m4", bottoms[1]))
+            tracks.append((devices[device]["bottom"], edge + side * 0.95, "m2", bottoms[1]))
+        tracks.append(("vss", left + UNIT + CHANNEL / 2, "m2", bottoms[1]))
+    tracks.append(("vss", lefts[1] - CHANNEL / 2, "m2", bottoms[1]))
+    for device, count in units.items():
+        if count != devices[device]["units"]:
+            raise ValueError(f"{device} has {count} units in the array and {devices[device]['units']} in the table")
+
+    # DUMMY RING
+    # Every dummy is tied to vss through one metal3 frame, which its top plate reaches by a via3 outside the
+    # capm on the side away from the array.
+    last = lefts[-1] + UNIT
+    drawing.box("m3", lefts[0] - 0.8, bottoms[0] - 0.8, last + 0.8, bottoms[0] + UNIT + 0.14)
+    drawing.box("m3", lefts[0] - 0.8, bottoms[-1] - 0.14, last + 0.8, bottoms[-1] + UNIT + 0.8)
+    drawing.box("m3", lefts[0] - 0.8, bottoms[0], lefts[0] + UNIT + 0.14, bottoms[-1] + UNIT)
+    drawing.box("m3", lefts[-1] - 0.14, bottoms[0], last + 0.8, bottoms[-1] + UNIT)
+    for column, left in enumerate(lefts):
+        for row, bottom in enumerate(bottoms):
+            ring_column = column in (0, len(lefts) - 1)
+            if not ring_column and 0 < row < rows - 1:
+                continue
+            centre_x, centre_y = mim(drawing, left, bottom, UNIT)
+            if ring_column:
+                x = left - 0.5 if column == 0 else left + UNIT + 0.5
+                drawing.square("via3", x, centre_y, 0.2)
+                drawing.box("m4", x, centre_y - 0.165, centre_x, centre_y + 0.165)
+                drawing.box("m4", x - 0.165, centre_y - 0.165, x + 0.165, centre_y + 0.165)
+            else:
+                y = bottom - 0.5 if row == 0 else bottom + UNIT + 0.5
+                drawing.square("via3", centre_x, y, 0.2)
+                drawing.box("m4", centre_x - 0.165, y, centre_x + 0.165, centre_y)
+                drawing.box("m4", centre_x - 0.165, y - 0.165, centre_x + 0.165, y + 0.165)
+    for left in (lefts[0] + 0.6, lefts[-1] + UNIT - 0.6):
+        drawing.square("via2", left, bottoms[-1] + UNIT + 0.45, 0.2)
+        tracks.append(("vss", left, "m2", bottoms[-1] + UNIT + 0.25))
+    top = bottoms[-1] + UNIT + 0.8
+    return tracks, top, (lefts[0] - 0.8, last + 0.8), lefts
+
+
+def draw_side(drawing, devices, names, inner, y0, straps, sign):
+    """Single capacitors stacked upward from y0 with their plates left of x = inner (mirrored for sign -1),
+    each reached by a metal4 and a metal2 strap. Returns the straps: (net, x, layer, y to)."""
+    ends = []
+    y = y0
+    for index, name in enumerate(names):
+        device = devices[name]
+        w = device["w"]
+        top_x, bottom_x = straps[2 * index], straps[2 * index + 1]
+        centre_x, centre_y = mim(drawing, min(sign * (inner - w), sign * inner), y, w)
+        for layer, x1, y1, x2, y2 in [
+            ("m4", inner - w / 2, centre_y - 0.2, top_x + 0.2, centre_y + 0.2),
+            ("m3", inner, y + 0.28, inner + 0.52, y + 0.68),
+            ("via2", inner + 0.22, y + 0.38, inner + 0.42, y + 0.58),
+            ("m2", inner, y + 0.33, bottom_x + 0.15, y + 0.63),
+        ]:
+            drawing.box(layer, sign * x1, y1, sign * x2, y2)
+        ends.append((device["top"], sign * top_x, "m4", centre_y + 0.2))
+        ends.append((device["bottom"], sign * bottom_x, "m2", y + 0.63))
+        y += w + 0.14 + CAPM_TO_M3 + 0.3
+    return ends, y
+
+
+# ROUTING
+# Every terminal leaves its row upward on metal1 to a metal2 track of its net in the channel above the row.
+# A net in more than one channel, on a capacitor or at a port has a metal4 riser that joins its tracks, its
+# metal3 bus below the transistors and, for a port, the top edge of the cell.
+
+def mirror_nets(devices):
+    nets = {}
+    pairs = [pair for _, _, row_pairs, _ in ROWS for pair in row_pairs if isinstance(pair, tuple)] + SIDE_PAIRS
+    pairs += [(p, n) for p, n, _ in ARRAY]
+    for left, right in pairs:
+        for terminal in ("d", "g", "s", "a", "b", "top", "bottom"):
+            if terminal in devices[left]:
+                one, other = devices[left][terminal], devices[right][terminal]
+                for a, b in ((one, other), (other, one)):
+                    if nets.setdefault(a, b) != b:
+                        raise ValueError(f"net {a} mirrors to both {nets[a]} and {b}")
+    return nets
+
+
+def allowed(x, lefts, width):
+    """A vertical from above may reach the bus region over a unit column, not over a channel."""
+    if x < lefts[0] - 1.2 or x > lefts[-1] + UNIT + 1.2:
+        return True
+    return any(left + 0.25 + width / 2 <= x <= left + UNIT - 0.25 - width / 2 for left in lefts)
+
+
+def choose_risers(pins, bus_nets, mirror, lefts, channels):
+    """x of every riser, with the range of channels it spans (-1: the bus region, channels: the top edge)."""
+    by_net = {}
+    for channel, net, x, _, _, _ in pins:
+        by_net.setdefault(net, []).append((channel, x))
+    wanted = {}
+    for net, places in by_net.items():
+        used = {channel for channel, _ in places}
+        if len(used) > 1 or net in bus_nets or net in INTEGRATOR_OUT[0] or net in PROBED:
+            low = -1 if net in bus_nets else min(used)
+            high = channels if net in INTEGRATOR_OUT[0] else max(used)
+            wanted[net] = (low, high, statistics.median(x for _, x in places))
+    risers = {}
+    taken = []
+
+    def free(x, low, high):
+        if low < 0 and not allowed(x, lefts, RISER):
+            return False
+        return all(abs(x - other) > RISER_PITCH - 0.01 or high < a or b < low for other, a, b in taken)
+
+    candidates = sorted((0.4 + 0.8 * step) * side for step in range(200) for side in (-1, 1))
+    for net in sorted(wanted, key=lambda net: (net not in POWER, wanted[net][0] - wanted[net][1], net)):
+        if net in risers:
+            continue
+        low, high, target = wanted[net]
+        partner = mirror.get(net, net)
+        if net in POWER:
+            targets = [-abs(target) - 4, abs(target) + 4]
+        elif partner != net:
+            targets = [target]
+        else:
+            targets = [0]
+        for target in targets:
+            for x in sorted(candidates, key=lambda x: (abs(x - target), x)):
+                if partner != net and (x > 0) != (target > 0):
+                    continue
+                mirrored = -x if partner != net else x
+                if free(x, low, high) and free(mirrored, low, high):
+                    taken.append((x, low, high))
+                    risers.setdefault(net, []).append((x, low, high))
+                    if partner != net:
+                        taken.append((mirrored, low, high))
+                        risers.setdefault(partner, []).append((mirrored, low, high))
+                    break
+            else:
+                raise ValueError(f"no room for a riser of {net}")
+    return risers
+
+
+def assign_tracks(intervals, mirror, slots, outer=(), above=()):
+    """Greedy tracks for {net: (left, right)}, a mirrored pair on one track. Returns {net: track} and the count.
+    Short nets come first and get the tracks nearest the row, which keeps the stubs of local nets short. The
+    nets of outer come last, on the far side, where they meet the channel that faces this one. Each (a, b) of
+    above puts net a on a higher track than net b, so that their stubs from above and below do not meet."""
+    tracks, used = {}, []
+    floor = None
+    below = {}
+    for a, b in above:
+        below.setdefault(a, set()).add(b)
+    pending = sorted(intervals, key=lambda net: (net in outer, net in POWER, intervals[net][1] - intervals[net][0],
+                                                 net))
+    while pending:
+        for net in pending:
+            group = [net]
+            partner = mirror.get(net, net)
+            if (partner != net and partner in intervals and partner not in tracks
+                    and net not in below.get(partner, ()) and partner not in below.get(net, ())
+                    and (intervals[net][1] + 0.3 < intervals[partner][0]
+                         or intervals[partner][1] + 0.3 < intervals[net][0])):
+                group.append(partner)
+            lower = set().union(*(below.get(member, set()) for member in group))
+            if all(other in tracks for other in lower):
+                break
+        else:
+            raise ValueError(f"the stubs of {', '.join(pending)} cross in both orders")
+        if net in outer and floor is None:
+            floor = len(used)
+        index = max([floor if net in outer else 0] + [tracks[other] + slots(other) for other in lower])
+        while True:
+            span = range(index, index + slots(net))
+            if all(all(intervals[member][1] + 0.3 < a or b + 0.3 < intervals[member][0]
+                       for member in group for a, b in used[slot]) for slot in span if slot < len(used)):
+                break
+            index += 1
+        for slot in span:
+            while len(used) <= slot:
+                used.append([])
+            used[slot] += [intervals[member] for member in group]
+        for member in group:
+            tracks[member] = index
+        pending = [other for other in pending if other not in tracks]
+    return tracks, len(used)
+
+
+# CELL
+
+def build(path):
+    devices = flatten(INTEGRATOR_OUT, INTEGRATOR_OUT[0], "", {}, {})
+    mirror = mirror_nets(devices)
+    rows = place_rows(devices)
+    lefts, _ = array_columns()
+    channels, channel_count = row_channels(rows)
+    owner = {channel: row for channel, row in zip(channels, rows) if not row["shares"]}
+    pins = draw_rows(Drawing(), rows, [0] * len(rows), channels)
+    side_left = [left for left, _ in SIDE_PAIRS] + SIDE_LEFT
+    side_right = [right for _, right in SIDE_PAIRS] + SIDE_RIGHT
+    capacitors = [name for name, device in devices.items() if device["model"] == "cap_mim_m3_1"]
+    bus_nets = {devices[name][plate] for name in capacitors for plate in ("top", "bottom")}
+    risers = choose_risers(pins, bus_nets, mirror, lefts, channel_count)
+
+    # TRACKS
+    slots = lambda net: 2 if net in POWER else 1
+    channel_tracks = []
+    for channel in range(channel_count):
+        spans = {}
+        for index, net, x, _, _, _ in pins:
+            if index == channel:
+                spans.setdefault(net, []).append(x)
+        for net in spans:
+            spans[net] += [x for x, low, high in risers.get(net, []) if low <= channel <= high]
+        intervals = {net: (min(xs) - 0.3, max(xs) + 0.3) for net, xs in spans.items()}
+        facing = channel + owner[channel]["sign"]
+        shared = ({net for index, net, _, _, _, _ in pins if index == facing} if 0 <= facing < channel_count
+                  and owner[facing]["sign"] == -owner[channel]["sign"] else set())
+        # A stub from above and one from below at nearly the same x must not meet.
+        stubs = [pin for pin in pins if pin[0] == channel]
+        above = {(a[1], b[1]) for a in stubs for b in stubs
+                 if a[4] < 0 < b[4] and a[1] != b[1] and abs(a[2] - b[2]) < STUB + 0.15}
+        tracks, count = assign_tracks(intervals, mirror, slots, shared & set(intervals), above)
+        channel_tracks.append((intervals, tracks, count))
+
+    # SIDE CAPACITORS, HORIZONTALLY
+    block = max(max(abs(x) for x in row["extent"]) for row in rows) + 0.5
+    block = max([block] + [abs(x) + 0.5 for net in risers for x, _, _ in risers[net]])
+    needed = 2 * max(len(side_left), len(side_right))
+    straps = []
+    x = -block - 1.2
+    while len(straps) < needed:
+        if allowed(x, lefts, 0.4) and all(abs(x - frame) > 1.2 for frame in (lefts[0] + 0.6,)):
+            straps.append(snap(x))
+        x -= 0.8
+    straps.reverse()
+    inner = straps[0] - 1.0
+
+    # VERTICAL LAYOUT
+    # Below the transistors runs one metal3 bus for every net that reaches a capacitor, each between two
+    # grounded shields, as the lines run the width of the array.
+    drawing = Drawing()
+    array_tracks, array_top, _, _ = draw_array(drawing, devices, 0.8)
+    below = [(net, x, layer) for net, x, layer, _ in array_tracks]
+    above = [(net, x, "m4") for net in risers for x, low, _ in risers[net] if low < 0]
+    for names, sign in ((side_left, 1), (side_right, -1)):
+        for index, name in enumerate(names):
+            above.append((devices[name]["top"], sign * straps[2 * index], "m4"))
+            above.append((devices[name]["bottom"], sign * straps[2 * index + 1], "m2"))
+    spans = {}
+    for net, x, _ in below + above:
+        if net != "vss":
+            spans.setdefault(net, []).append(x)
+    buses, bus_count = assign_tracks({net: (min(xs) - 0.4, max(xs) + 0.4) for net, xs in spans.items()}, mirror,
+                                     lambda net: 1)
+    bus_base = array_top + 0.8
+    shields = [bus_base + 2 * index * BUS_PITCH + BUS / 2 for index in range(bus_count + 1)]
+    bus_y = {net: bus_base + (2 * index + 1) * BUS_PITCH + BUS / 2 for net, index in buses.items()}
+    bus_top = shields[-1] + BUS / 2
+    reach = {("vss", "below"): shields[0], ("vss", "above"): shields[-1]}
+
+    # Tracks may run over the rows themselves, as the devices use no metal2, which keeps the stubs short.
+    bases, channel_bottoms = [], [None] * channel_count
+    y = bus_top + 1.0
+    top_edge = y
+    for index, (row, channel) in enumerate(zip(rows, channels)):
+        under, over = row_span(row)
+        height = channel_tracks[channel][2] * TRACK_PITCH
+        shared = index + 1 < len(rows) and rows[index + 1]["shares"]
+        if row["shares"]:
+            base = max(y + under, channel_bottoms[channel] + height + 0.3 + row["height"])
+        elif row["sign"] > 0:
+            # A shared channel starts above the diffusions, where no stub from the row above can meet them.
+            base = y + under
+            channel_bottoms[channel] = base + 0.3 + (row["height"] if shared else 0)
+        else:
+            base = max(y + under, y + height + 0.3)
+            channel_bottoms[channel] = base - 0.3 - height
+        bases.append(base)
+        y = base + over
+        top_edge = max(top_edge, y, channel_bottoms[channel] + height)
+        if row["sign"] > 0 and not shared:
+            y = max(y, channel_bottoms[channel] + height + 0.3)
+    top_edge += 0.6
+
+    # DRAWING
+    pins = draw_rows(drawing, rows, bases, channels)
+    centres = {}
+    for channel, (intervals, tracks, count) in enumerate(channel_tracks):
+        for net, (left, right) in intervals.items():
+            index = tracks[net] if owner[channel]["sign"] > 0 else count - tracks[net] - slots(net)
+            bottom = channel_bottoms[channel] + index * TRACK_PITCH
+            height = TRACK + (slots(net) - 1) * TRACK_PITCH
+            drawing.box("m2", left, bottom, right, bottom + height)
+            centres[(channel, net)] = bottom + height / 2
+    placed = []
+    for channel, net, x, y, sign, end in pins:
+        centre = centres[(channel, net)]
+        low, high = min(y, end, centre - 0.16), max(y, end, centre + 0.16)
+        drawing.box("m1", x - STUB / 2, min(low, high - 0.4), x + STUB / 2, high)
+        near = [other for other in placed if other[:2] == (channel, net) and abs(other[2] - x) < STUB + 0.15]
+        if near:
+            # Stubs of one net from above and below that nearly meet are joined and share one via.
+            drawing.box("m1", min(x, near[0][2]) - STUB / 2, centre - 0.16, max(x, near[0][2]) + STUB / 2,
+                        centre + 0.16)
+        else:
+            drawing.square("via1", x, centre, 0.15)
+            placed.append((channel, net, x))
+
+    labels = {}
+    for net, places in risers.items():
+        for x, low, high in places:
+            bottom = reach.get((net, "above"), bus_y.get(net)) if low < 0 else centres[(low, net)]
+            top = top_edge if high == channel_count else centres[(high, net)]
+            drawing.box("m4", x - RISER / 2, bottom - 0.2, x + RISER / 2, top + (0 if high == channel_count else 0.2))
+            for channel in range(max(low, 0), min(high, channel_count - 1) + 1):
+                if (channel, net) in centres:
+                    centre = centres[(channel, net)]
+                    drawing.square("via2", x, centre, 0.2)
+                    drawing.box("m3", x - 0.2, centre - 0.325, x + 0.2, centre + 0.325)
+                    drawing.square("via3", x, centre, 0.2)
+            if low < 0:
+                drawing.square("via3", x, bottom, 0.2)
+            labels.setdefault(net, (x, top))
+
+    # BUSES
+    for net, xs in spans.items():
+        drawing.box("m3", min(xs) - 0.3, bus_y[net] - BUS / 2, max(xs) + 0.3, bus_y[net] + BUS / 2)
+    xs = [x for _, x, _ in below + above]
+    left, right = min(xs) - 1.0, max(xs) + 1.0
+    for y in shields:
+        drawing.box("m3", left, y - BUS / 2, right, y + BUS / 2)
+    for x in (left, right):
+        drawing.box("m3", x, shields[0] - BUS / 2, x + (BUS if x == left else -BUS), shields[-1] + BUS / 2)
+    for net, x, layer, start in array_tracks:
+        width = RISER if layer == "m4" else TRACK
+        end = reach.get((net, "below"), bus_y.get(net))
+        drawing.box(layer, x - width / 2, start, x + width / 2, end + 0.2)
+        drawing.square("via3" if layer == "m4" else "via2", x, end, 0.2)
+
+    # SIDE CAPACITORS
+    for names, sign in ((side_left, 1), (side_right, -1)):
+        ends, _ = draw_side(drawing, devices, names, inner, bus_top + 1.6, straps, sign)
+        for net, x, layer, end in ends:
+            width = RISER if layer == "m4" else TRACK
+            start = reach.get((net, "above"), bus_y.get(net))
+            drawing.box(layer, x - width / 2, start - 0.2, x + width / 2, end)
+            drawing.square("via3" if layer == "m4" else "via2", x, start, 0.2)
+
+    # LABELS
+    free = max(x for x, _ in labels.values()) + RISER_PITCH
+    for net in INTEGRATOR_OUT[0]:
+        if net not in labels:
+            # A port that no device uses gets a pin of its own at the top edge.
+            labels[net] = (free, top_edge)
+            drawing.box("m4", free - RISER / 2, top_edge - 1.0, free + RISER / 2, top_edge)
+            free += RISER_PITCH
+        x, top = labels[net]
+        drawing.box("m4pin", x - RISER / 2, top - 0.6, x + RISER / 2, top)
+        drawing.label("m4pin", net, x, top - 0.3)
+    for net in PROBED:
+        x, top = labels[net]
+        drawing.label("m4label", net, x, top - 0.3)
+    drawing.write(path)
+    return devices
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Draws integrator_out with its capacitor array.")
+    parser.add_argument("gds", help="GDS file to write")
+    arguments = parser.parse_args()
+    build(arguments.gds)
+
+
+if __name__ == "__main__":
+    main()
