@@ -175,10 +175,11 @@ ARRAY = [
     ("xcfp", "xcfn", "pnnDppn"), ("xcfp", "xcfn", "pnnDppn"),
 ]
 
-# Single capacitors beside the transistors, from the bus region up: mirrored pairs, then the left and right rest.
+# Single capacitors beside the transistors: columns from the transistors outward, each stacked up from the bus
+# region, on the left and on the right. Those of SIDE_PAIRS are mirrored.
+SIDE_LEFT = [["xcxp", "xrecentc", "xcmfb.xlatec"], ["xcoutp", "xcmfb.xcsp"]]
+SIDE_RIGHT = [["xcxn", "xcmfb.xci", "xcmfb.xch"], ["xcoutn", "xcmfb.xcsn"]]
 SIDE_PAIRS = [("xcxp", "xcxn"), ("xcoutp", "xcoutn"), ("xcmfb.xcsp", "xcmfb.xcsn")]
-SIDE_LEFT = ["xrecentc", "xcmfb.xlatec"]
-SIDE_RIGHT = ["xcmfb.xci", "xcmfb.xch"]
 
 # Nets labelled inside the cell so that benches can probe them.
 PROBED = ["sump", "sumn"]
@@ -767,8 +768,6 @@ def build(path):
     channels, channel_count = row_channels(rows)
     owner = {channel: row for channel, row in zip(channels, rows) if not row["shares"]}
     pins = draw_rows(Drawing(), rows, [0] * len(rows), channels)
-    side_left = [left for left, _ in SIDE_PAIRS] + SIDE_LEFT
-    side_right = [right for _, right in SIDE_PAIRS] + SIDE_RIGHT
     capacitors = [name for name, device in devices.items() if device["model"] == "cap_mim_m3_1"]
     bus_nets = {devices[name][plate] for name in capacitors for plate in ("top", "bottom")}
     risers = choose_risers(pins, bus_nets, mirror, lefts, channel_count)
@@ -795,17 +794,22 @@ def build(path):
         channel_tracks.append((intervals, tracks, count))
 
     # SIDE CAPACITORS, HORIZONTALLY
+    # Each column has its straps on the side toward the transistors, where they may reach the bus region.
     block = max(max(abs(x) for x in row["extent"]) for row in rows) + 0.5
     block = max([block] + [abs(x) + 0.5 for net in risers for x, _, _ in risers[net]])
-    needed = 2 * max(len(side_left), len(side_right))
-    straps = []
-    x = -block - 1.2
-    while len(straps) < needed:
-        if allowed(x, lefts, 0.4) and all(abs(x - frame) > 1.2 for frame in (lefts[0] + 0.6,)):
-            straps.append(snap(x))
-        x -= 0.8
-    straps.reverse()
-    inner = straps[0] - 1.0
+    columns = []
+    edge = -block
+    for left, right in zip(SIDE_LEFT, SIDE_RIGHT):
+        straps = []
+        x = edge - 1.2
+        while len(straps) < 2 * max(len(left), len(right)):
+            if allowed(x, lefts, 0.4) and abs(x - lefts[0] - 0.6) > 1.2:
+                straps.append(snap(x))
+            x -= 0.8
+        straps.reverse()
+        inner = straps[0] - 1.0
+        columns.append((left, right, inner, straps))
+        edge = inner - max(devices[name]["w"] for name in left + right) - 1.4
 
     # VERTICAL LAYOUT
     # Below the transistors runs one metal3 bus for every net that reaches a capacitor, each between two
@@ -814,10 +818,11 @@ def build(path):
     array_tracks, array_top, _, _ = draw_array(drawing, devices, 0.8)
     below = [(net, x, layer) for net, x, layer, _ in array_tracks]
     above = [(net, x, "m4") for net in risers for x, low, _ in risers[net] if low < 0]
-    for names, sign in ((side_left, 1), (side_right, -1)):
-        for index, name in enumerate(names):
-            above.append((devices[name]["top"], sign * straps[2 * index], "m4"))
-            above.append((devices[name]["bottom"], sign * straps[2 * index + 1], "m2"))
+    for left, right, _, straps in columns:
+        for names, sign in ((left, 1), (right, -1)):
+            for index, name in enumerate(names):
+                above.append((devices[name]["top"], sign * straps[2 * index], "m4"))
+                above.append((devices[name]["bottom"], sign * straps[2 * index + 1], "m2"))
     spans = {}
     for net, x, _ in below + above:
         if net != "vss":
@@ -910,13 +915,15 @@ def build(path):
         drawing.square("via3" if layer == "m4" else "via2", x, end, 0.2)
 
     # SIDE CAPACITORS
-    for names, sign in ((side_left, 1), (side_right, -1)):
-        ends, _ = draw_side(drawing, devices, names, inner, bus_top + 1.6, straps, sign)
-        for net, x, layer, end in ends:
-            width = RISER if layer == "m4" else TRACK
-            start = reach.get((net, "above"), bus_y.get(net))
-            drawing.box(layer, x - width / 2, start - 0.2, x + width / 2, end)
-            drawing.square("via3" if layer == "m4" else "via2", x, start, 0.2)
+    ends = []
+    for left, right, inner, straps in columns:
+        for names, sign in ((left, 1), (right, -1)):
+            ends += draw_side(drawing, devices, names, inner, bus_top + 1.6, straps, sign)[0]
+    for net, x, layer, end in ends:
+        width = RISER if layer == "m4" else TRACK
+        start = reach.get((net, "above"), bus_y.get(net))
+        drawing.box(layer, x - width / 2, start - 0.2, x + width / 2, end)
+        drawing.square("via3" if layer == "m4" else "via2", x, start, 0.2)
 
     # LABELS
     free = max(x for x, _ in labels.values()) + RISER_PITCH
