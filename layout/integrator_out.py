@@ -550,7 +550,8 @@ def draw_array(drawing, devices, y0):
 
     # ACTIVE UNITS
     # A p unit is reached from the channel on its left (metal4 to the top plate, metal2 to the plate), an n unit
-    # from the channel on its right. A grounded metal2 shield runs down the middle of every channel.
+    # from the channel on its right. Grounded metal2 and metal4 shields run down the middle of every channel, so
+    # the tracks of neighbouring columns couple to vss rather than to each other.
     for column, left in enumerate(lefts):
         if columns[column] is None:
             continue
@@ -578,8 +579,10 @@ def draw_array(drawing, devices, y0):
             edge = left if kind == "p" else left + UNIT
             tracks.append((devices[device]["top"], edge + side * 0.5, "m4", bottoms[1]))
             tracks.append((devices[device]["bottom"], edge + side * 0.95, "m2", bottoms[1]))
-        tracks.append(("vss", left + UNIT + CHANNEL / 2, "m2", bottoms[1]))
-    tracks.append(("vss", lefts[1] - CHANNEL / 2, "m2", bottoms[1]))
+        for layer in ("m2", "m4"):
+            tracks.append(("vss", left + UNIT + CHANNEL / 2, layer, bottoms[1]))
+    for layer in ("m2", "m4"):
+        tracks.append(("vss", lefts[1] - CHANNEL / 2, layer, bottoms[1]))
     for device, count in units.items():
         if count != devices[device]["units"]:
             raise ValueError(f"{device} has {count} units in the array and {devices[device]['units']} in the table")
