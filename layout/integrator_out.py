@@ -167,11 +167,12 @@ ROWS = [
 
 # Capacitor array: columns from the axis outward, mirrored on the right with p and n exchanged. Each column holds
 # one kind, its p units reached from the channel on its left and its n units from the channel on its right.
-# Rows run upward; D is an inner dummy. The full columns of odd height alternate which half has the extra unit.
+# Rows run upward; D is an inner dummy. The two branch columns sit side by side with opposite patterns, so the
+# extra unit of each odd column moves the centroid of a branch half by 0.4 um only.
 ARRAY = [
-    ("xcfp", "xcfn", "pnpnpnp"), ("xb2p", "xb2n", "pnpnpnp"), ("xcfp", "xcfn", "pnnDppn"),
-    ("xcdp", "xcdn", "pnnDppn"), ("xcfp", "xcfn", "pnnDppn"), ("xcfp", "xcfn", "pnnDppn"),
-    ("xb2p", "xb2n", "npnpnpn"), ("xcfp", "xcfn", "pnnDppn"), ("xcdp", "xcdn", "pnnDppn"),
+    ("xcfp", "xcfn", "pnpnpnp"), ("xb2p", "xb2n", "pnpnpnp"), ("xb2p", "xb2n", "npnpnpn"),
+    ("xcfp", "xcfn", "pnnDppn"), ("xcdp", "xcdn", "pnnDppn"), ("xcfp", "xcfn", "pnnDppn"),
+    ("xcfp", "xcfn", "pnnDppn"), ("xcdp", "xcdn", "pnnDppn"), ("xcfp", "xcfn", "pnnDppn"),
     ("xcfp", "xcfn", "pnnDppn"), ("xcfp", "xcfn", "pnnDppn"),
 ]
 
