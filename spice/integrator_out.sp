@@ -81,10 +81,4 @@ xparkb2ln b2ln vcm hold vss nswitch w=1 $ holds a node at VCM; no signal passes
 xparkb2rp b2rp vcm hold vss nswitch w=1 $ holds a node at VCM; no signal passes
 xparkb2rn b2rn vcm hold vss nswitch w=1 $ holds a node at VCM; no signal passes
 
-* WIRE LOADS
-cwsump sump vss 5f
-cwsumn sumn vss 5f
-cwoutp outp vss 15f
-cwoutn outn vss 15f
-cwcmc cmc vss 5f
 .ends integrator_out
