@@ -130,9 +130,10 @@ SUBCIRCUITS = {"nswitch": NSWITCH, "tgate": TGATE, "ringamp": RINGAMP, "cmfb": C
 # Rows of transistors from the bottom (next to the capacitors) up, each with its terminals facing a channel of
 # metal2 tracks above ("up") or below ("down"), or facing down into the channel of the "up" row below it
 # ("shares"), where the two rows of the ring amplifiers meet on one set of tracks. An "up" row and a "down" row
-# above it face each other, so their common nets stay within two neighbouring channels. A pair is drawn mirrored about
-# the axis, the first device to the left, listed from the axis outward, and a number is an empty gap (um) that
-# lines a row up with the one it faces. Single devices sit in the middle.
+# above it face each other, so their common nets stay within two neighbouring channels. A pair is drawn
+# mirrored about the axis, the first device to the left, listed from the axis outward. Single devices sit in
+# the middle. A number is an empty gap (um) that lines a row up with the one it faces; the 6.6 um of the shared
+# row also keeps any two facing stubs from asking for their tracks in both orders.
 ROWS = [
     ("n", "down",
      [("xtransferb2p.xswitch", "xtransferb2n.xswitch"), ("xdampsp.xswitch", "xdampsn.xswitch"),
@@ -190,8 +191,7 @@ LAYERS = {
     "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44), "li": (67, 20),
     "mcon": (67, 44), "m1": (68, 20), "via1": (68, 44), "m2": (69, 20), "via2": (69, 44), "m3": (70, 20),
     "via3": (70, 44), "m4": (71, 20), "capm": (89, 44), "nsdm": (93, 44), "psdm": (94, 20), "lvtn": (125, 44),
-    "npc": (95, 20), "rpm": (86, 20), "polyres": (66, 13), "m3label": (70, 5), "m4label": (71, 5),
-    "m4pin": (71, 16),
+    "npc": (95, 20), "rpm": (86, 20), "polyres": (66, 13), "m4label": (71, 5), "m4pin": (71, 16),
 }
 
 # RULES (um)
@@ -277,7 +277,8 @@ class Drawing:
 
 # DEVICES
 # Each device is drawn in its own frame with its diffusion (or resistor body) from y = 0 up. It returns its
-# shapes, its slot width along the row and its terminals, each a metal1 stub that starts at (x, y) and runs up.
+# shapes, its slot width along the row and its terminals as (net, x, y, end): a metal1 stub starts at (x, y) and
+# runs up, past end where a source or drain strip must be covered.
 
 def mosfet(device):
     w, l = device["w"], device["l"]
@@ -643,9 +644,9 @@ def draw_side(drawing, devices, names, inner, y0, straps, sign):
 
 
 # ROUTING
-# Every terminal leaves its row upward on metal1 to a metal2 track of its net in the channel above the row.
-# A net in more than one channel, on a capacitor or at a port has a metal4 riser that joins its tracks, its
-# metal3 bus below the transistors and, for a port, the top edge of the cell.
+# Every terminal leaves its row on metal1 to a metal2 track of its net in the channel that the row faces. A net
+# in more than one channel, on a capacitor or at a port has a metal4 riser that joins its tracks, its metal3 bus
+# below the transistors and, for a port, the top edge of the cell.
 
 def mirror_nets(devices):
     nets = {}
@@ -768,7 +769,14 @@ def build(path):
     devices = flatten(INTEGRATOR_OUT, INTEGRATOR_OUT[0], "", {}, {})
     mirror = mirror_nets(devices)
     rows = place_rows(devices)
-    lefts, _ = array_columns()
+    lefts, columns = array_columns()
+    in_rows = [name for row in rows for name, _, _, _ in row["placed"]]
+    placed = in_rows + [name for column in columns if column for name in column[:2]]
+    placed += [name for side in SIDE_LEFT + SIDE_RIGHT for name in side]
+    missing = sorted(set(devices) - set(placed))
+    repeated = sorted({name for name in in_rows if in_rows.count(name) > 1})
+    if missing or repeated:
+        raise ValueError(f"no place for {missing}, two places for {repeated}")
     channels, channel_count = row_channels(rows)
     owner = {channel: row for channel, row in zip(channels, rows) if not row["shares"]}
     pins = draw_rows(Drawing(), rows, [0] * len(rows), channels)
