@@ -133,7 +133,8 @@ SUBCIRCUITS = {"nswitch": NSWITCH, "tgate": TGATE, "ringamp": RINGAMP, "cmfb": C
 # above it face each other, so their common nets stay within two neighbouring channels. A pair is drawn
 # mirrored about the axis, the first device to the left, listed from the axis outward. Single devices sit in
 # the middle. A number is an empty gap (um) that lines a row up with the one it faces; the 6.6 um of the shared
-# row also keeps any two facing stubs from asking for their tracks in both orders.
+# row also keeps any two facing stubs from asking for their tracks in both orders. The last entry names a supply
+# whose sources are strapped to a metal2 rail on the far side of the row, out of the channel.
 ROWS = [
     ("n", "down",
      [("xtransferb2p.xswitch", "xtransferb2n.xswitch"), ("xdampsp.xswitch", "xdampsn.xswitch"),
@@ -143,27 +144,29 @@ ROWS = [
       ("xparkdamprp.xswitch", "xparkdamprn.xswitch"), ("xdampop.xn", "xdampon.xn"),
       ("xparkoutp.xswitch", "xparkoutn.xswitch"), ("xparkb2lp.xswitch", "xparkb2ln.xswitch"),
       ("xsampleb2p.xn", "xsampleb2n.xn")],
-     ["xshortb2.xn"]),
+     ["xshortb2.xn"], None),
     ("n", "up",
      [("xampp.xdead", "xampn.xdead"), ("xampp.xin2", "xampn.xin2"), ("xampp.xin1", "xampn.xin1"),
       ("xampp.xcn1", "xampn.xcn1"), ("xampp.xgatep.xn", "xampn.xgatep.xn"),
       ("xampp.xgaten.xn", "xampn.xgaten.xn"), ("xampp.xclampn", "xampn.xclampn"), ("xampp.xon", "xampn.xon")],
-     []),
+     [], None),
     ("p", "shares",
      [6.6, ("xampp.xip2", "xampn.xip2"), ("xampp.xip1", "xampn.xip1"), ("xampp.xcp1", "xampn.xcp1"),
       ("xampp.xgatep.xp", "xampn.xgatep.xp"), ("xampp.xgaten.xp", "xampn.xgaten.xp"),
       ("xampp.xclampp", "xampn.xclampp"), ("xampp.xop", "xampn.xop")],
-     []),
+     [], "vdda"),
     ("p", "up",
      [("xcmfb.xsensep.xp", "xcmfb.xsensen.xp"), ("xsampleb2p.xp", "xsampleb2n.xp"), ("xdampop.xp", "xdampon.xp")],
      ["xrecentp", "xstoppedp", "xidlep1", "xidlep2", "xfreezep1", "xfreezep2", "xfrozenp", "xcmfb.xlate1p",
-      "xcmfb.xlate2p", "xcmfb.xzero.xp", "xcmfb.xap", "xcmfb.xclose.xp", "xcmfb.xrefresh.xp", "xshortb2.xp"]),
+      "xcmfb.xlate2p", "xcmfb.xzero.xp", "xcmfb.xap", "xcmfb.xclose.xp", "xcmfb.xrefresh.xp", "xshortb2.xp"],
+     None),
     ("n", "down",
      [("xcmfb.xsensep.xn", "xcmfb.xsensen.xn"), ("xcmfb.xrefp.xswitch", "xcmfb.xrefn.xswitch"),
       ("xcmfb.xparkp.xswitch", "xcmfb.xparkn.xswitch")],
      ["xrecentn1", "xstoppedn", "xidlen1", "xidlen2", "xfreezen1", "xfreezen2", "xfrozenn", "xcmfb.xlate1n",
       "xcmfb.xlate2n", "xcmfb.xzero.xn", "xcmfb.xan", "xcmfb.xclose.xn", "xcmfb.xrefresh.xn",
-      "xcmfb.xparkc.xswitch", "xcmfb.xparkg.xswitch", "xcmfb.xparkl.xswitch", "xrecentn2"]),
+      "xcmfb.xparkc.xswitch", "xcmfb.xparkg.xswitch", "xcmfb.xparkl.xswitch", "xrecentn2"],
+     None),
 ]
 
 # Capacitor array: columns from the axis outward, mirrored on the right with p and n exchanged. Each column holds
@@ -301,7 +304,8 @@ def mosfet(device):
         for index in range(vias):
             y = via_first + 0.36 * index
             shapes.append(("mcon", x - 0.085, y - 0.085, x + 0.085, y + 0.085))
-        pins.append((device[terminal], x, min(strip[0], via_first - 0.145), max(strip[1], via_first + (vias - 1) * 0.36 + 0.145)))
+        pins.append((device[terminal], x, min(strip[0], via_first - 0.145),
+                     max(strip[1], via_first + (vias - 1) * 0.36 + 0.145), True))
 
     # GATE
     # The gate is contacted below the diffusion and taken out beside the source, so that all three terminals
@@ -317,10 +321,11 @@ def mosfet(device):
         ("li", gate - 0.085, -0.45, centre + 0.165, -0.28),
         ("mcon", gate - 0.085, -0.45, gate + 0.085, -0.28),
     ]
-    pins.append((device["g"], gate, -0.51, None))
+    pins.append((device["g"], gate, -0.51, -0.22, False))
     shift = 0.4
     return dict(shapes=[(layer, x1 + shift, y1, x2 + shift, y2) for layer, x1, y1, x2, y2 in shapes],
-                pins=[(net, x + shift, y, top) for net, x, y, top in pins], width=length + 0.97, height=w,
+                pins=[(net, x + shift, y, top, strip) for net, x, y, top, strip in pins], width=length + 0.97,
+                height=w,
                 diffusion=(shift, shift + length),
                 group="lvt" if device["model"].endswith("lvt") else ("p" if ptype else "n"))
 
@@ -347,9 +352,10 @@ def resistor(device):
         for index in range(6):
             x = 0.185 + 0.36 * index if terminal == "a" else length - 0.185 - 0.36 * index
             shapes.append(("mcon", x - 0.085, 0.09, x + 0.085, 0.26))
-        pins.append((device[terminal], start + head / 2, 0.05, None))
+        pins.append((device[terminal], start + head / 2, 0.05, 0.30, False))
     return dict(shapes=[(layer, x1 + 0.8, y1, x2 + 0.8, y2) for layer, x1, y1, x2, y2 in shapes],
-                pins=[(net, x + 0.8, y, top) for net, x, y, top in pins], width=length + 1.6, height=0.81,
+                pins=[(net, x + 0.8, y, top, strip) for net, x, y, top, strip in pins], width=length + 1.6,
+                height=0.81,
                 diffusion=None,
                 group="res")
 
@@ -362,7 +368,7 @@ def draw_device(device):
 
 def place_rows(devices):
     rows = []
-    for kind, direction, pairs, centre in ROWS:
+    for kind, direction, pairs, centre, rail in ROWS:
         placed = []
         width = 0
         previous = None
@@ -393,7 +399,8 @@ def place_rows(devices):
             placed.append((left, edge, False, drawing))
             placed.append((right, edge, True, mirror))
             first = drawing["group"]
-        rows.append(dict(kind=kind, sign=1 if direction == "up" else -1, shares=direction == "shares", placed=placed,
+        rows.append(dict(kind=kind, sign=1 if direction == "up" else -1, shares=direction == "shares", rail=rail,
+                         placed=placed,
                          height=max(drawing["height"] for _, _, _, drawing in placed)))
     return rows
 
@@ -404,27 +411,32 @@ def place(x0, mirrored, x):
 
 def draw_rows(drawing, rows, bases, channels):
     """Draws the rows, flipped where they face down, and returns every terminal as
-    (channel, net, x, y, direction of its stub)."""
+    (channel, net, x, y, direction of its stub, end of the strip that the stub must cover)."""
     pins = []
     well = None
     for row, base, channel in zip(rows, bases, channels):
         sign = row["sign"]
         tie = "vdd" if row["kind"] == "p" else "vss"
         left, right = 1e9, -1e9
-        straps = []
+        straps, rail_straps = [], []
+        rail_y = base - sign * 0.79
         for name, x0, mirrored, device in row["placed"]:
+            # Every device meets the channel side of the row, so the short ones have short stubs too.
+            lift = row["height"] - device["height"]
             for layer, x1, y1, x2, y2 in device["shapes"]:
                 a, b = place(x0, mirrored, x1), place(x0, mirrored, x2)
-                drawing.box(layer, a, base + sign * y1, b, base + sign * y2)
+                drawing.box(layer, a, base + sign * (y1 + lift), b, base + sign * (y2 + lift))
                 left, right = min(left, a, b), max(right, a, b)
-            for net, x, y, top in device["pins"]:
-                if net == tie and top is not None:
+            for net, x, y, top, strip in device["pins"]:
+                x, y, top = place(x0, mirrored, x), base + sign * (y + lift), base + sign * (top + lift)
+                if net == tie and strip:
                     # A source on the ring's own net is strapped to the far side of the ring, which keeps its
                     # stub out of the channel and away from the drain beside it.
-                    straps.append((place(x0, mirrored, x), base + sign * top))
+                    straps.append((x, top))
+                elif net == row["rail"] and strip:
+                    rail_straps.append((x, top))
                 else:
-                    end = base + sign * (y if top is None else top)
-                    pins.append((channel, net, place(x0, mirrored, x), base + sign * y, sign, end))
+                    pins.append((channel, net, x, y, sign, top))
 
         # IMPLANTS
         # One implant (and one lvtn) spans each run of neighbouring devices that need it, so no gap between
@@ -435,24 +447,25 @@ def draw_rows(drawing, rows, bases, channels):
                 runs.append(None)
                 continue
             a, b = (place(x0, mirrored, x) for x in device["diffusion"])
-            runs.append((min(a, b), max(a, b), device["height"], device["group"]))
+            runs.append((min(a, b), max(a, b), row["height"] - device["height"], device["group"]))
         implant = "psdm" if row["kind"] == "p" else "nsdm"
         for layer, margin, member in ((implant, 0.125, lambda group: True),
                                       ("lvtn", 0.18, lambda group: group == "lvt")):
             current = None
             for run in runs + [None]:
                 if run and member(run[3]):
-                    current = run if current is None else (current[0], run[1], max(current[2], run[2]), "")
+                    current = run if current is None else (current[0], run[1], min(current[2], run[2]), "")
                     continue
                 if current:
-                    drawing.box(layer, current[0] - margin, base - sign * margin, current[1] + margin,
-                                base + sign * (current[2] + margin))
+                    drawing.box(layer, current[0] - margin, base + sign * (current[2] - margin), current[1] + margin,
+                                base + sign * (row["height"] + margin))
                 current = None
 
         # GUARD RING
         # A ring of tap around every row ties the substrate (vss) or the n-well (vdd) and guards the row.
         low, high = sorted((base - sign * 0.9, base + sign * (row["height"] + 0.5)))
-        inner = (left - 0.5, low, right + 0.5, high)
+        margin = 0.8 if row["rail"] else 0.5
+        inner = (left - margin, low, right + margin, high)
         outer = (inner[0] - 0.41, inner[1] - 0.41, inner[2] + 0.41, inner[3] + 0.41)
         tie = "vdd" if row["kind"] == "p" else "vss"
         implant = "nsdm" if row["kind"] == "p" else "psdm"
@@ -485,6 +498,15 @@ def draw_rows(drawing, rows, bases, channels):
         for x, top in straps:
             drawing.box("m1", x - STUB / 2, top, x + STUB / 2, far - sign * 0.145)
             drawing.square("mcon", x, far, 0.17)
+        if rail_straps:
+            # The rail reaches the channel by one stub at each end of the row, just inside the ring.
+            ends = (inner[0] + 0.3, inner[2] - 0.3)
+            drawing.box("m2", ends[0] - 0.2, rail_y - 0.15, ends[1] + 0.2, rail_y + 0.15)
+            for x, top in rail_straps + [(x, rail_y) for x in ends]:
+                drawing.box("m1", x - STUB / 2, top, x + STUB / 2, rail_y - sign * 0.16)
+                drawing.square("via1", x, rail_y, 0.15)
+            for x in ends:
+                pins.append((channel, row["rail"], x, rail_y - sign * 0.16, sign, rail_y + sign * 0.16))
         for x in (inner[0] - 0.205, inner[2] + 0.205):
             drawing.square("mcon", x, side, 0.17)
             pins.append((channel, tie, x, side - sign * 0.145, sign, side + sign * 0.145))
@@ -650,7 +672,7 @@ def draw_side(drawing, devices, names, inner, y0, straps, sign):
 
 def mirror_nets(devices):
     nets = {}
-    pairs = [pair for _, _, row_pairs, _ in ROWS for pair in row_pairs if isinstance(pair, tuple)] + SIDE_PAIRS
+    pairs = [pair for _, _, row_pairs, _, _ in ROWS for pair in row_pairs if isinstance(pair, tuple)] + SIDE_PAIRS
     pairs += [(p, n) for p, n, _ in ARRAY]
     for left, right in pairs:
         for terminal in ("d", "g", "s", "a", "b", "top", "bottom"):
