@@ -44,7 +44,9 @@ Every device is a single finger with 0.29 um of source and drain, as the schemat
 terminal leaves on a metal1 stub to a metal2 track of its net. The gate is contacted below the diffusion and taken
 out beside the source, so the gate stub never runs along the drain, which would add Miller capacitance over its
 whole length. A source on the row's own supply (vss in an n row, vdd in a p row) is strapped to the far side of the
-guard ring instead of going to a track. Tracks may run over the rows. In the shared channel of rows 1 and 2 a stub
+guard ring instead of going to a track, and the vdda sources of the ring amplifier pfets are strapped to a metal2
+rail on the far side of row 2, which reaches the channel by one stub at each end of the row. Within a row every
+device meets the channel side, so a short device has short stubs. Tracks may run over the rows. In the shared channel of rows 1 and 2 a stub
 from above and one from below at the same x set the order of their tracks; the gap of 6.6 um at the start of row 2
 lines the two rows up so that no two such orders contradict each other. A net in more than one channel, on a
 capacitor or at a port has a metal4 riser.
@@ -102,7 +104,7 @@ plate tied to that plate, so it is a shorted dummy, which LVS drops.
 | DRC, KLayout (sky130A_mr.drc) and Magic (drc(full)) | `signoff run signoff/integrator_out.toml --only drc` | pass, no marker |
 | LVS | `signoff run signoff/integrator_out.toml --only lvs` | fails: the schematic holds ideal elements (the wire loads of spice/ringamp.sp and spice/cmfb.sp) |
 | LVS, those wire-load lines deleted in copies under build/ | `signoff run` on a copy of the configuration that points ringamp and cmfb at the copies | match |
-| Extraction and match | `signoff extract signoff/integrator_out.toml integrator_out` | build/extracted/integrator_out.spice, 326 devices, 924 coupling capacitors |
+| Extraction and match | `signoff extract signoff/integrator_out.toml integrator_out` | build/extracted/integrator_out.spice, 326 devices, 908 coupling capacitors |
 | Planted fault (tests/faults/array_plate_via.patch) | `signoff run signoff/integrator_out.toml --only faults` | caught by Magic's capm.8 - via2.4 at 207 places |
 
 LVS of the drawn cell needs subcircuits without ideal elements. The estimated wire loads of the ring amplifier
@@ -117,18 +119,18 @@ all coupling capacitors of the net):
 
 | Net | Schematic estimate | Extracted wiring | Largest parts |
 |---|---|---|---|
-| sump | 5 fF | 207 fF | 110 fF to vss (bus and channel shields), 35 fF to outp, 22 fF to sumn, 13 fF to outn |
-| outp | 15 fF | 261 fF | 156 fF to vss, 35 fF to sump, 31 fF to outn |
-| cmc | 5 fF | 54 fF | |
-| xampp.a1 | 2 fF | 9.1 fF | 2.6 fF to vdda, 2.0 fF to vss, 1.2 fF to sump |
-| xampp.upper | 2 fF | 8.3 fF | |
-| xampp.lower | 2 fF | 7.6 fF | |
-| xampp.pgate | none | 9.3 fF | |
-| xampp.ngate | none | 7.3 fF | |
+| sump | 5 fF | 206 fF | 110 fF to vss (bus and channel shields), 35 fF to outp, 22 fF to sumn, 13 fF to outn |
+| outp | 15 fF | 261 fF | 157 fF to vss, 35 fF to sump, 31 fF to outn |
+| cmc | 5 fF | 51 fF | |
+| xampp.a1 | 2 fF | 8.2 fF | 2.1 fF to vss, 1.5 fF to vdda, 1.2 fF to sump |
+| xampp.upper | 2 fF | 7.6 fF | |
+| xampp.lower | 2 fF | 7.1 fF | |
+| xampp.pgate | none | 8.6 fF | |
+| xampp.ngate | none | 6.5 fF | |
 
-The n half has the same values within 0.1 fF. Between the plates of a capacitor the wiring adds 35 fF to CF (16 fF
-of it from the metal of the units), 9.7 fF to the branch and 9.6 fF to CD. The branch loses 0.5% against CF and
-CD less than 0.1%.
+The n half has the same values within 0.05 fF. Between the plates of a capacitor the wiring adds 35 fF to CF
+(16 fF of it from the metal of the units), 9.8 fF to the branch and 9.6 fF to CD. The branch loses 0.5% against CF
+and CD less than 0.1%.
 
 ## Extracted settling
 
@@ -139,9 +141,9 @@ without their wire-load lines, as LVS needs:
 
 | Corner | settle_ns | residual_mv | step_mv | Netlist |
 |---|---|---|---|---|
-| tt | 20 (not settled) | -1.10 | 78.6 | extracted |
-| slow | 20 (not settled) | 2.46 | 37.4 | extracted |
-| fast | 20 (not settled) | -0.11 | 113.8 | extracted |
+| tt | 20 (not settled) | -0.83 | 82.9 | extracted |
+| slow | 20 (not settled) | 0.88 | 56.3 | extracted |
+| fast | 20 (not settled, hold 10.4) | -0.077 | 115.0 | extracted |
 | tt | 4.13 | 0.056 | 99.7 | schematic (`--schematic`) |
 
 ## Redrawing for a new schematic
