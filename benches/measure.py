@@ -16,9 +16,13 @@ RESPONSE_SAMPLES = 125
 SETTLE_BAND = 1e-3
 STARTUP_BAND = 2e-3
 STARTUP_RUN = 300e-9  # half as long again as the start-up time that the specification allows
+CLAMPS_OFF = 0.1  # share of the supply below which hold leaves every clamp off
 WAKE_BAND = 0.01
 WAKE_RUN = 2.02e-6  # just over the wake-up time that the specification allows
+SMALLEST_INPUT = 10e-3
 CM_WINDOW = 200e-9
+SEQUENCER_OUTPUTS = ("release", "cmfb_on", "clk_on", "ready")  # in the order in which they must rise
+SEQUENCER_QUIET = 20e-9  # after en falls, before the outputs count as idle
 CM_FLOOR = 1e-3
 CONFIRMING_SAMPLES = 3
 BEFORE_EDGE = 0.2e-9
@@ -121,12 +125,27 @@ def at(time, values, when):
     return np.interp(when, time, values)
 
 
-def half(values):
-    return 0.5 * float(np.max(values))
+def supply():
+    """The corner's supply in volts, which signoff gives every post script as SIGNOFF_VDD."""
+    text = os.environ.get("SIGNOFF_VDD")
+    if not text:
+        raise MeasureError("SIGNOFF_VDD is not set, so the control edges have no threshold")
+    try:
+        volts = float(text)
+    except ValueError:
+        raise MeasureError(f"SIGNOFF_VDD is {text!r}, not a number of volts") from None
+    if not 0.5 <= volts <= 5:
+        raise MeasureError(f"SIGNOFF_VDD is {volts:g} V, not a supply")
+    return volts
 
 
-def edges(time, values, edge):
-    return crossings(time, values, half(values), edge)
+def edges(time, values, edge, name="a control"):
+    """Times where a control crosses half the supply; a control that never does is an error, not an empty list."""
+    level = supply() / 2
+    found = crossings(time, values, level, edge)
+    if not len(found):
+        raise MeasureError(f"{name} never {'rises' if edge == 'rise' else 'falls'} through half the supply ({level:.3g} V)")
+    return found
 
 
 def last_outside(time, values, target, band, start, stop):
@@ -200,7 +219,7 @@ def worst_low(named):
 def response(folder):
     raw = read_raw(folder / "response.raw")
     time = vector(raw, "time")
-    falls = edges(time, vector(raw, "valid"), "fall") - BEFORE_EDGE
+    falls = edges(time, vector(raw, "valid"), "fall", "valid") - BEFORE_EDGE
     falls = falls[falls >= RESPONSE_START][:RESPONSE_SAMPLES]
     if len(falls) < RESPONSE_SAMPLES:
         raise MeasureError(f"only {len(falls)} of {RESPONSE_SAMPLES} output samples after {RESPONSE_START * 1e6:g} us")
@@ -213,17 +232,17 @@ def response(folder):
              for frequency in TONES}
     relative = {frequency: 20 * np.log10(gain) for frequency, gain in gains.items()}
     error = {frequency: abs(relative[frequency] - butterworth_db(frequency)) for frequency in PASSBAND}
-    supply = average(time, vector(raw, "vddm") * vector(raw, "ivdd"), falls[0], falls[-1])
+    drawn = average(time, vector(raw, "vddm") * vector(raw, "ivdd"), falls[0], falls[-1])
     reference = abs(average(time, vector(raw, "vcmm") * vector(raw, "ivcm"), falls[0], falls[-1]))
     figures = {"dc_gain": dc_gain}
     figures |= {f"gain_{frequency / 1e6:g}m_db".replace(".", "p"): value for frequency, value in relative.items()}
     figures |= {"gain_2m_db": relative[2e6], "stop_8m_db": relative[8e6], "resp_err_db": worst_high(error)[1],
-                "power_mw": (supply + reference) * 1e3, "vcm_power_mw": reference * 1e3}
+                "power_mw": (drawn + reference) * 1e3, "vcm_power_mw": reference * 1e3}
     return figures
 
 
 def _stretched_phase(time, amplify):
-    rises, falls = edges(time, amplify, "rise"), edges(time, amplify, "fall")
+    rises, falls = edges(time, amplify, "rise", "pa"), edges(time, amplify, "fall", "pa")
     falls = falls[falls > rises[0]]
     lengths = falls[: len(rises)] - rises[: len(falls)]
     if len(lengths) < 3:
@@ -241,11 +260,11 @@ def settle(folder):
 
     def phase(vectors):
         time, amplify = vector(vectors, "time"), vector(vectors, "pa")
-        rises = edges(time, amplify, "rise")
+        rises = edges(time, amplify, "rise", "pa")
         rise = rises[np.argmin(np.abs(rises - start))]
         if abs(rise - start) > 1e-9:
             raise MeasureError("the runs do not share the measured amplify phase")
-        sample = edges(time, vector(vectors, "pae"), "fall")
+        sample = edges(time, vector(vectors, "pae"), "fall", "pae")
         sample = sample[sample > rise][0]
         following = rises[rises > sample]
         if not len(following):
@@ -277,13 +296,21 @@ def settle(folder):
 def startup(folder):
     raw = read_raw(folder / "startup.raw")
     time = vector(raw, "time")
-    release = edges(time, vector(raw, "release"), "rise")
-    if not len(release):
-        raise MeasureError("release never rises")
-    release = release[0]
+    release = edges(time, vector(raw, "release"), "rise", "release")[0]
+    clamps_off = crossings(time, vector(raw, "hold"), CLAMPS_OFF * supply(), "fall")
+    if not len(clamps_off):
+        raise MeasureError(f"hold never falls below {CLAMPS_OFF:.0%} of the supply, so the clamps never open")
+    clamps_off = clamps_off[0]
+    clocks_on = edges(time, vector(raw, "clk_on"), "rise", "clk_on")[0]
+    if clocks_on <= clamps_off:
+        raise MeasureError("clk_on rises before the clamps open")
     outp, outn = vector(raw, "outp"), vector(raw, "outn")
-    charge = [at(time, outp - vector(raw, "sump"), release), at(time, outn - vector(raw, "sumn"), release)]
-    samples = edges(time, vector(raw, "pae"), "fall") - BEFORE_EDGE
+    across = {"p": outp - vector(raw, "sump"), "n": outn - vector(raw, "sumn")}
+
+    def charge(when):
+        return worst_high({side: abs(at(time, values, when)) for side, values in across.items()})[1]
+
+    samples = edges(time, vector(raw, "pae"), "fall", "pae") - BEFORE_EDGE
     samples = samples[samples > release]
     if len(samples) < CONFIRMING_SAMPLES + 1:
         raise MeasureError("too few sampling edges after release")
@@ -291,37 +318,40 @@ def startup(folder):
         raise MeasureError(f"the run ends {(time[-1] - release) * 1e9:.0f} ns after release, too short to judge start-up")
     settled = settled_or_end(samples, np.vstack([at(time, outp, samples), at(time, outn, samples)]), STARTUP_BAND,
                              time[-1], "startup")
-    return {"cf_mv": worst_high({"p": abs(charge[0]), "n": abs(charge[1])})[1] * 1e3,
-            "startup_ns": (settled - release) * 1e9}
+    held = {"release": charge(clamps_off), "clk_on": charge(clocks_on)}
+    return {"cf_mv": worst_high(held)[1] * 1e3, "cf_release_mv": held["release"] * 1e3,
+            "cf_clk_on_mv": held["clk_on"] * 1e3, "startup_ns": (settled - release) * 1e9}
 
 
 def wakeup(folder):
     raw = read_raw(folder / "wakeup.raw")
     time, vcm = vector(raw, "time"), vector(raw, "vcm")
-    enable = edges(time, vector(raw, "en"), "rise")
-    ready = edges(time, vector(raw, "ready"), "rise")
-    if not len(enable):
-        raise MeasureError("en never rises")
-    if not len(ready):
-        raise MeasureError("ready never rises")
-    enable, ready = enable[0], ready[0]
-    samples = edges(time, vector(raw, "valid"), "fall") - BEFORE_EDGE
+    enable = edges(time, vector(raw, "en"), "rise", "en")[0]
+    ready = edges(time, vector(raw, "ready"), "rise", "ready")[0]
+    if ready <= enable:
+        raise MeasureError(f"ready rises {(enable - ready) * 1e9:.1f} ns before en")
+    samples = edges(time, vector(raw, "valid"), "fall", "valid") - BEFORE_EDGE
     samples = samples[samples > enable]
-    output = at(time, vector(raw, "loadp") - vector(raw, "loadn"), samples)
     if time[-1] - enable < WAKE_RUN:
         raise MeasureError(f"the run ends {(time[-1] - enable) * 1e6:.2f} us after en, too short to judge wake-up")
+    if not len(samples):
+        raise MeasureError("valid never falls after en")
+    output = at(time, vector(raw, "loadp") - vector(raw, "loadn"), samples)
     final = output[-1]
+    # the filter's DC gain is 0 dB, so the output must come to rest on the differential input
+    source = at(time, vector(raw, "srcp") - vector(raw, "srcn"), samples[-1])
+    if abs(source) < SMALLEST_INPUT:
+        raise MeasureError(f"the differential input is {source * 1e3:.2g} mV, too small to judge the final output against")
     settled = settled_or_end(samples, output, WAKE_BAND * abs(final), time[-1], "wakeup")
     figures = {"wake_us": (later(settled, ready) - enable) * 1e6, "settle_us": (settled - enable) * 1e6,
                "ready_us": (ready - enable) * 1e6, "ready_margin_ns": (ready - settled) * 1e9,
-               "final_mv": final * 1e3}
+               "final_mv": final * 1e3, "input_mv": source * 1e3,
+               "final_err_pct": abs(final - source) / abs(source) * 100}
 
-    release = edges(time, vector(raw, "release"), "rise")
-    clocks_on = edges(time, vector(raw, "clk_on"), "rise")
-    if not len(release) or not len(clocks_on):
-        raise MeasureError("release or clk_on never rises")
-    edges_of = {"in": edges(time, vector(raw, "p1e"), "fall"), "mid": edges(time, vector(raw, "p2e"), "fall"),
-                "out": edges(time, vector(raw, "p1e"), "fall")}
+    release = edges(time, vector(raw, "release"), "rise", "release")
+    clocks_on = edges(time, vector(raw, "clk_on"), "rise", "clk_on")
+    edges_of = {"in": edges(time, vector(raw, "p1e"), "fall", "p1e"), "mid": edges(time, vector(raw, "p2e"), "fall", "p2e"),
+                "out": edges(time, vector(raw, "p1e"), "fall", "p1e")}
     errors = {}
     for name, node in (("in", "v1"), ("mid", "v2"), ("out", "v3")):
         positive, negative = vector(raw, node + "p"), vector(raw, node + "n")
@@ -334,9 +364,7 @@ def wakeup(folder):
         before = (time >= release[0]) & (time <= clocks_on[0])
         figures[f"excursion_mv_{name}"] = np.max(np.maximum(np.abs(positive - vcm), np.abs(negative - vcm))[before]) * 1e3
     figures["cm_err_mv"] = worst_high(errors)[1] * 1e3
-    cmfb, integrator = edges(time, vector(raw, "c1"), "rise"), edges(time, vector(raw, "p1"), "rise")
-    if not len(cmfb) or not len(integrator):
-        raise MeasureError("the CMFB or integrator phases never start")
+    cmfb, integrator = edges(time, vector(raw, "c1"), "rise", "c1"), edges(time, vector(raw, "p1"), "rise", "p1")
     figures["cmfb_lead_ns"] = (integrator[0] - cmfb[0]) * 1e9
     return figures
 
@@ -360,12 +388,9 @@ def powerdown(folder):
 def clockgen(folder):
     raw = read_raw(folder / "clockgen.raw")
     time = vector(raw, "time")
-    level = half(vector(raw, "p1"))
-    rise = {name: crossings(time, vector(raw, name), level, "rise") for name in ("p1", "p2")}
-    fall = {name: crossings(time, vector(raw, name), level, "fall") for name in ("p1", "p2", "p1e", "p2e")}
-    start = max(rise["p1"][0], rise["p2"][0]) if len(rise["p1"]) and len(rise["p2"]) else None
-    if start is None:
-        raise MeasureError("p1 or p2 never rises")
+    rise = {name: edges(time, vector(raw, name), "rise", name) for name in ("p1", "p2")}
+    fall = {name: edges(time, vector(raw, name), "fall", name) for name in ("p1", "p2", "p1e", "p2e")}
+    start = max(rise["p1"][0], rise["p2"][0])
     highs, gaps, leads, windows = [], [], [], []
     for name, other in (("p1", "p2"), ("p2", "p1")):
         for up in rise[name][rise[name] >= start]:
@@ -384,15 +409,15 @@ def clockgen(folder):
         raise MeasureError("fewer than three whole clock cycles")
     return {"high_ns": float(np.mean(highs)) * 1e9, "high_spread_ns": (max(highs) - min(highs)) * 1e9,
             "gap_ns": min(gaps) * 1e9, "lead_ns": min(leads) * 1e9, "window_ns": min(windows) * 1e9,
-            "cmfb_gap_ns": _smallest_gap(time, vector(raw, "c1"), vector(raw, "c2"), level, start) * 1e9}
+            "cmfb_gap_ns": _smallest_gap(time, vector(raw, "c1"), vector(raw, "c2"), start) * 1e9}
 
 
-def _smallest_gap(time, first, second, level, start):
+def _smallest_gap(time, first, second, start):
     """Smallest time from one phase falling to the other rising, both orders."""
     gaps = []
     for one, other in ((first, second), (second, first)):
-        rises = crossings(time, other, level, "rise")
-        for down in crossings(time, one, level, "fall"):
+        rises = edges(time, other, "rise", "a CMFB phase")
+        for down in edges(time, one, "fall", "a CMFB phase"):
             following = rises[rises > down]
             if down >= start and len(following):
                 gaps.append(following[0] - down)
@@ -421,7 +446,7 @@ def cmfb(folder):
     for mode in ("stopped", "running"):
         raw = read_raw(folder / f"cmfb_{mode}.raw")
         time = vector(raw, "time")
-        samples = edges(time, vector(raw, "ca"), "fall") - BEFORE_EDGE
+        samples = edges(time, vector(raw, "ca"), "fall", "ca") - BEFORE_EDGE
         common = (vector(raw, "outp") + vector(raw, "outn")) / 2 - vector(raw, "vcm")
         errors = at(time, common, samples)
         largest, smallest, changes = common_mode_ratios(samples, errors)
@@ -430,8 +455,38 @@ def cmfb(folder):
     return figures
 
 
+def sequencer_netlist(folder):
+    raw = read_raw(folder / "sequencer_netlist.raw")
+    time = vector(raw, "time")
+    enable = vector(raw, "en")
+    rise = edges(time, enable, "rise", "en")[0]
+    falls = edges(time, enable, "fall", "en")
+    falls = falls[falls > rise]
+    if not len(falls):
+        raise MeasureError("en never falls after it rises")
+    fall = falls[0]
+    figures, previous, leader = {}, rise, "en"
+    for name in SEQUENCER_OUTPUTS:
+        up = edges(time, vector(raw, name), "rise", name)
+        up = up[(up > rise) & (up < fall)]
+        if not len(up):
+            raise MeasureError(f"{name} never rises while en is high")
+        if up[0] <= previous:
+            raise MeasureError(f"{name} rises before {leader}")
+        figures[f"{name}_ns"] = (up[0] - rise) * 1e9
+        previous, leader = up[0], name
+    quiet = time > fall + SEQUENCER_QUIET
+    if np.count_nonzero(quiet) < 2:
+        raise MeasureError("the run ends too soon after en falls")
+    before = {name: np.max(np.abs(vector(raw, name)[time < rise])) for name in SEQUENCER_OUTPUTS}
+    after = {name: np.max(np.abs(vector(raw, name)[quiet])) for name in SEQUENCER_OUTPUTS}
+    figures |= {"idle_before_uv": worst_high(before)[1] * 1e6, "idle_after_uv": worst_high(after)[1] * 1e6,
+                "leakage_na": average(time, vector(raw, "iseq"), fall + SEQUENCER_QUIET, time[-1]) * 1e9}
+    return figures
+
+
 BENCHES = {"response": response, "settle": settle, "startup": startup, "wakeup": wakeup, "powerdown": powerdown,
-           "clockgen": clockgen, "cmfb": cmfb}
+           "clockgen": clockgen, "cmfb": cmfb, "sequencer_netlist": sequencer_netlist}
 
 
 def main(argv=None):

@@ -1,4 +1,4 @@
-FunnelFilter integrator_out start-up from power-down with its amplifier supply, zero differential input
+FunnelFilter integrator_out start-up from power-down with its amplifier supply
 .include adc_sampler.sp
 
 * SUPPLY AND VCM
@@ -8,29 +8,34 @@ vref ref 0 {vcm}
 rref ref vcmpin 200
 
 * CLOCK AND WAKE-UP CONTROLS
-* en rises at 100 ns, release at 160 ns with cmfb_on one clock later, and clk_on at 300 ns, as the sequencer
-* spaces them. hold is the inverse of release.
+* en rises at 100 ns and the controls follow 0.6 to 0.7 ns after a clock edge, spaced as the sequencer spaces them
+* at tt: release 25.7 ns after en, cmfb_on 45.6 ns and clk_on 185.6 ns. hold is the inverse of release.
 vclock clocksource 0 pulse(0 {vdd} 5n 200p 200p 9.8n 20n)
 rclock clocksource clk 50
 ven ensource 0 pwl(0 0 100n 0 100.2n {vdd})
 ren ensource en 50
-vrelease releasesource 0 pwl(0 0 160n 0 160.2n {vdd})
+vrelease releasesource 0 pwl(0 0 125.6n 0 125.8n {vdd})
 rrelease releasesource release 50
-vhold holdsource 0 pwl(0 {vdd} 160n {vdd} 160.2n 0)
+vhold holdsource 0 pwl(0 {vdd} 125.6n {vdd} 125.8n 0)
 rhold holdsource hold 50
-vholdb holdbsource 0 pwl(0 0 160n 0 160.2n {vdd})
+vholdb holdbsource 0 pwl(0 0 125.6n 0 125.8n {vdd})
 rholdb holdbsource holdb 50
-vcmfbon cmfbsource 0 pwl(0 0 180n 0 180.2n {vdd})
+vcmfbon cmfbsource 0 pwl(0 0 145.5n 0 145.7n {vdd})
 rcmfbon cmfbsource cmfb_on 50
-vclkon clkonsource 0 pwl(0 0 300n 0 300.2n {vdd})
+vclkon clkonsource 0 pwl(0 0 285.5n 0 285.7n {vdd})
 rclkon clkonsource clk_on 50
 xclock clk en cmfb_on clk_on p1 p1b p1e p1eb p2 p2b p2e p2eb c1 c1b c2 c2b seqclk vddpin 0 clockgen
 cseqclk seqclk 0 5f
 xsupply vddpin vdda release 0 ampsupply
 
-* INPUT V2 AT VCM
-rsourcep vcmpin v2p 50
-rsourcen vcmpin v2n 50
+* INPUT V2
+* V2 carries 300 mV differential through power-down and release, so that any differential charge that reaches CF
+* before the clocks start shows in cf_mv. It returns to VCM between clk_on and the first sample phase (about 295 ns),
+* so that the start-up figure is taken with zero input.
+vinputp srcp 0 pwl(0 {vcm + 0.15} 290n {vcm + 0.15} 290.2n {vcm})
+vinputn srcn 0 pwl(0 {vcm - 0.15} 290n {vcm - 0.15} 290.2n {vcm})
+rsourcep srcp v2p 50
+rsourcen srcn v2n 50
 
 * INTEGRATOR
 xdut v2p v2n outp outn vcmpin p1 p1b p1e p1eb p2 p2b p2e p2eb c1 c1b c2 c2b hold holdb vdda vddpin 0 integrator_out
@@ -52,11 +57,11 @@ xadcn outn loadn p1e vcmpin vddpin 0 adc_sampler
 
 .control
 set num_threads=1
-save outp outn xdut.sump xdut.sumn release p1e
-tran 20p 560n
+save outp outn xdut.sump xdut.sumn release hold clk_on p1e
+tran 20p 430n
 let sump = v(xdut.sump)
 let sumn = v(xdut.sumn)
 let pae = v(p1e)
-write startup.raw outp outn sump sumn release pae
+write startup.raw outp outn sump sumn release hold clk_on pae
 .endc
 .end

@@ -33,7 +33,7 @@ cready ready 0 10f $ controller input and wire
 .tran 0.1n 2.15u 0 0.2n
 .control
 set num_threads=1
-save en ready valid loadp loadn voutp voutn vcmpin xdut.release xdut.cmfb_on xdut.clk_on
+save en ready valid loadp loadn srcp srcn voutp voutn vcmpin xdut.release xdut.clk_on
 + xdut.xcore.v1p xdut.xcore.v1n xdut.xcore.v2p xdut.xcore.v2n xdut.xcore.p2e xdut.xcore.p1 xdut.xcore.c1
 run
 let v1p = v(xdut.xcore.v1p)
@@ -47,9 +47,8 @@ let p2e = v(xdut.xcore.p2e)
 let p1 = v(xdut.xcore.p1)
 let c1 = v(xdut.xcore.c1)
 let release = v(xdut.release)
-let cmfb_on = v(xdut.cmfb_on)
 let clk_on = v(xdut.clk_on)
 let vcm = v(vcmpin)
-write wakeup.raw en ready valid loadp loadn v1p v1n v2p v2n v3p v3n p1e p2e p1 c1 release cmfb_on clk_on vcm
+write wakeup.raw en ready valid loadp loadn srcp srcn v1p v1n v2p v2n v3p v3n p1e p2e p1 c1 release clk_on vcm
 .endc
 .end

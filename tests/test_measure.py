@@ -15,6 +15,12 @@ PERIOD = 20e-9
 STEP = 10e-12
 
 
+@pytest.fixture(autouse=True)
+def corner_supply(monkeypatch):
+    """The cases draw their controls between 0 and 1.8 V, as at tt."""
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+
+
 def grid(stop, step=STEP):
     return np.arange(0, stop, step)
 
@@ -64,6 +70,38 @@ def test_crossings_rise_and_fall():
     clock = phase(time, PERIOD, 2e-9, 11e-9)
     assert np.allclose(measure.edges(time, clock, "rise")[:2], [2e-9, 22e-9], atol=1e-13)
     assert np.allclose(measure.edges(time, clock, "fall")[:2], [11e-9, 31e-9], atol=1e-13)
+
+
+def test_edges_at_half_the_supply_not_half_the_peak():
+    # a 10 ns ramp from 0 to 1.2 V: half of 1.8 V is reached at 7.5 ns, half of its own peak at 5 ns
+    time = grid(20e-9)
+    ramp = np.clip(time / 10e-9, 0, 1) * 1.2
+    assert measure.edges(time, ramp, "rise")[0] == pytest.approx(7.5e-9, abs=1e-12)
+
+
+def test_edges_follow_the_corner_supply(monkeypatch):
+    time = grid(20e-9)
+    ramp = np.clip(time / 10e-9, 0, 1) * 1.98
+    monkeypatch.setenv("SIGNOFF_VDD", "1.62")
+    assert measure.edges(time, ramp, "rise")[0] == pytest.approx(10e-9 * 0.81 / 1.98, abs=1e-12)
+
+
+def test_a_control_that_never_crosses_half_the_supply_fails():
+    time = grid(20e-9)
+    feedthrough = 3e-3 * np.sin(2 * np.pi * time / PERIOD) ** 2
+    with pytest.raises(measure.MeasureError, match="ready never rises"):
+        measure.edges(time, feedthrough, "rise", "ready")
+
+
+@pytest.mark.parametrize("setting", [None, "", "high", "18"])
+def test_edges_without_a_corner_supply_fail(monkeypatch, setting):
+    if setting is None:
+        monkeypatch.delenv("SIGNOFF_VDD")
+    else:
+        monkeypatch.setenv("SIGNOFF_VDD", setting)
+    time = grid(20e-9)
+    with pytest.raises(measure.MeasureError, match="SIGNOFF_VDD"):
+        measure.edges(time, phase(time, PERIOD, 2e-9, 11e-9), "rise")
 
 
 # RESPONSE
@@ -202,46 +240,82 @@ def test_settle_without_a_stretched_phase_fails(tmp_path):
 
 # STARTUP
 
+def startup_case(tmp_path, drift=0.02, stop=700e-9, charge=(0.0, 0.0), offsets=(0.0, 0.0), release_level=1.8):
+    """integrator_out released at 160 ns (clamps off 0.2 ns later), clocks on at 300 ns. CF holds charge[0] once
+    the clamps are off and charge[1] at clk_on on the p side, plus the side's summing-node offset."""
+    time = grid(stop, 50e-12)
+    release = np.where(time > 160e-9, release_level, 0.0)
+    hold = np.clip(1 - (time - 160e-9) / 0.4e-9, 0, 1) * 1.8
+    clocks = np.where(time > 300e-9, 1.8, 0.0)
+    early = np.where(time > 300e-9, phase(time, PERIOD, 1e-9, 9.5e-9), 0.0)
+    output = drift * np.exp(-np.clip(time - 160e-9, 0, None) / 100e-9)
+    held = np.interp(time, [0, 160e-9, 160.2e-9, 299e-9, 300e-9, stop], [0, 0, charge[0], charge[0], charge[1], charge[1]])
+    vectors = {"time": time, "outp": 0.5 + output, "outn": 0.5 - output,
+               "sump": 0.5 + output - held - offsets[0], "sumn": 0.5 - output - offsets[1],
+               "release": release, "hold": hold, "clk_on": clocks, "pae": early}
+    write_raw(tmp_path / "startup.raw", vectors)
+    return tmp_path
+
+
 @pytest.mark.parametrize("offsets", [(0.003, 0.001), (-0.001, -0.005)])
 def test_startup_counts_from_release(tmp_path, offsets):
-    time = grid(700e-9, 50e-12)
-    release = np.where(time > 160e-9, 1.8, 0.0)
-    early = np.where(time > 300e-9, phase(time, PERIOD, 1e-9, 9.5e-9), 0.0)
-    drift = 0.02 * np.exp(-np.clip(time - 160e-9, 0, None) / 100e-9)
-    vectors = {"time": time, "outp": 0.9 + drift, "outn": 0.9 - drift, "sump": 0.9 + offsets[0] + 0 * time,
-               "sumn": 0.9 + offsets[1] + 0 * time, "release": release, "pae": early}
-    write_raw(tmp_path / "startup.raw", vectors)
-    figures = measure.startup(tmp_path)
+    figures = measure.startup(startup_case(tmp_path, offsets=offsets))
     # within 2 mV of the last sample (0.1 mV) from the sample at 389.3 ns
     assert figures["startup_ns"] == pytest.approx(389.3 - 160, abs=0.1)
-    assert figures["cf_mv"] == pytest.approx(max(abs(0.02 - offsets[0]), abs(-0.02 - offsets[1])) * 1e3, abs=0.05)
+    assert figures["cf_mv"] == pytest.approx(max(abs(offsets[0]), abs(offsets[1])) * 1e3, abs=1e-6)
+
+
+@pytest.mark.parametrize("charge, worst", [((0.002, 0.007), "clk_on"), ((0.007, 0.002), "release")])
+def test_startup_judges_the_worse_of_clamps_off_and_clk_on(tmp_path, charge, worst):
+    figures = measure.startup(startup_case(tmp_path, charge=charge))
+    assert figures["cf_release_mv"] == pytest.approx(charge[0] * 1e3, abs=1e-6)
+    assert figures["cf_clk_on_mv"] == pytest.approx(charge[1] * 1e3, abs=1e-6)
+    assert figures["cf_mv"] == pytest.approx(7.0, abs=1e-6)
+    assert figures["cf_mv"] == pytest.approx(figures[f"cf_{worst}_mv"])
+
+
+def test_startup_reads_cf_once_the_clamps_are_off(tmp_path):
+    # hold crosses 10% of 1.8 V at 160.36 ns, where the charge has reached the whole 6 mV
+    case = startup_case(tmp_path, charge=(0.006, 0.0))
+    vectors = {key.removeprefix("v(").removesuffix(")"): values for key, values in measure.read_raw(case / "startup.raw").items()}
+    assert measure.crossings(vectors["time"], vectors["hold"], 0.18, "fall")[0] == pytest.approx(160.36e-9, abs=1e-12)
+    assert measure.startup(case)["cf_release_mv"] == pytest.approx(6.0, abs=1e-6)
 
 
 def test_startup_that_never_settles_reads_the_whole_run(tmp_path):
-    time = grid(700e-9, 50e-12)
-    early = np.where(time > 300e-9, phase(time, PERIOD, 1e-9, 9.5e-9), 0.0)
-    ramp = 0.05 * np.clip(time - 160e-9, 0, None) / 540e-9
-    vectors = {"time": time, "outp": 0.9 + ramp, "outn": 0.9 - ramp, "sump": np.full_like(time, 0.9),
-               "sumn": np.full_like(time, 0.9), "release": np.where(time > 160e-9, 1.8, 0.0), "pae": early}
-    write_raw(tmp_path / "startup.raw", vectors)
-    figures = measure.startup(tmp_path)
+    case = startup_case(tmp_path, drift=0.0)
+    vectors = {key.removeprefix("v(").removesuffix(")"): values for key, values in measure.read_raw(case / "startup.raw").items()}
+    ramp = 0.05 * np.clip(vectors["time"] - 160e-9, 0, None) / 540e-9
+    vectors["outp"], vectors["outn"] = vectors["outp"] + ramp, vectors["outn"] - ramp
+    vectors["sump"], vectors["sumn"] = vectors["sump"] + ramp, vectors["sumn"] - ramp
+    write_raw(case / "startup.raw", vectors)
+    figures = measure.startup(case)
     assert figures["startup_ns"] == pytest.approx(700 - 160, abs=0.1)
     assert figures["cf_mv"] == pytest.approx(0, abs=0.01)
 
 
 def test_startup_run_too_short_after_release_fails(tmp_path):
-    time = grid(400e-9, 50e-12)
-    vectors = {"time": time, "outp": np.full_like(time, 0.9), "outn": np.full_like(time, 0.9),
-               "sump": np.full_like(time, 0.9), "sumn": np.full_like(time, 0.9),
-               "release": np.where(time > 160e-9, 1.8, 0.0), "pae": phase(time, PERIOD, 1e-9, 9.5e-9)}
-    write_raw(tmp_path / "startup.raw", vectors)
     with pytest.raises(measure.MeasureError, match="too short"):
-        measure.startup(tmp_path)
+        measure.startup(startup_case(tmp_path, stop=400e-9))
+
+
+def test_startup_with_a_release_that_never_reaches_half_the_supply_fails(tmp_path):
+    with pytest.raises(measure.MeasureError, match="release never rises"):
+        measure.startup(startup_case(tmp_path, release_level=0.8))
+
+
+def test_startup_with_clamps_that_never_open_fails(tmp_path):
+    case = startup_case(tmp_path)
+    vectors = {key.removeprefix("v(").removesuffix(")"): values for key, values in measure.read_raw(case / "startup.raw").items()}
+    vectors["hold"] = np.maximum(vectors["hold"], 0.3)
+    write_raw(case / "startup.raw", vectors)
+    with pytest.raises(measure.MeasureError, match="clamps never open"):
+        measure.startup(case)
 
 
 # WAKEUP
 
-def wakeup_case(tmp_path, ready_at, common=(0.004, 0.002, 0.001)):
+def wakeup_case(tmp_path, ready_at, common=(0.004, 0.002, 0.001), final=0.3, ready_level=1.8):
     time = grid(2.4e-6, 50e-12)
     enable = np.where(time > 100e-9, 1.8, 0.0)
     release = np.where(time > 160e-9, 1.8, 0.0)
@@ -249,10 +323,11 @@ def wakeup_case(tmp_path, ready_at, common=(0.004, 0.002, 0.001)):
     valid = np.where(time > 300e-9, phase(time, PERIOD, 1e-9, 9.5e-9), 0.0)
     late = np.where(time > 300e-9, phase(time, PERIOD, 11e-9, 19.5e-9), 0.0)
     cmfb_phase = np.where(time > 180e-9, phase(time, PERIOD, 1e-9, 10e-9), 0.0)
-    output = np.where(time > 300e-9, 0.3 * (1 - np.exp(-np.clip(time - 300e-9, 0, None) / 150e-9)), 0.0)
-    vectors = {"time": time, "en": enable, "ready": np.where(time > ready_at, 1.8, 0.0), "valid": valid,
+    output = np.where(time > 300e-9, final * (1 - np.exp(-np.clip(time - 300e-9, 0, None) / 150e-9)), 0.0)
+    vectors = {"time": time, "en": enable, "ready": np.where(time > ready_at, ready_level, 0.0), "valid": valid,
                "loadp": 0.9 + output / 2, "loadn": 0.9 - output / 2, "p1e": valid, "p2e": late, "p1": valid,
-               "c1": cmfb_phase, "release": release, "cmfb_on": release, "clk_on": clocks, "vcm": np.full_like(time, 0.9)}
+               "c1": cmfb_phase, "release": release, "cmfb_on": release, "clk_on": clocks, "vcm": np.full_like(time, 0.9),
+               "srcp": np.full_like(time, 0.9 + 0.15), "srcn": np.full_like(time, 0.9 - 0.15)}
     for name, offset in zip(("v1", "v2", "v3"), common):
         vectors[name + "p"] = 0.9 + offset + output / 2
         vectors[name + "n"] = 0.9 + offset - output / 2
@@ -268,6 +343,35 @@ def test_wakeup_after_settling(tmp_path):
     assert figures["ready_margin_ns"] > 0
     assert figures["cm_err_mv"] == pytest.approx(4.0, abs=0.01)
     assert figures["cmfb_lead_ns"] == pytest.approx(120, abs=0.1)
+
+
+@pytest.mark.parametrize("final, error", [(0.3, 0.0), (0.295, 1.667), (0.121, 59.667), (0.002, 99.333), (-0.3, 200.0)])
+def test_wakeup_final_output_against_the_input(tmp_path, final, error):
+    figures = measure.wakeup(wakeup_case(tmp_path, ready_at=1.6e-6, final=final))
+    assert figures["input_mv"] == pytest.approx(300, abs=1e-9)
+    assert figures["final_mv"] == pytest.approx(final * 1e3, abs=1e-3)
+    assert figures["final_err_pct"] == pytest.approx(error, abs=2e-3)
+
+
+def test_wakeup_without_a_differential_input_fails(tmp_path):
+    case = wakeup_case(tmp_path, ready_at=1.6e-6)
+    vectors = {key.removeprefix("v(").removesuffix(")"): values for key, values in measure.read_raw(case / "wakeup.raw").items()}
+    vectors["srcp"] = vectors["srcn"] = np.full_like(vectors["time"], 0.9)
+    write_raw(case / "wakeup.raw", vectors)
+    with pytest.raises(measure.MeasureError, match="differential input"):
+        measure.wakeup(case)
+
+
+def test_wakeup_with_ready_feedthrough_only_fails(tmp_path):
+    # 3 mV of feedthrough on a ready that never rises
+    case = wakeup_case(tmp_path, ready_at=1.6e-6, ready_level=0.003)
+    with pytest.raises(measure.MeasureError, match="ready never rises"):
+        measure.wakeup(case)
+
+
+def test_wakeup_with_ready_before_en_fails(tmp_path):
+    with pytest.raises(measure.MeasureError, match="before en"):
+        measure.wakeup(wakeup_case(tmp_path, ready_at=60e-9))
 
 
 def test_wakeup_ready_before_settling(tmp_path):
@@ -336,6 +440,51 @@ def test_clockgen_takes_the_smallest_gap(tmp_path, gaps):
     assert figures["lead_ns"] == pytest.approx(0.4, abs=1e-3)
     assert figures["window_ns"] == pytest.approx(high * 1e9 - 0.6, abs=1e-3)
     assert figures["cmfb_gap_ns"] == pytest.approx(0.8, abs=1e-3)
+
+
+# SEQUENCER NETLIST
+
+def sequencer_case(tmp_path, rises=(125.7e-9, 145.6e-9, 285.6e-9, 1325.6e-9), idle=(1e-6, 3e-6)):
+    """en high from 100 to 1400 ns; each output rises at its time and falls with en. idle[0] rests on release
+    before en and idle[1] on ready after en has fallen."""
+    time = grid(1.7e-6, 50e-12)
+
+    def pulse(start, stop):
+        return 1.8 * (np.clip((time - start) / 0.2e-9 + 0.5, 0, 1) - np.clip((time - stop) / 0.2e-9 + 0.5, 0, 1))
+
+    vectors = {"time": time, "en": pulse(100e-9, 1400e-9), "iseq": np.where(time > 1.41e-6, 5e-9, 1e-6)}
+    for name, when in zip(measure.SEQUENCER_OUTPUTS, rises):
+        vectors[name] = pulse(when, max(when, 1401e-9))
+    vectors["release"] = vectors["release"] + idle[0] * (time < 100e-9)
+    vectors["ready"] = vectors["ready"] + idle[1] * (time > 1.5e-6)
+    write_raw(tmp_path / "sequencer_netlist.raw", vectors)
+    return tmp_path
+
+
+def test_sequencer_output_times_from_en(tmp_path):
+    figures = measure.sequencer_netlist(sequencer_case(tmp_path))
+    assert figures["release_ns"] == pytest.approx(25.7, abs=1e-3)
+    assert figures["cmfb_on_ns"] == pytest.approx(45.6, abs=1e-3)
+    assert figures["clk_on_ns"] == pytest.approx(185.6, abs=1e-3)
+    assert figures["ready_ns"] == pytest.approx(1225.6, abs=1e-3)
+    assert figures["leakage_na"] == pytest.approx(5.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("idle", [(1e-6, 3e-6), (3e-6, 1e-6)])
+def test_sequencer_idle_levels_take_the_highest_output(tmp_path, idle):
+    figures = measure.sequencer_netlist(sequencer_case(tmp_path, idle=idle))
+    assert figures["idle_before_uv"] == pytest.approx(idle[0] * 1e6, abs=1e-6)
+    assert figures["idle_after_uv"] == pytest.approx(idle[1] * 1e6, abs=1e-6)
+
+
+def test_sequencer_out_of_order_fails(tmp_path):
+    with pytest.raises(measure.MeasureError, match="clk_on rises before cmfb_on"):
+        measure.sequencer_netlist(sequencer_case(tmp_path, rises=(125.7e-9, 285.6e-9, 145.6e-9, 1325.6e-9)))
+
+
+def test_sequencer_ready_that_never_rises_fails(tmp_path):
+    with pytest.raises(measure.MeasureError, match="ready never rises"):
+        measure.sequencer_netlist(sequencer_case(tmp_path, rises=(125.7e-9, 145.6e-9, 285.6e-9, 1450e-9)))
 
 
 # CMFB
