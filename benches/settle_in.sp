@@ -9,14 +9,13 @@ rref ref vcmpin 200
 * CLOCK
 * stretch = 1 holds the clock high 32 ns longer in the tenth cycle, which gives the reference amplify phase.
 .param stretch=0
-vclock clocksource 0 pwl(0 0 5n 0 5.2n {vdd} 14.8n {vdd} 15n 0 25n 0 25.2n {vdd} 34.8n {vdd} 35n 0 45n 0
-+ 45.2n {vdd} 54.8n {vdd} 55n 0 65n 0 65.2n {vdd} 74.8n {vdd} 75n 0 85n 0 85.2n {vdd} 94.8n {vdd} 95n 0 105n 0
-+ 105.2n {vdd} 114.8n {vdd} 115n 0 125n 0 125.2n {vdd} 134.8n {vdd} 135n 0 145n 0 145.2n {vdd} 154.8n {vdd}
-+ 155n 0 165n 0 165.2n {vdd} 174.8n {vdd} 175n 0 185n 0 185.2n {vdd} {194.8n+stretch*32n} {vdd}
-+ {195n+stretch*32n} 0 {205n+stretch*32n} 0 {205.2n+stretch*32n} {vdd} {214.8n+stretch*32n} {vdd}
-+ {215n+stretch*32n} 0 {225n+stretch*32n} 0 {225.2n+stretch*32n} {vdd} {234.8n+stretch*32n} {vdd}
-+ {235n+stretch*32n} 0 {245n+stretch*32n} 0 {245.2n+stretch*32n} {vdd} {254.8n+stretch*32n} {vdd}
-+ {255n+stretch*32n} 0)
+vclock clocksource 0 pwl(0 0 5n 0 5.2n {vdd} 15n {vdd} 15.2n 0 25n 0 25.2n {vdd} 35n {vdd} 35.2n 0 45n 0
++ 45.2n {vdd} 55n {vdd} 55.2n 0 65n 0 65.2n {vdd} 75n {vdd} 75.2n 0 85n 0 85.2n {vdd} 95n {vdd} 95.2n 0 105n 0
++ 105.2n {vdd} 115n {vdd} 115.2n 0 125n 0 125.2n {vdd} 135n {vdd} 135.2n 0 145n 0 145.2n {vdd} 155n {vdd}
++ 155.2n 0 165n 0 165.2n {vdd} 175n {vdd} 175.2n 0 185n 0 185.2n {vdd} {195n+stretch*32n} {vdd}
++ {195.2n+stretch*32n} 0 {205n+stretch*32n} 0 {205.2n+stretch*32n} {vdd} {215n+stretch*32n} {vdd}
++ {215.2n+stretch*32n} 0 {225n+stretch*32n} 0 {225.2n+stretch*32n} {vdd} {235n+stretch*32n} {vdd}
++ {235.2n+stretch*32n} 0)
 rclock clocksource clk 50
 xclock clk vddpin vddpin vddpin p1 p1b p1e p1eb p2 p2b p2e p2eb c1 c1b c2 c2b seqclk vddpin 0 clockgen
 cseqclk seqclk 0 5f
@@ -54,7 +53,7 @@ xshort1 b1lp b1ln p2 p2b vddpin 0 tgate
 .control
 set num_threads=1
 save outp outn xdut.sump xdut.sumn p1 p1e
-tran 20p 240n
+tran 20p 214n
 let sump = v(xdut.sump)
 let sumn = v(xdut.sumn)
 let pa = v(p1)
@@ -63,7 +62,7 @@ write settle_run.raw outp outn sump sumn pa pae
 alterparam stretch=1
 reset
 save outp outn xdut.sump xdut.sumn p1 p1e
-tran 20p 272n
+tran 20p 246n
 let sump = v(xdut.sump)
 let sumn = v(xdut.sumn)
 let pa = v(p1)
