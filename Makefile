@@ -2,7 +2,7 @@ SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 CORNER ?= tt
 
-.PHONY: all sequencer coefficients test pytest signoff clean
+.PHONY: all sequencer coefficients test pytest signoff clean crossings
 
 all: sequencer
 	signoff sim signoff/funnelfilter.toml response --corner $(CORNER)
@@ -28,6 +28,36 @@ pytest:
 
 signoff: sequencer
 	@status=0; for config in $(SIGNOFF_CONFIGS); do signoff run $$config || status=1; done; exit $$status
+
+# RECORDS AND CROSSINGS
+# Runs outside CI whose figures the design notes quote. benches/records.toml adds the corners and benches that CI
+# does not run. Every run leaves its log in build/records/.
+RECORDS := benches/records.toml
+
+sequencer-netlist: sequencer
+	@mkdir -p build/records
+	@signoff sim $(RECORDS) sequencer_netlist --corner tt,slow,fast -j 1 --out build/records/sequencer_netlist \
+	    > build/records/sequencer_netlist.log 2>&1; status=$$?; cat build/records/sequencer_netlist.log; exit $$status
+
+# Each block's shortest bench runs once at every crossing of the specification's ranges: a corner of the records
+# configuration, with --at where the crossing moves vdd, temp or vcm. The target fails if any run fails or misses a
+# row, and goes on through the other crossings first.
+CROSSINGS := fast@vdd=1.62 slow@vdd=1.98 fast@temp=-40 slow_passives_low fast_passives_high \
+	slow@vcm=0.45 slow@vcm=0.55 fast@vcm=0.45 fast@vcm=0.55
+CROSSING_BENCHES := clockgen sequencer_netlist powerdown startup settle_out settle_in settle_mid cmfb kick
+.PHONY: sequencer-netlist $(CROSSING_BENCHES:%=crossings-%)
+
+crossings: $(CROSSING_BENCHES:%=crossings-%)
+
+$(CROSSING_BENCHES:%=crossings-%): crossings-%: sequencer
+	@mkdir -p build/records/crossings/$*
+	@status=0; for crossing in $(CROSSINGS); do \
+	    corner=$${crossing%%@*}; at=$${crossing#$$corner}; at=$${at#@}; label=$$(echo $$crossing | tr '@=' '__'); \
+	    echo "signoff sim $(RECORDS) $* --corner $$corner$${at:+ --at $$at} --samples 0"; \
+	    signoff sim $(RECORDS) $* --corner $$corner $${at:+--at $$at} --samples 0 -j 1 \
+	        --out build/records/crossings/$*/$$label > build/records/crossings/$*/$$label.log 2>&1 || status=1; \
+	    grep -v '^Not a sign-off' build/records/crossings/$*/$$label.log; \
+	done; exit $$status
 
 clean:
 	rm -rf build
