@@ -30,8 +30,8 @@ xsamplep voutp loadp valid vcmm vddm 0 adc_sampler
 xsamplen voutn loadn valid vcmm vddm 0 adc_sampler
 cready ready 0 10f $ controller input and wire
 
-* The transient starts from the power-down operating point, and the measurement averages the second half.
-.tran 0.1n 1u
+* The transient starts from the power-down operating point, and the measurement averages the last 15 clock cycles.
+.tran 0.1n 0.6u
 .control
 set num_threads=1
 save vivdd#branch vivcm#branch xdut.xcore.vdda

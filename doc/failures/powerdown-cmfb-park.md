@@ -10,4 +10,8 @@ An operating point of the same deck puts 31.1 uA through the inverter nfet (xan)
 
 ## Fix
 
-Not yet made in the CMFB. The inverter nfet must be off while hold is high, for example by parking virtual at vss instead of VCM, or by leaving drive unparked and letting the refresh switch keep it off cmc. The powerdown bench prints idd_vcm_ua beside idd_vdd_ua so that the split shows at once.
+The CMFB's inverter output (drive) is left unparked, so no switch feeds the inverter nfet from the vcm pin. The
+inverter input (virtual) is still parked at VCM, and its pfet sits on the gated vdda, which the header cuts. The
+powerdown bench prints idd_vcm_ua beside idd_vdd_ua so that the split shows at once. At fast the bench now reads
+idd_ua = 0.038, of which 0.0004 uA comes from the vcm pin (`signoff sim signoff/funnelfilter.toml powerdown
+--corner fast`, schematic, CMFB of spice/cmfb.sp as committed with this note).
