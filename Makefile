@@ -42,8 +42,10 @@ sequencer-netlist: sequencer
 # Each block's shortest bench runs once at every crossing of the specification's ranges: a corner of the records
 # configuration, with --at where the crossing moves vdd, temp or vcm. The target fails if any run fails or misses a
 # row, and goes on through the other crossings first.
-CROSSINGS := fast@vdd=1.62 slow@vdd=1.98 fast@temp=-40 slow_passives_low fast_passives_high \
-	slow@vcm=0.45 slow@vcm=0.55 fast@vcm=0.45 fast@vcm=0.55
+# The sequencer netlist has no vcm pin, so it skips the VCM crossings.
+CROSSINGS := fast@vdd=1.62 slow@vdd=1.98 fast@temp=-40 slow_passives_low fast_passives_high
+VCM_CROSSINGS := slow@vcm=0.45 slow@vcm=0.55 fast@vcm=0.45 fast@vcm=0.55
+WITHOUT_VCM := sequencer_netlist
 CROSSING_BENCHES := clockgen sequencer_netlist powerdown startup settle_out settle_in settle_mid cmfb kick
 .PHONY: sequencer-netlist $(CROSSING_BENCHES:%=crossings-%)
 
@@ -51,7 +53,7 @@ crossings: $(CROSSING_BENCHES:%=crossings-%)
 
 $(CROSSING_BENCHES:%=crossings-%): crossings-%: sequencer
 	@mkdir -p build/records/crossings/$*
-	@status=0; for crossing in $(CROSSINGS); do \
+	@status=0; for crossing in $(CROSSINGS) $(if $(filter $*,$(WITHOUT_VCM)),,$(VCM_CROSSINGS)); do \
 	    corner=$${crossing%%@*}; at=$${crossing#$$corner}; at=$${at#@}; label=$$(echo $$crossing | tr '@=' '__'); \
 	    echo "signoff sim $(RECORDS) $* --corner $$corner$${at:+ --at $$at} --samples 0"; \
 	    signoff sim $(RECORDS) $* --corner $$corner $${at:+--at $$at} --samples 0 -j 1 \

@@ -1,4 +1,5 @@
-FunnelFilter clock generator with its phase-line loads
+FunnelFilter clock generator inside filter_core, with the integrators in power-down
+.include ../spice/filter_core.sp
 .include adc_sampler.sp
 
 * SUPPLY AND VCM
@@ -17,49 +18,33 @@ rcmfbon cmfbsource cmfb_on 500
 vclkon clkonsource 0 {vdd}
 rclkon clkonsource clk_on 500
 
-* CLOCK GENERATOR
-xdut clk en cmfb_on clk_on p1 p1b p1e p1eb p2 p2b p2e p2eb c1 c1b c2 c2b seqclk vddpin 0 clockgen
-cseqclk seqclk 0 30f
-
-* INTEGRATORS IN POWER-DOWN
-* The three integrators hang on the phase lines as filter_core connects them, so the lines carry every switch and
-* gate of the cells as they are drawn now. hold keeps every node at VCM and the header of the amplifier supply is
-* off, as in power-down. The switch gates see the same channel voltage as in operation.
-xin vinp vinn v2n v2p v1p v1n vcmpin p1 p1b p1e p1eb p2 p2b p2e p2eb c1 c1b c2 c2b hold holdb vdda vddpin 0 integrator_in
-xmid v1p v1n voutn voutp v2p v2n vcmpin p2 p2b p2e p2eb p1 p1b p1e p1eb c2 c2b c1 c1b hold holdb vdda vddpin 0 integrator_mid
-xout v2p v2n voutp voutn vcmpin p1 p1b p1e p1eb p2 p2b p2e p2eb c1 c1b c2 c2b hold holdb vdda vddpin 0 integrator_out
-xsupply vddpin vdda release 0 ampsupply
-vhold holdsource 0 {vdd}
-rhold holdsource hold 50
-rholdb holdb 0 50
-rrelease release 0 500
+* FILTER CORE IN POWER-DOWN
+* The clock generator is measured inside filter_core, so that every phase line carries the three integrators, their
+* CMFBs and the wire loads exactly as the macro connects them, and the loads follow the cells as they change.
+* release is held low: hold is high, every node sits at VCM and the header of the amplifier supply is off, so the
+* switch gates see the same channel voltage as in operation.
+vrelease releasesource 0 0
+rrelease releasesource release 500
 rinputp vcmpin vinp 50
 rinputn vcmpin vinn 50
+xdut vinp vinn voutp voutn valid vcmpin clk en release cmfb_on clk_on seqclk vddpin 0 filter_core
+cseqclk seqclk 0 30f
 
 * ADC SAMPLERS
-xadcp voutp adcloadp p1e vcmpin vddpin 0 adc_sampler
-xadcn voutn adcloadn p1e vcmpin vddpin 0 adc_sampler
-
-* WIRE LOADS
-* as filter_core puts them on the phase lines
-cwp1 p1 0 60f
-cwp1b p1b 0 60f
-cwp1e p1e 0 60f
-cwp1eb p1eb 0 60f
-cwp2 p2 0 60f
-cwp2b p2b 0 60f
-cwp2e p2e 0 60f
-cwp2eb p2eb 0 60f
-cwc1 c1 0 40f
-cwc1b c1b 0 40f
-cwc2 c2 0 40f
-cwc2b c2b 0 40f
+xadcp voutp adcloadp valid vcmpin vddpin 0 adc_sampler
+xadcn voutn adcloadn valid vcmpin vddpin 0 adc_sampler
 
 .tran 20p 100n
 .control
 set num_threads=1
-save p1 p1e p2 p2e c1 c2
+save xdut.p1 valid xdut.p2 xdut.p2e xdut.c1 xdut.c2
 run
+let p1 = v(xdut.p1)
+let p1e = v(valid)
+let p2 = v(xdut.p2)
+let p2e = v(xdut.p2e)
+let c1 = v(xdut.c1)
+let c2 = v(xdut.c2)
 write clockgen.raw p1 p1e p2 p2e c1 c2
 .endc
 .end

@@ -8,7 +8,7 @@ vref ref 0 {vcm}
 rref ref vcmpin 200
 
 * CLOCK AND WAKE-UP CONTROLS
-* en rises at 100 ns and the controls follow 0.6 to 0.7 ns after a clock edge, spaced as the sequencer spaces them
+* en rises at 100 ns and the controls follow a rising clock edge by 0.5 to 0.6 ns, spaced as the sequencer spaces them
 * at tt: release 25.7 ns after en, cmfb_on 45.6 ns and clk_on 185.6 ns. hold is the inverse of release.
 vclock clocksource 0 pulse(0 {vdd} 5n 200p 200p 9.8n 20n)
 rclock clocksource clk 50
