@@ -22,66 +22,50 @@ The circuit has five parts:
 - cmfb_on and clk_on each pass a latch for each half of the clock. A latch is open only while its half-clock and its phase are both low, so an enable that rises at any time starts with the next whole phase. The latch is reset by its own input, so a falling enable stops its phases at once. This only happens at power-down, when the clamps hold every node.
 - Each line has a driver of three stages for the phase and two for its complement.
 
-The gap, the early-phase advance and the window are all differences between poly-MIM delays. The window is the 10 ns half period less the long delay plus the short one. The high time is the window plus that advance, and the gap is the rest of the half period. At ss, 1.62 V, -40 C the sensing inverters add about 0.3 ns to the long delay, and part of that is cancelled by the same inverter on the short delay. The lvt nfet keeps some overdrive at the trip point there. An ordinary inverter on a falling node added 0.9 ns (failure note "Clock generator: window 7.9 ns at the slow corner").
+The gap, the early-phase advance and the window are all differences between poly-MIM delays. The window is the 10 ns half period less the long delay plus the short one. The high time is the window plus that advance, and the gap is the rest of the half period. At ss, 1.62 V, -40 C the sensing inverters add to the long delay, and part of that is cancelled by the same inverter on the short delay. The lvt nfet keeps some overdrive at the trip point there, where an ordinary inverter on a falling node cost most of a nanosecond of window (failure note "Clock generator: window 7.9 ns at the slow corner").
+
+Because the phases are RC delays after the clock edges, each phase rises and falls a few ns after its clock edge. In the clockgen run at slow p1 rises 3.7 ns after clk and falls 2.55 ns after it, and 2.5 and 1.7 ns at tt (`signoff sim signoff/funnelfilter.toml clockgen --corner slow` and `--corner tt`, read from clockgen.raw). A testbench that changes an input in a sample phase must therefore change it while that phase is low, not at a clock edge.
 
 ### Sizes that matter
 
-- Long delay: sets the high time at tt (9.14 ns) and, with the short delay, the window. 0.5 um more resistor lowers both by about 20 ps.
+- Long delay: sets the high time at tt and, with the short delay, the window. A longer resistor lowers both.
 - Short delay: an 8 um capacitor like the long one, so the capacitor corners act on the difference only.
 - Sensing inverter: nfet_01v8_lvt 1 um with a 0.84 um pfet, trip point about 0.4 vdd at every corner.
-- Receiver NAND: 5 um pfet against 2 um nfets, so that rise and fall delays differ by less than 30 ps. A 90 ps difference took 0.14 ns off the p2 window.
-- Drivers: 5 um nfet and 26 um pfet at the output, 0.08 ns rise and 0.10 ns fall (10 to 90%) on p1 at tt. Every stage of the phase leans toward the device that drives its rising edge, because a slow rise at ss, -40 C comes straight off the window. A plain output stage of 3 um and 12 um saved 0.04 mA at tt but lost 0.07 ns of window at slow for the same high time at tt. The complement crosses its phase within 40 ps on both edges at tt.
+- Receiver NAND: 5 um pfet against 2 um nfets, so that its rise and fall delays match. Any difference comes off one of the two windows.
+- Drivers: 5 um nfet and 26 um pfet at the output. Every stage of the phase leans toward the device that drives its rising edge, because a slow rise at ss, -40 C comes straight off the window. The complement has one stage less and a larger fan-out per stage, so that it crosses its phase near the middle of both edges.
 - Every pfet is 0.2 um long, because pfet_01v8 at 0.15 um leaks about 40 nA/um at ff, 85 C (failure note "Header and gate leakage: pfet_01v8 at 0.15 um").
 
 ### Loads
 
-The testbench loads each line with the switches that it reaches in the three integrators and their CMFBs, connected as filter_core connects them, counted from the integrator and cmfb schematics, as tgate and nswitch instances with their channels at VCM. p1e also drives the two ADC samplers of the testbenches, and every line carries the wire load that filter_core gives it (60 fF, 40 fF on the CMFB phases).
+The testbench (benches/clockgen.sp) measures the clock generator inside filter_core, with en, cmfb_on and clk_on high and release held low. The three integrators and their CMFBs are then in power-down (hold is high, every node sits at VCM and the ampsupply header is off), and every switch gate and every gate of the freeze logic in the cells loads its line with the channel at VCM, as in operation. The lines also carry the wire loads that filter_core gives them (60 fF, 40 fF on the CMFB phases), and p1e drives the two ADC samplers of the testbenches. The loads therefore follow the cells and filter_core as they change.
 
-| Line | Switches |
-|---|---|
-| p1, p1b | 11 tgates (2/4 um), 2 nswitches of 0.42 um, a freeze NOR input |
-| p1e | 14 nswitches (2 um), 2 ADC samplers |
-| p2, p2b | 8 tgates, 8 nswitches, 2 freeze NOR inputs |
-| p2e | 10 nswitches of 2 um, 2 of 0.42 um |
-| c1, c1b | 5 tgates (1/2 um), 3 tgates (0.42/0.84 um), 2 nswitches (1 um) |
-| c2, c2b | 4 tgates (1/2 um), 3 tgates (0.42/0.84 um), 4 nswitches (1 um) |
-| p1eb, p2eb | none, wire only |
-
-The switch gates come to between nothing and about 35 fF a line, so wire is most of every load. Scratch runs with 0.5 pF a line moved high time, gap, lead and window by 0.1 ns or less at tt, slow and fast (the window at slow by 5 ps), so the timing does not hang on these counts. The generator draws 0.485 mA at tt (0.87 mW), of which about 0.1 mA charges the lines and about as much the delay capacitors.
+An earlier version of the testbench stood in for the cells with tgate and nswitch instances counted by hand. It missed most of the p2e load and part of the p1e load: counted from the netlists of the three integrators as they are now, p2e drives 61 um of switch gate where the earlier testbench had 21 um, and p1e 51 um where it had 28 um.
 
 ### Results
 
-Figures of the clockgen testbench (benches/clockgen.sp), on the schematic, at half supply. The corners run with `signoff sim signoff/funnelfilter.toml clockgen --corner NAME`. The first three crossings use `--at` on the fast or slow corner. The last two are the testbench's deck with the passive corners swapped in by hand.
+Figures of the clockgen testbench on the schematic, with every edge taken at half the corner's supply. Each corner is `signoff sim signoff/funnelfilter.toml clockgen --corner NAME` (2026-12-21). The crossings of the specification's ranges are in doc/crossings.md.
 
-| Corner | high_ns | gap_ns | lead_ns | window_ns |
-|---|---|---|---|---|
-| tt | 9.141 | 0.846 | 0.243 | 8.898 |
-| slow (ss, 1.62 V, -40 C, res and cap high) | 8.861 | 1.137 | 0.370 | 8.477 |
-| fast (ff, 1.98 V, 85 C, res and cap low) | 9.353 | 0.630 | 0.178 | 9.176 |
-| ff, 1.62 V, 85 C, res and cap low | 9.317 | 0.663 | 0.236 | 9.081 |
-| ss, 1.98 V, -40 C, res and cap high | 9.017 | 0.978 | 0.248 | 8.759 |
-| ff, 1.98 V, -40 C, res and cap low | 9.388 | 0.613 | 0.164 | 9.206 |
-| ss, 1.62 V, -40 C, res and cap low | 9.352 | 0.648 | 0.301 | 9.034 |
-| ff, 1.98 V, 85 C, res and cap high | 9.110 | 0.872 | 0.225 | 8.881 |
+| Corner | high_ns | gap_ns | lead_ns | window_ns | cmfb_gap_ns |
+|---|---|---|---|---|---|
+| tt | 9.147 | 0.832 | 0.205 | 8.932 | 0.853 |
+| slow (ss, 1.62 V, -40 C, res and cap high) | 8.870 | 1.119 | 0.331 | 8.506 | 1.137 |
+| fast (ff, 1.98 V, 85 C, res and cap low) | 9.358 | 0.618 | 0.140 | 9.214 | 0.641 |
 
-The limits are a high time of 9.0 +/- 0.25 ns at tt, a window of at least 8.3 ns and a gap of at least 0.25 ns at every corner. All are met. The smallest window is at the slow corner, 0.177 ns above its limit, and the smallest gap 0.613 ns at ff, -40 C. The testbench takes 16.3 s of CPU at tt (ngspice "Total analysis time") for 100 ns, about 1000 time points a clock cycle.
+The limits are a high time of 9.0 +/- 0.25 ns at tt, a window of at least 8.3 ns and gaps of at least 0.25 ns at every corner. All are met. The smallest window is at the slow corner, 0.206 ns above its limit (0.185 ns from the same command on the earlier testbench with hand-counted loads). Of the crossings only VCM at 0.55 V at slow reads lower, by 1 ps.
+
+We kept the delays as they are. The window at slow moves with the high time at tt, because both come from the same difference of the long and short delays. That high time is 0.103 ns below its upper limit, so a shorter long delay would only move margin from the tt row to the slow one. A wider window at slow needs a smaller spread over the corners. At slow the passive corners stretch the difference of the two delays, and the early lead grows from 0.205 ns at tt to 0.331 ns because its driver and NAND are gate delays.
 
 ### Enable retiming
 
-Copies of the testbench deck raised cmfb_on and then clk_on (200 ps edges through 500 ohm) at 12 offsets spread over the clock period at tt and at 4 of them at slow and fast, and both enables together at 8 offsets within 0.3 ns of either clock edge at tt. In every run each phase and complement had only whole pulses, all within 3 ps of one width, and no pulse crossed 10% of the supply without reaching 90%.
+The latches that start the phases on a whole phase have no committed run that moves cmfb_on and clk_on across the clock period. The startup bench raises them 0.5 ns after a rising clock edge, and in the wakeup bench the sequencer raises them 0.6 to 1.4 ns after one, depending on the corner (doc/sequencer.md).
 
 ### Power-down
 
-With en, cmfb_on, clk_on and release low and the clock running at the pin through 50 ohm, a 400 ns transient at ff, 1.98 V, 85 C was averaged over its last 300 ns (scratch deck, clockgen and ampsupply alone, vdda held low by 1.6 kohm in place of the amplifiers). Every phase line stays low, every complement high and seqclk low.
-
-| Block | Average supply current |
-|---|---|
-| clockgen | 17 nA |
-| ampsupply | 5 nA |
+With en, cmfb_on, clk_on and release low and the clock running at the pin, the clock generator's lines stay low and the header off. Its current is part of the powerdown figure of the whole macro, 0.038 uA at fast (`signoff sim signoff/funnelfilter.toml powerdown --corner fast`, schematic, 2026-12-21). The split between clockgen and ampsupply has no committed run.
 
 ## Amplifier supply
 
-The amplifier supply (spice/ampsupply.sp) is a pfet header from vdd to vdda, on while release is high, with 8 pF of MIM decoupling on vdda. It feeds the six ring-amplifier halves (about 170 uA average each, a few mA while slewing) and the CMFBs.
+The amplifier supply (spice/ampsupply.sp) is a pfet header from vdd to vdda, on while release is high, with 8 pF of MIM decoupling on vdda. It feeds the six ring-amplifier halves and the CMFBs.
 
 | Port | Function |
 |---|---|
@@ -90,22 +74,14 @@ The amplifier supply (spice/ampsupply.sp) is a pfet header from vdd to vdda, on 
 | release | header on while high, the same edge that opens the clamps |
 | vss | ground |
 
-- Header: 80 fingers of 10 um by 0.2 um, 5.3 ohm at tt and 6.8 ohm at ss, -40 C. One finger at 0.15 um leaked 44 nA/um at ff, 85 C, 1.98 V, so the header is 0.2 um long (0.0067 nA/um, 5 nA for the header).
-- Gate drive: a 4 um pfet turns the header off in about 5 ns. A 2 um nfet turns it on through 17 kohm of res_high_po, so vdda ramps in 4 to 7 ns and the current drawn from vdd at turn-on peaks near 4 mA.
-- Decoupling: four 2 pF MIM squares. With the header at 5 to 7 ohm the time constant is below 0.1 ns, so the header carries the slewing current and its resistance sets the droop.
+- Header: 80 fingers of 10 um by 0.2 um. At 0.15 um a pfet_01v8 leaks about 40 nA/um at ff, 85 C, 1.98 V (failure note "Header and gate leakage: pfet_01v8 at 0.15 um"), so the header is 0.2 um long.
+- Gate drive: a 4 um pfet turns the header off. A 2 um nfet turns it on through 17 kohm of res_high_po, so that vdda ramps over a few ns and the turn-on current drawn from vdd stays bounded.
+- Decoupling: four 2 pF MIM squares. With the header at a few ohm the time constant is below 0.1 ns, so the header carries the slewing current and its resistance sets the droop.
 
-A scratch deck drove release through 500 ohm and loaded vdda with 1.6 kohm (1.1 mA) and a 12 mA, 0.8 ns current pulse every 10 ns, standing in for four halves slewing together.
-
-| Corner | release to vdda at 10% | vdda 10 to 90% | peak supply current | droop below the average during a pulse |
-|---|---|---|---|---|
-| tt | 8.6 ns | 4.7 ns | 4.1 mA | 63 mV |
-| slow | 13.5 ns | 6.7 ns | 3.0 mA | 81 mV |
-| fast | 5.7 ns | 3.6 ns | 5.1 mA | 56 mV |
-
-With release low again, vdda falls to half supply in 10 ns into the 1.6 kohm load.
+The header works in the startup, wakeup and response runs, with the real amplifiers as its load. Its ramp and droop have no figures of their own. An earlier note quoted them from a deck that loaded vdda with ideal current pulses in place of the amplifiers, which the project's rules do not allow between blocks, so those figures were dropped.
 
 ## Open items
 
-- Phase-line loads follow the integrator schematics as they are now. The counts need updating if the integrators change.
-- The early lead is 0.16 ns at ff, -40 C and 0.37 ns at slow. Its gate delays are matched, but the short poly-MIM delay is only a small part of it, so it spreads like a gate delay. It does not enter the window.
-- The droop figures use a current stand-in for the ring amplifiers and should be taken again with them.
+- The enable retiming and the power-down split between clockgen and ampsupply need committed runs before their figures can be quoted again.
+- The early lead spreads like a gate delay (0.135 ns at ff, -40 C to 0.331 ns at slow). Its gate delays are matched on both sides, and it does not enter the window.
+- The header's ramp and droop need a run with the real amplifiers.

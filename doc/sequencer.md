@@ -29,7 +29,7 @@ The first seqclk edge comes 0 to 10 ns after en, because the enable gate passes 
 
 ### Ready count
 
-`READY_COUNT` = 60 was chosen from the wakeup runs. Settling to 1% takes 1.0 us at tt and fast (results below), and took 0.76 to 1.02 us with earlier cells and other step caps, so ready at 1.2255 us leaves at least 0.2 us of margin after settling and 0.77 us below the 2 us limit. At slow the filter does not work yet (see below), so the count is not confirmed there.
+`READY_COUNT` = 60 was chosen from the wakeup runs. Settling to 1% takes 1.0 us at tt and fast (results below), so ready at 1.2255 us leaves about 0.2 us of margin after settling and 0.77 us below the 2 us limit. At slow the filter does not work yet (see below), so the count is not confirmed there.
 
 ## Synthesis
 
@@ -40,69 +40,60 @@ The first seqclk edge comes 0 to 10 ns after en, because the enable gate passes 
 - a blackbox for every cell of the kit's SPICE library with its ports in `.subckt` order, because `write_spice` connects pins by position
 - VPWR and VPB on vdd, VGND and VNB on vss for every instance, and a `hierarchy -check` that stops the run if a mapped cell has no subcircuit in the kit
 
-The result is `.subckt wake_sequencer clk en release cmfb_on clk_on ready vdd vss` with 31 cells (11 dfrtp_1, one conb_1 and 19 gates) and 449 transistors. It does not include the kit's cell SPICE, which signoff loads. The port is called release in the netlist, and `\release` in the RTL because release is a Verilog keyword.
+The result of `make sequencer` is `.subckt wake_sequencer clk en release cmfb_on clk_on ready vdd vss` with 31 cells (11 dfrtp_1, one conb_1 and 19 gates), about 450 transistors. It does not include the kit's cell SPICE, which signoff loads. The port is called release in the netlist, and `\release` in the RTL because release is a Verilog keyword.
 
-The netlist was run alone in ngspice with the kit's cells, the clock through an and2 gate and en rising at 100.1 ns and falling again later. At tt all four outputs stayed below 1 uV before en rose and after it fell. At ss and ff the same check on release and ready read below 6 uV. The outputs rose in order:
+The netlist alone has a testbench of its own, benches/sequencer_netlist.sp, run outside CI by `make sequencer-netlist` (`signoff sim benches/records.toml sequencer_netlist --corner tt,slow,fast -j 1`, 2026-12-21). The clock reaches the sequencer through a kit and2 gate with en, as it reaches it through the clockgen's enable gate in the macro, so seqclk stops while en is low. en rises at 100.1 ns in a low phase of the clock and falls again at 1400.1 ns. measure.py takes every edge at half the supply, requires the four outputs to rise in order while en is high, and prints the highest level of any output before en rises and from 20 ns after it falls, and the sequencer's own supply current over the last 280 ns, with en low and seqclk stopped.
 
-| Corner | release | cmfb_on | clk_on | ready |
-|---|---|---|---|---|
-| tt, 1.8 V, 27 C | 25.7 ns | 45.6 ns | 185.6 ns | 1225.6 ns |
-| ss, 1.62 V, -40 C | 26.3 ns | 46.1 ns | 186.0 ns | 1226.1 ns |
-| ff, 1.98 V, 85 C | 25.6 ns | 45.5 ns | 185.5 ns | 1225.5 ns |
+| Corner | release (ns) | cmfb_on (ns) | clk_on (ns) | ready (ns) | idle before en (uV) | idle after en (uV) | supply, en low (nA) |
+|---|---|---|---|---|---|---|---|
+| tt, 1.8 V, 27 C | 25.8 | 45.6 | 185.6 | 1225.7 | 133 | 1.9 | 2.2 |
+| ss, 1.62 V, -40 C | 26.4 | 46.0 | 186.0 | 1226.2 | 160 | 0.8 | 0.8 |
+| ff, 1.98 V, 85 C | 25.6 | 45.5 | 185.5 | 1225.5 | 113 | 2.6 | 7.2 |
 
-With en low and the clock stopped, the netlist draws 4.8 nA at ff, 1.98 V, 85 C. The Liberty tables would suggest about 0.2 uA, so the 0.25 uA share of the power-down budget is not at risk.
+Times are from the rise of en. Each output follows a rising clock edge by 0.6 ns at fast to 1.4 ns at slow. The startup bench spaces release, cmfb_on and clk_on 25.7, 45.6 and 185.6 ns after en, the figures of an earlier run of the same netlist at tt, within 0.1 ns of the table. The 0.25 uA share of the power-down budget is not at risk.
 
 ## Benches
 
 Both benches drive funnelfilter from a 50 MHz clock through 50 ohm with 200 ps edges, each input side through 50 ohm, VCM from {vcm} through 200 ohm and the supply through 0.5 ohm. Each output drives the ADC sampler of benches/adc_sampler.sp (a tgate closed on valid into 2 pF, reset to VCM while valid is low), and ready drives 10 fF.
 
-- **wakeup** (benches/wakeup.sp) applies 300 mV differential DC and raises en at 100 ns. The clock edges sit 5 ns past each multiple of 20 ns, so en lands in a low phase of the clock. It runs to 2.15 us, 2.05 us after en, with the time step capped at 0.2 ns and the KLU solver, and writes only the vectors that measure.py reads (10 minutes of CPU at tt, doc/cpu_time.md).
-- **powerdown** (benches/powerdown.sp) holds en low with the clock running and the same input, and takes the vdd and vcm pin currents from 0 V sources at the pins. The ADC sampler is fed from the bench side of those sources. The transient starts from the power-down operating point (which converged at both runs below), and measure.py averages the second half of the 1 us run (25 clock cycles).
+- **wakeup** (benches/wakeup.sp) applies 300 mV differential DC and raises en at 100 ns. The clock edges sit 5 ns past each multiple of 20 ns, so en lands in a low phase of the clock. It runs to 2.15 us, 2.05 us after en, with the time step capped at 0.2 ns and the KLU solver, and writes only the vectors that measure.py reads (11.4 minutes of CPU at tt, doc/cpu_time.md). measure.py also compares the final differential output with the differential input at the source (final_err_pct), because the filter's DC gain is 0 dB.
+- **powerdown** (benches/powerdown.sp) holds en low with the clock running and the same input, and takes the vdd and vcm pin currents from 0 V sources at the pins. The ADC sampler is fed from the bench side of those sources. The transient starts from the power-down operating point, and measure.py averages the last 15 clock cycles of the 0.6 us run.
 
 ### Step cap
 
-A cap of 50 ps took 20 minutes of CPU at tt, more than one run may take. We compared caps on the same circuit at tt:
-
-| Cap | CPU | Points | settle_us | cm_err_mv |
-|---|---|---|---|---|
-| 50 ps, to 2.4 us | 19.9 min | 51963 | 0.956 | 21.2 |
-| 0.1 ns, to 2.4 us | 17.1 min | 30484 | 0.916 | 32.7 |
-| 0.2 ns, to 2.3 us | 10.5 min | 20606 | 0.976 | 47.6 |
-| 0.5 ns, to 2.4 us | 11.5 min | 18516 | 1.016 | 33.3 |
-
-The settling time stayed within 60 ns of the 50 ps run, well inside the margin of the ready count. In that circuit the CMFB left common-mode errors of 15 to 45 mV in place, and their values depended on the cap. The later integrators of the runs below settle the common mode to 4 mV or better at tt and fast. The deck uses 0.2 ns.
+The wakeup deck caps the step at 0.2 ns, about 45 points in each 9 ns phase, which keeps the run near 11 minutes of CPU. A comparison of caps that an earlier version of this note quoted came from copies of the deck that were never committed, so it was dropped. The cap has no committed comparison.
 
 ## Results
 
-Schematic figures of the filter blocks with the synthesised sequencer, from the CI run of
-`signoff run signoff/funnelfilter.toml` on 2026-12-20 (commit "CPU time of every bench; settle_mid met at tt").
+Schematic figures of the filter blocks with the synthesised sequencer, from `signoff sim signoff/funnelfilter.toml
+wakeup --corner C` on 2026-12-21. The VCM is 0.5 V and the integrator cells are still the ones sized for a VCM near
+mid-rail, which are being redesigned. The fast corner was not run.
 
-| Figure | tt | slow | fast |
+| Figure | tt | slow |
+|---|---|---|
+| wake_us | 1.2255 | 2.050 (not settled in the run) |
+| settle_us | 0.956 | 2.050 |
+| ready_us | 1.2255 | 1.2258 |
+| ready_margin_ns | 269 | -824 |
+| final_mv | 303.7 | 245.7 |
+| final_err_pct | 1.23 | 18.1 |
+| cm_err_mv | 91.0 | 106.4 |
+| cm_at_clk_on_mv (in, mid, out) | 158.0, 120.0, 157.6 | 214.0, 88.5, 222.4 |
+| excursion_mv (in, mid, out) | 912, 672, 908 | 507, 370, 503 |
+| cmfb_lead_ns | 140.0 | 140.0 |
+
+At tt the output settles within the 2 us and lands within 1.3% of the input, but the common mode of every integrator
+is still 90 mV or more from VCM over the last 200 ns. At slow the output is still moving at the end of the run and
+rests 18% below the input, so wakeup_final fails there as it should. The excursions between release and clk_on show
+the integrator outputs leaving VCM before their clocks start (design review, R3).
+
+| Figure | tt | slow | fast (ff, 1.98 V, 85 C) |
 |---|---|---|---|
-| wake_us | 1.2255 | 1.917 | 1.2254 |
-| settle_us | 0.996 | 1.917 | 0.996 |
-| ready_us | 1.2255 | 1.2258 | 1.2254 |
-| ready_margin_ns | 229 | -691 | 229 |
-| final_mv | 295.2 | 121.2 | 307.6 |
-| cm_err_mv | 2.3 | 95.1 | 3.8 |
-| cm_at_clk_on_mv (in, mid, out) | -0.8, 0.5, -0.8 | 67.4, 33.5, 92.6 | 3.9, 4.5, 3.9 |
-| excursion_mv (in, mid, out) | 325, 307, 377 | 480, 441, 539 | 338, 285, 348 |
-| cmfb_lead_ns | 140.0 | 140.0 | 140.0 |
+| idd_ua | 0.0133 | 0.0121 | 0.0382 |
+| idd_vdd_ua | 0.0133 | 0.0121 | 0.0378 |
+| idd_vcm_ua | 0.00004 | 0.00005 | 0.0004 |
+| vdda_v | 0.67 | 0.90 | 0.56 |
 
-At slow the integrators do not settle in a phase, and the output comes to rest at 121 mV against about 300 mV at
-tt and fast, 691 ns after ready has risen. wake_us reads 1.92 us there only because the output is judged against its
-own final value. The excursions of 290 to 540 mV between release and clk_on show that the integrator outputs leave
-VCM before their clocks start (design review, R3). They hold their outputs there with the output stages on, and the
-settle benches show that the first amplify phase brings them back.
-
-| Figure | tt | slow | fast (ff, 1.98 V, 85 C) | ff, 1.62 V, 85 C (outside CI) |
-|---|---|---|---|---|
-| idd_ua | 0.013 | 0.012 | 0.037 | 0.028 |
-| idd_vdd_ua | 0.013 | 0.012 | 0.037 | 0.027 |
-| idd_vcm_ua | 0.0002 | 0.0002 | 0.0007 | 0.0007 |
-| vdda_v | 0.98 | 1.13 | 0.92 | 0.87 |
-| output nfet current, each of six | 0.00001 nA | 0.00000001 nA | 0.0012 nA | 0.0012 nA |
-
-The crossing at 1.62 V is `signoff sim signoff/funnelfilter.toml powerdown --corner fast --at vdd=1.62`. The
-output-stage gate clamps hold every output nfet off, and the CMFB inverter's output is left unparked, so no path
-from the vcm pin remains (failure note "Power-down current through the CMFB park switches").
+Those are `signoff sim signoff/funnelfilter.toml powerdown --corner C` on 2026-12-21. The output-stage gate clamps hold every output nfet off, and the CMFB inverter's
+output is left unparked, so no path from the vcm pin remains (failure note "Power-down current through the CMFB park
+switches"). The crossings, ff at 1.62 V among them, are in doc/crossings.md.

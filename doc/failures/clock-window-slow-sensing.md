@@ -10,4 +10,4 @@ At ss, 1.62 V, -40 C both devices of the sensing inverter are near threshold at 
 
 ## Fix
 
-Every capacitor node is now sensed on its rising edge by an nfet_01v8_lvt inverter with a weak pfet. Both edges of each early phase are poly-MIM delays with the same capacitor and the same sensing inverter (a long delay for the rise, a short one for the fall), so part of the extra sensing delay at the slow corner cancels in the window. The complementary half-clocks come from one NAND with a transmission gate standing in for one inverter, the NAND pfet was doubled, and every stage of the output drivers leans toward the device that drives the rising edge of the phase, so that the phase does not rise late at the slow corner. The window at slow is now 8.506 ns with the three integrators as the phase-line loads (`signoff sim signoff/funnelfilter.toml clockgen --corner slow`, schematic, 2026-12-21). Only the crossing with VCM at 0.55 V at slow reads lower, by 2 ps (doc/crossings.md).
+Every capacitor node is now sensed on its rising edge by an nfet_01v8_lvt inverter with a weak pfet. Both edges of each early phase are poly-MIM delays with the same capacitor and the same sensing inverter (a long delay for the rise, a short one for the fall), so part of the extra sensing delay at the slow corner cancels in the window. The complementary half-clocks come from one NAND with a transmission gate standing in for one inverter, the NAND pfet was doubled, and every stage of the output drivers leans toward the device that drives the rising edge of the phase, so that the phase does not rise late at the slow corner. The window at slow is now 8.506 ns with the three integrators as the phase-line loads (`signoff sim signoff/funnelfilter.toml clockgen --corner slow`, schematic, 2026-12-21). Only the crossing with VCM at 0.55 V at slow reads lower, by 1 ps (doc/crossings.md).

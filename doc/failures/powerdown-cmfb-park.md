@@ -14,4 +14,5 @@ The CMFB's inverter output (drive) is left unparked, so no switch feeds the inve
 inverter input (virtual) is still parked at VCM, and its pfet sits on the gated vdda, which the header cuts. The
 powerdown bench prints idd_vcm_ua beside idd_vdd_ua so that the split shows at once. At fast the bench now reads
 idd_ua = 0.038, of which 0.0004 uA comes from the vcm pin (`signoff sim signoff/funnelfilter.toml powerdown
---corner fast`, schematic, CMFB of spice/cmfb.sp as committed with this note).
+--corner fast`, schematic, 2026-12-21, CMFB of spice/cmfb.sp as committed with this note). At ff, 85 C, 1.62 V it
+reads 0.028 uA (doc/crossings.md).
