@@ -29,7 +29,7 @@ The first seqclk edge comes 0 to 10 ns after en, because the enable gate passes 
 
 ### Ready count
 
-`READY_COUNT` = 60 was chosen from the wakeup runs. Settling to 1% takes 1.0 us at tt and fast (results below), so ready at 1.2255 us leaves about 0.2 us of margin after settling and 0.77 us below the 2 us limit. At slow the filter does not work yet (see below), so the count is not confirmed there.
+`READY_COUNT` = 60 was chosen from the wakeup runs. Settling to 1% takes 0.96 us at tt and 0.98 us at fast (results below), so ready at 1.2255 us leaves about 0.25 us of margin after settling and 0.77 us below the 2 us limit. At slow the filter does not work yet (see below), so the count is not confirmed there.
 
 ## Synthesis
 
@@ -67,23 +67,23 @@ The wakeup deck caps the step at 0.2 ns, about 45 points in each 9 ns phase, whi
 
 Schematic figures of the filter blocks with the synthesised sequencer, from `signoff sim signoff/funnelfilter.toml
 wakeup --corner C` on 2026-12-21. The VCM is 0.5 V and the integrator cells are still the ones sized for a VCM near
-mid-rail, which are being redesigned. The fast corner was not run.
+mid-rail, which are being redesigned.
 
-| Figure | tt | slow |
-|---|---|---|
-| wake_us | 1.2255 | 2.050 (not settled in the run) |
-| settle_us | 0.956 | 2.050 |
-| ready_us | 1.2255 | 1.2258 |
-| ready_margin_ns | 269 | -824 |
-| final_mv | 303.7 | 245.7 |
-| final_err_pct | 1.23 | 18.1 |
-| cm_err_mv | 91.0 | 106.4 |
-| cm_at_clk_on_mv (in, mid, out) | 158.0, 120.0, 157.6 | 214.0, 88.5, 222.4 |
-| excursion_mv (in, mid, out) | 912, 672, 908 | 507, 370, 503 |
-| cmfb_lead_ns | 140.0 | 140.0 |
+| Figure | tt | slow | fast |
+|---|---|---|---|
+| wake_us | 1.2255 | 2.050 (not settled in the run) | 1.2254 |
+| settle_us | 0.956 | 2.050 | 0.976 |
+| ready_us | 1.2255 | 1.2258 | 1.2254 |
+| ready_margin_ns | 269 | -824 | 249 |
+| final_mv | 303.7 | 245.7 | 305.4 |
+| final_err_pct | 1.23 | 18.1 | 1.79 |
+| cm_err_mv | 91.0 | 106.4 | 258.6 |
+| cm_at_clk_on_mv (in, mid, out) | 158.0, 120.0, 157.6 | 214.0, 88.5, 222.4 | 422.1, 312.6, 421.3 |
+| excursion_mv (in, mid, out) | 912, 672, 908 | 507, 370, 503 | 1364, 1009, 1362 |
+| cmfb_lead_ns | 140.0 | 140.0 | 140.0 |
 
-At tt the output settles within the 2 us and lands within 1.3% of the input, but the common mode of every integrator
-is still 90 mV or more from VCM over the last 200 ns. At slow the output is still moving at the end of the run and
+At tt and fast the output settles within the 2 us and lands within 1.8% of the input, but the common mode of every
+integrator is still 90 mV (tt) and 260 mV (fast) from VCM over the last 200 ns. At slow the output is still moving at the end of the run and
 rests 18% below the input, so wakeup_final fails there as it should. The excursions between release and clk_on show
 the integrator outputs leaving VCM before their clocks start (design review, R3).
 
