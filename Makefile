@@ -39,6 +39,11 @@ sequencer-netlist: sequencer
 	@signoff sim $(RECORDS) sequencer_netlist --corner tt,slow,fast -j 1 --out build/records/sequencer_netlist \
 	    > build/records/sequencer_netlist.log 2>&1; status=$$?; cat build/records/sequencer_netlist.log; exit $$status
 
+clock-retiming:
+	@mkdir -p build/records
+	@signoff sim $(RECORDS) clock_retiming --corner tt,slow,fast -j 1 --out build/records/clock_retiming \
+	    > build/records/clock_retiming.log 2>&1; status=$$?; cat build/records/clock_retiming.log; exit $$status
+
 # Each block's shortest bench runs once at every crossing of the specification's ranges: a corner of the records
 # configuration, with --at where the crossing moves vdd, temp or vcm. Misses are printed and recorded, not failed,
 # because rows held at tt only are printed at every crossing too. The target fails if any run gives no figures, and
@@ -48,7 +53,7 @@ CROSSINGS := fast@vdd=1.62 slow@vdd=1.98 fast@temp=-40 slow_passives_low fast_pa
 VCM_CROSSINGS := slow@vcm=0.45 slow@vcm=0.55 fast@vcm=0.45 fast@vcm=0.55
 WITHOUT_VCM := sequencer_netlist
 CROSSING_BENCHES := clockgen sequencer_netlist powerdown startup settle_out settle_in settle_mid cmfb kick
-.PHONY: sequencer-netlist $(CROSSING_BENCHES:%=crossings-%)
+.PHONY: sequencer-netlist clock-retiming $(CROSSING_BENCHES:%=crossings-%)
 
 crossings: $(CROSSING_BENCHES:%=crossings-%)
 

@@ -23,6 +23,9 @@ SMALLEST_INPUT = 10e-3
 CM_WINDOW = 200e-9
 SEQUENCER_OUTPUTS = ("release", "cmfb_on", "clk_on", "ready")  # in the order in which they must rise
 SEQUENCER_QUIET = 20e-9  # after en falls, before the outputs count as idle
+RETIMING_RUNS = 20
+RETIMING_LINES = ("p1", "p1b", "p1e", "p1eb", "p2", "p2b", "p2e", "p2eb", "c1", "c1b", "c2", "c2b")
+WHOLE = 0.1  # a pulse more than 10% of the supply from its idle level must come within 10% of the other rail
 CM_FLOOR = 1e-3
 CONFIRMING_SAMPLES = 3
 BEFORE_EDGE = 0.2e-9
@@ -485,8 +488,50 @@ def sequencer_netlist(folder):
     return figures
 
 
+def pulses(time, values, volts):
+    """Widths of the whole pulses of a line that idles low, at half the supply, and the number of runt pulses: those
+    that leave the idle level by WHOLE of the supply but stop short of the other rail by as much. A pulse cut off by
+    the end of the run counts as neither."""
+    away = values > WHOLE * volts
+    starts = np.nonzero(~away[:-1] & away[1:])[0] + 1
+    stops = np.nonzero(away[:-1] & ~away[1:])[0] + 1
+    if away[0]:
+        raise MeasureError("the line starts away from its idle level")
+    runts, widths = 0, []
+    for start in starts:
+        later = stops[stops > start]
+        if not len(later):
+            break
+        stop = later[0]
+        if np.max(values[start:stop]) < (1 - WHOLE) * volts:
+            runts += 1
+            continue
+        up = crossings(time[start - 1:stop + 1], values[start - 1:stop + 1], volts / 2, "rise")
+        down = crossings(time[start - 1:stop + 1], values[start - 1:stop + 1], volts / 2, "fall")
+        widths.append(down[-1] - up[0])
+    return widths, runts
+
+
+def clock_retiming(folder):
+    volts = supply()
+    runts, spread = 0, 0.0
+    for run in range(1, RETIMING_RUNS + 1):
+        raw = read_raw(folder / f"retiming{run}.raw")
+        time = vector(raw, "time")
+        for name in RETIMING_LINES:
+            values = vector(raw, name)
+            # complements idle high, so their pulses are taken from the supply down
+            widths, found = pulses(time, volts - values if name.endswith("b") else values, volts)
+            if not widths:
+                raise MeasureError(f"{name} has no whole pulse in run {run}")
+            runts += found
+            spread = max(spread, max(widths) - min(widths))
+    return {"runs": RETIMING_RUNS, "runt_pulses": runts, "width_spread_ps": spread * 1e12}
+
+
 BENCHES = {"response": response, "settle": settle, "startup": startup, "wakeup": wakeup, "powerdown": powerdown,
-           "clockgen": clockgen, "cmfb": cmfb, "sequencer_netlist": sequencer_netlist}
+           "clockgen": clockgen, "cmfb": cmfb, "sequencer_netlist": sequencer_netlist,
+           "clock_retiming": clock_retiming}
 
 
 def main(argv=None):

@@ -487,6 +487,58 @@ def test_sequencer_ready_that_never_rises_fails(tmp_path):
         measure.sequencer_netlist(sequencer_case(tmp_path, rises=(125.7e-9, 145.6e-9, 285.6e-9, 1450e-9)))
 
 
+# CLOCK RETIMING
+
+def retiming_case(tmp_path, runt=None, short=None, runs=None):
+    """Every line pulses 9 ns in each 20 ns from 40 ns on, complements inverted. runt puts a pulse that stops at
+    0.9 V on one line of run 1, short narrows the first pulse of one line by 1 ns."""
+    time = grid(140e-9, 20e-12)
+    for run in range(1, (runs or measure.RETIMING_RUNS) + 1):
+        vectors = {"time": time}
+        for name in measure.RETIMING_LINES:
+            line = name.removesuffix("b")
+            level = np.where(time > 40e-9, phase(time, PERIOD, 2e-9, 11e-9), 0.0)
+            if short == line and run == 1:
+                level = np.where((time > 40e-9) & (time < 60e-9), phase(time, PERIOD, 2e-9, 10e-9), level)
+            if runt == line and run == 1:
+                level = level + np.where((time > 20e-9) & (time < 40e-9), 0.5 * phase(time, PERIOD, 2e-9, 11e-9), 0.0)
+            vectors[name] = 1.8 - level if name.endswith("b") else level
+        write_raw(tmp_path / f"retiming{run}.raw", vectors)
+    return tmp_path
+
+
+def test_retiming_of_whole_pulses(tmp_path):
+    figures = measure.clock_retiming(retiming_case(tmp_path))
+    assert figures == pytest.approx({"runs": 20, "runt_pulses": 0, "width_spread_ps": 0.0}, abs=0.05)
+
+
+@pytest.mark.parametrize("line", ["p2e", "c1"])
+def test_retiming_counts_a_runt_pulse_and_its_complement(tmp_path, line):
+    figures = measure.clock_retiming(retiming_case(tmp_path, runt=line))
+    assert figures["runt_pulses"] == 2
+
+
+@pytest.mark.parametrize("line", ["p1", "c2"])
+def test_retiming_spread_of_a_short_first_pulse(tmp_path, line):
+    figures = measure.clock_retiming(retiming_case(tmp_path, short=line))
+    assert figures["width_spread_ps"] == pytest.approx(1000, abs=0.5)
+    assert figures["runt_pulses"] == 0
+
+
+def test_retiming_with_a_run_missing_fails(tmp_path):
+    with pytest.raises(measure.MeasureError, match="retiming20.raw"):
+        measure.clock_retiming(retiming_case(tmp_path, runs=19))
+
+
+def test_retiming_with_a_line_that_never_pulses_fails(tmp_path):
+    case = retiming_case(tmp_path)
+    vectors = {key.removeprefix("v(").removesuffix(")"): values for key, values in measure.read_raw(case / "retiming3.raw").items()}
+    vectors["p2"] = np.zeros_like(vectors["time"])
+    write_raw(case / "retiming3.raw", vectors)
+    with pytest.raises(measure.MeasureError, match="p2 has no whole pulse in run 3"):
+        measure.clock_retiming(case)
+
+
 # CMFB
 
 def test_common_mode_ratios_of_a_geometric_decay_to_a_static_error():

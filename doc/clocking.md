@@ -57,7 +57,15 @@ We kept the delays as they are. The window at slow moves with the high time at t
 
 ### Enable retiming
 
-The latches that start the phases on a whole phase have no committed run that moves cmfb_on and clk_on across the clock period. The startup bench raises them 0.5 ns after a rising clock edge, and in the wakeup bench the sequencer raises them 0.6 to 1.4 ns after one, depending on the corner (doc/sequencer.md).
+benches/clock_retiming.sp raises cmfb_on and then clk_on, 40 ns apart, at 12 offsets spread over the clock period, and both together at 8 offsets within 0.3 ns of a rising or a falling clock edge (200 ps edges through 500 ohm). The lines carry their wire loads only, because the latches see the clock and the phases ahead of the drivers. measure.py counts every pulse on the twelve lines that leaves its idle level by 10% of the supply without coming within 10% of the other rail, and takes the spread of the pulse widths of each line at half the supply, the first pulse included. `make clock-retiming` runs it at tt, slow and fast (`signoff sim benches/records.toml clock_retiming --corner tt,slow,fast -j 1`, 2026-12-21, 940 s of CPU in all).
+
+| Corner | runs | runt_pulses | width_spread_ps |
+|---|---|---|---|
+| tt | 20 | 0 | 0.9 |
+| slow | 20 | 0 | 2.1 |
+| fast | 20 | 0 | 1.7 |
+
+Every phase and complement starts with a whole pulse, wherever the enables rise. The startup bench raises them 0.5 ns after a rising clock edge, and in the wakeup bench the sequencer raises them 0.6 to 1.4 ns after one, depending on the corner (doc/sequencer.md).
 
 ### Power-down
 
@@ -82,6 +90,6 @@ The header works in the startup, wakeup and response runs, with the real amplifi
 
 ## Open items
 
-- The enable retiming and the power-down split between clockgen and ampsupply need committed runs before their figures can be quoted again.
+- The power-down split between clockgen and ampsupply needs a committed run before its figures can be quoted again.
 - The early lead spreads like a gate delay (0.135 ns at ff, -40 C to 0.331 ns at slow). Its gate delays are matched on both sides, and it does not enter the window.
 - The header's ramp and droop need a run with the real amplifiers.
