@@ -19,8 +19,9 @@ then takes the smaller of the step and a fiftieth of the run as its maximum.
 | startup | 430 ns | 20 ps | 107 s | 88 s |
 | clockgen | 100 ns | 20 ps | 53 s | 61 s |
 
-wakeup took 644 s at fast. Outside CI, `make sequencer-netlist` (sequencer_netlist at tt, slow and fast, 1.7 us each) took 141 s in all, and
-each crossing run costs about as much as the bench at the nearest corner.
+wakeup took 644 s at fast. Outside CI, `make sequencer-netlist` (sequencer_netlist at tt, slow and fast, 1.7 us
+each) took 141 s in all, `make clock-retiming` (20 runs of 140 ns at each of the three corners) 940 s, and each
+crossing run costs about as much as the bench at the nearest corner.
 
 ## Longest runs
 
