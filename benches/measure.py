@@ -488,15 +488,15 @@ def sequencer_netlist(folder):
     return figures
 
 
-def pulses(time, values, volts):
+def pulses(time, values, volts, name="the line"):
     """Widths of the whole pulses of a line that idles low, at half the supply, and the number of runt pulses: those
     that leave the idle level by WHOLE of the supply but stop short of the other rail by as much. A pulse cut off by
     the end of the run counts as neither."""
     away = values > WHOLE * volts
+    if away[0]:
+        raise MeasureError(f"{name} starts away from its idle level")
     starts = np.nonzero(~away[:-1] & away[1:])[0] + 1
     stops = np.nonzero(away[:-1] & ~away[1:])[0] + 1
-    if away[0]:
-        raise MeasureError("the line starts away from its idle level")
     runts, widths = 0, []
     for start in starts:
         later = stops[stops > start]
@@ -521,7 +521,7 @@ def clock_retiming(folder):
         for name in RETIMING_LINES:
             values = vector(raw, name)
             # complements idle high, so their pulses are taken from the supply down
-            widths, found = pulses(time, volts - values if name.endswith("b") else values, volts)
+            widths, found = pulses(time, volts - values if name.endswith("b") else values, volts, name)
             if not widths:
                 raise MeasureError(f"{name} has no whole pulse in run {run}")
             runts += found

@@ -530,6 +530,15 @@ def test_retiming_with_a_run_missing_fails(tmp_path):
         measure.clock_retiming(retiming_case(tmp_path, runs=19))
 
 
+def test_retiming_with_a_complement_that_starts_low_fails(tmp_path):
+    case = retiming_case(tmp_path)
+    vectors = {key.removeprefix("v(").removesuffix(")"): values for key, values in measure.read_raw(case / "retiming5.raw").items()}
+    vectors["c2b"] = 1.8 - vectors["c2b"]
+    write_raw(case / "retiming5.raw", vectors)
+    with pytest.raises(measure.MeasureError, match="c2b starts away from its idle level"):
+        measure.clock_retiming(case)
+
+
 def test_retiming_with_a_line_that_never_pulses_fails(tmp_path):
     case = retiming_case(tmp_path)
     vectors = {key.removeprefix("v(").removesuffix(")"): values for key, values in measure.read_raw(case / "retiming3.raw").items()}
