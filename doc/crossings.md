@@ -113,8 +113,8 @@ end of the VCM range, and stays far below the 1 uA limit. The vcm pin carries at
 With the cells as they are, start-up fails at every crossing as it does at tt and slow (failure note "Charge on CF
 read while the clamps still conduct"). CF holds well under 1 mV once the clamps are off, but by clk_on it holds 38
 to 208 mV, most at fast with VCM at 0.45 V, and the output is still moving 304 ns after release, the end of the
-run. These figures show the bench
-and its measurement at the crossings. The start-up of the redesigned cells has yet to be run there.
+run. These figures show the bench and its measurement at the crossings. The start-up of the redesigned cells has
+yet to be run there.
 
 ### Not run yet
 
