@@ -3,7 +3,7 @@ PYTHON ?= python3
 PYTHON_EXE ?= $(PYTHON)
 CORNER ?= tt
 
-.PHONY: all sequencer coefficients layout layout-png test pytest signoff clean
+.PHONY: all sequencer coefficients layout layout-png test pytest signoff clean crossings
 
 all: sequencer
 	signoff sim signoff/funnelfilter.toml response --corner $(CORNER)
@@ -42,6 +42,46 @@ pytest:
 
 signoff: sequencer layout
 	@status=0; for config in $(SIGNOFF_CONFIGS); do signoff run $$config || status=1; done; exit $$status
+
+# RECORDS AND CROSSINGS
+# Runs outside CI whose figures the design notes quote. benches/records.toml adds the corners and benches that CI
+# does not run. Every run leaves its log in build/records/.
+RECORDS := benches/records.toml
+
+sequencer-netlist: sequencer
+	@mkdir -p build/records
+	@signoff sim $(RECORDS) sequencer_netlist --corner tt,slow,fast -j 1 --out build/records/sequencer_netlist \
+	    > build/records/sequencer_netlist.log 2>&1; status=$$?; cat build/records/sequencer_netlist.log; exit $$status
+
+clock-retiming:
+	@mkdir -p build/records
+	@signoff sim $(RECORDS) clock_retiming --corner tt,slow,fast -j 1 --out build/records/clock_retiming \
+	    > build/records/clock_retiming.log 2>&1; status=$$?; cat build/records/clock_retiming.log; exit $$status
+
+# Each block's shortest bench runs once at every crossing of the specification's ranges: a corner of the records
+# configuration, with --at where the crossing moves vdd, temp or vcm. Misses are printed and recorded, not failed,
+# because rows held at tt only are printed at every crossing too. The target fails if any run gives no figures, and
+# goes on through the other crossings first.
+# The sequencer netlist has no vcm pin, so it skips the VCM crossings.
+CROSSINGS := fast@vdd=1.62 slow@vdd=1.98 fast@temp=-40 slow_passives_low fast_passives_high
+VCM_CROSSINGS := slow@vcm=0.45 slow@vcm=0.55 fast@vcm=0.45 fast@vcm=0.55
+WITHOUT_VCM := sequencer_netlist
+CROSSING_BENCHES := clockgen sequencer_netlist powerdown startup settle_out settle_in settle_mid cmfb kick
+.PHONY: sequencer-netlist clock-retiming $(CROSSING_BENCHES:%=crossings-%)
+
+crossings: $(CROSSING_BENCHES:%=crossings-%)
+
+$(CROSSING_BENCHES:%=crossings-%): crossings-%: sequencer
+	@mkdir -p build/records/crossings/$*
+	@status=0; for crossing in $(CROSSINGS) $(if $(filter $*,$(WITHOUT_VCM)),,$(VCM_CROSSINGS)); do \
+	    corner=$${crossing%%@*}; at=$${crossing#$$corner}; at=$${at#@}; label=$$(echo $$crossing | tr '@=' '__'); \
+	    echo "signoff sim $(RECORDS) $* --corner $$corner$${at:+ --at $$at} --samples 0"; \
+	    log=build/records/crossings/$*/$$label.log; \
+	    signoff sim $(RECORDS) $* --corner $$corner $${at:+--at $$at} --samples 0 -j 1 \
+	        --out build/records/crossings/$*/$$label > $$log 2>&1; \
+	    grep -v '^Not a sign-off' $$log; \
+	    grep -qE "SIGNOFF ERROR|, not measured:|^$* [^:]*: .*; see |no line 'name = number'" $$log && status=1; \
+	done; exit $$status
 
 clean:
 	rm -rf build
