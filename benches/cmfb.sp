@@ -57,8 +57,10 @@ xshort2o b2olp b2oln p1 p1b vddpin 0 tgate
 
 .control
 set num_threads=1
-save outp outn vcmpin c2
+save outp outn vcmpin c2 xdut.cmc
 tran 20p 560n 299n
+* cmc just before the VCM step, settled with VCM at its nominal level
+meas tran cmc_v find v(xdut.cmc) at=299.8n
 let vcm = v(vcmpin)
 let ca = v(c2)
 write cmfb_stopped.raw outp outn vcm ca

@@ -22,6 +22,13 @@ CM_WINDOW = 200e-9
 CM_FLOOR = 1e-3
 CONFIRMING_SAMPLES = 3
 BEFORE_EDGE = 0.2e-9
+KICK_BAND = 1e-3
+KICK_RUN = 300e-9  # three times the recovery that the kick row allows, so a lasting limit cycle reads long
+KICK_TAIL = 20e-9  # the final value is the mean over one CMFB refresh cycle at the end of the run
+KICK_LEAST_SHIFT = 2e-3
+SAMPLE_RATE = 50e6
+NOISE_BAND = 2e6
+NOISE_TOP_SHARE = 0.02  # the last decade of the sweep may hold at most this share of the noise power
 
 
 class MeasureError(Exception):
@@ -270,7 +277,8 @@ def settle(folder):
         hold_time = following - rise
     return {"settle_ns": later(amplify_time, hold_time) * 1e9, "amp_settle_ns": amplify_time * 1e9,
             "hold_settle_ns": hold_time * 1e9, "window_ns": (sample - rise) * 1e9,
-            "residual_mv": at(time, summing, sample - BEFORE_EDGE) * 1e3, "step_mv": step * 1e3,
+            "residual_mv": at(time, summing, sample - BEFORE_EDGE) * 1e3,
+            "residual_abs_mv": abs(at(time, summing, sample - BEFORE_EDGE)) * 1e3, "step_mv": step * 1e3,
             "final_mv": amplify_final * 1e3}
 
 
@@ -430,8 +438,97 @@ def cmfb(folder):
     return figures
 
 
+def kick(folder):
+    """Recovery of each integrator's differential output after 10 fC on one summing node, clocks stopped."""
+    raw = read_raw(folder / "kick.raw")
+    time = vector(raw, "time")
+    rises = edges(time, vector(raw, "kick"), "rise")
+    if not len(rises):
+        raise MeasureError("the kick never rises")
+    start = rises[0]
+    if time[-1] - start < KICK_RUN:
+        raise MeasureError(f"the run ends {(time[-1] - start) * 1e9:.0f} ns after the kick, too short to show a limit cycle")
+    figures, recovery = {}, {}
+    for stage in ("in", "mid", "out"):
+        output = vector(raw, f"outp_{stage}") - vector(raw, f"outn_{stage}")
+        before = at(time, output, start - BEFORE_EDGE)
+        final = average(time, output, time[-1] - KICK_TAIL, time[-1])
+        # the kick leaves its charge on CF, so a working amplifier ends Q/CF away; an output that never moved
+        # would otherwise read as settled at once
+        if abs(final - before) < KICK_LEAST_SHIFT:
+            raise MeasureError(f"integrator_{stage}'s output moved {abs(final - before) * 1e3:.2f} mV after the kick; "
+                               "its amplifier did not take the charge")
+        settled_after, _ = last_outside(time, output, final, KICK_BAND, start, time[-1])
+        recovery[stage] = settled_after
+        figures[f"kick_ns_{stage}"] = settled_after * 1e9
+        figures[f"kick_shift_mv_{stage}"] = (final - before) * 1e3
+    figures["kick_ns"] = worst_high(recovery)[1] * 1e9
+    return figures
+
+
+def leapfrog_caps():
+    sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "model"))
+    import coefficients
+    return coefficients.fit()
+
+
+def injection_gain(caps, node, frequency):
+    """|V3 / e| at each frequency for a noise sample e added to node (1, 2 or 3) at every sampling instant, from
+    the charge equations of one clock cycle (see model/coefficients.py)."""
+    gains = np.empty(len(frequency))
+    holding = {1: caps["cf1"] + caps["cd1"], 2: caps["cf2"], 3: caps["cf3"] + caps["cd3"]}
+    for index, delay in enumerate(np.exp(-2j * np.pi * np.asarray(frequency) / SAMPLE_RATE)):
+        system = np.array([
+            [caps["cf1"] + caps["cd1"] - caps["cf1"] * delay, caps["c12"] * delay, 0],
+            [-caps["c21"], caps["cf2"] * (1 - delay), caps["c23"]],
+            [0, -caps["c32"] * delay, caps["cf3"] + caps["cd3"] - caps["cf3"] * delay],
+        ])
+        injected = np.zeros(3, complex)
+        injected[node - 1] = holding[node]
+        gains[index] = abs(np.linalg.solve(system, injected)[2])
+    return gains
+
+
+def carried_power(caps, node):
+    """Output noise power up to NOISE_BAND per unit variance of white samples added to node."""
+    grid = np.linspace(0, NOISE_BAND, 401)
+    return np.trapezoid(injection_gain(caps, node, grid) ** 2, grid) * 2 / SAMPLE_RATE
+
+
+def spectrum_power(frequency, density):
+    """Integral of a noise density (V/sqrt(Hz)) squared over the sweep, with a check that it has rolled off."""
+    power = np.trapezoid(density ** 2, frequency)
+    top = frequency >= frequency[-1] / 10
+    if not power > 0:
+        raise MeasureError("the noise spectrum holds no power")
+    if np.trapezoid(density[top] ** 2, frequency[top]) > NOISE_TOP_SHARE * power:
+        raise MeasureError("the noise spectrum has not rolled off by the end of the sweep")
+    return power
+
+
+def noise(folder):
+    """Ring-amplifier noise at the filter output up to 2 MHz, an estimate from .noise in the amplify configuration.
+
+    The noise that the amplify phase leaves on an integrator's output is taken as its whole-band variance, frozen at
+    the sampling edge and independent from one sample to the next. It is carried to V3 by the leapfrog's own charge
+    equations, as a sample added to that integrator's output every cycle.
+    """
+    caps = leapfrog_caps()
+    figures, powers = {}, {}
+    for node, stage in enumerate(("in", "mid", "out"), start=1):
+        raw = read_raw(folder / f"noise_{stage}.raw")
+        density = vector(raw, "onoise_spectrum")
+        frequency = vector(raw, "frequency")
+        variance = spectrum_power(frequency, density)
+        powers[stage] = variance * carried_power(caps, node)
+        figures[f"noise_amp_uv_{stage}"] = np.sqrt(variance) * 1e6
+        figures[f"noise_filter_uv_{stage}"] = np.sqrt(powers[stage]) * 1e6
+    figures["noise_filter_uv"] = np.sqrt(sum(powers.values())) * 1e6
+    return figures
+
+
 BENCHES = {"response": response, "settle": settle, "startup": startup, "wakeup": wakeup, "powerdown": powerdown,
-           "clockgen": clockgen, "cmfb": cmfb}
+           "clockgen": clockgen, "cmfb": cmfb, "kick": kick, "noise": noise}
 
 
 def main(argv=None):

@@ -23,8 +23,8 @@ xfrozenp frozen frozenb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.2 ad=0.29 as=0.2
 xfrozenn frozen frozenb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ drives four gate switches and two clamps
 
 * AMPLIFIERS
-xampp sump outp cmc frozen frozenb vdda vdd vss ringamp deadl=4.5 $ dead-zone resistor 1.5 times the default; the feedback factor is near 0.73 here and 3 um rang at tt
-xampn sumn outn cmc frozen frozenb vdda vdd vss ringamp deadl=4.5 $ dead-zone resistor 1.5 times the default; the feedback factor is near 0.73 here and 3 um rang at tt
+xampp sump outp cmc frozen frozenb vdda vdd vss ringamp deadl=6.5
+xampn sumn outn cmc frozen frozenb vdda vdd vss ringamp deadl=6.5
 
 * COMMON-MODE FEEDBACK
 xcmfb outp outn vcm cmc ca cab cs csb hold holdb vdda vdd vss cmfb
@@ -43,25 +43,25 @@ xcoutn outn vss sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47 $ output capacitor; k
 * Sampled against VCM on the right plate, then transferred with both left plates shorted, so the branch
 * carries the differential charge and no common-mode charge from the source or the trip point.
 xb1p b1lp b1rp sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03 $ 0.250 pF
-xsampleb1p v1p b1lp ps psb vdd vss tgate
+xsampleb1p v1p b1lp ps psb vdd vss tgate $ the source spans 0.28 to 0.74 V in the slow settle runs: 2 kohm at 0.66 V, about 5 kohm at 0.74 V
 xbottomb1p b1rp vcm pse vss nswitch
-xtransferb1p b1rp sump pae vss nswitch w=4 $ about 1 kohm, 0.3 to 0.5 ns with the branch
+xtransferb1p b1rp sump pae vss nswitch w=4 $ 0.4 kohm at the 0.5 V summing node at slow, 0.1 ns with the branch
 xb1n b1ln b1rn sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03 $ 0.250 pF
-xsampleb1n v1n b1ln ps psb vdd vss tgate
+xsampleb1n v1n b1ln ps psb vdd vss tgate $ the source spans 0.28 to 0.74 V in the slow settle runs: 2 kohm at 0.66 V, about 5 kohm at 0.74 V
 xbottomb1n b1rn vcm pse vss nswitch
-xtransferb1n b1rn sumn pae vss nswitch w=4 $ about 1 kohm, 0.3 to 0.5 ns with the branch
-xshortb1 b1lp b1ln pa pab vdd vss tgate
+xtransferb1n b1rn sumn pae vss nswitch w=4 $ 0.4 kohm at the 0.5 V summing node at slow, 0.1 ns with the branch
+xshortb1 b1lp b1ln pa pab vdd vss tgate $ the shorted plates sit near 0.5 V
 
 * BRANCH FROM V3
 xb3p b3lp b3rp sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03 $ 0.250 pF
-xsampleb3p v3p b3lp ps psb vdd vss tgate
+xsampleb3p v3p b3lp ps psb vdd vss tgate $ the source spans 0.28 to 0.74 V in the slow settle runs: 2 kohm at 0.66 V, about 5 kohm at 0.74 V
 xbottomb3p b3rp vcm pse vss nswitch
-xtransferb3p b3rp sump pae vss nswitch w=4 $ about 1 kohm, 0.3 to 0.5 ns with the branch
+xtransferb3p b3rp sump pae vss nswitch w=4 $ 0.4 kohm at the 0.5 V summing node at slow, 0.1 ns with the branch
 xb3n b3ln b3rn sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03 $ 0.250 pF
-xsampleb3n v3n b3ln ps psb vdd vss tgate
+xsampleb3n v3n b3ln ps psb vdd vss tgate $ the source spans 0.28 to 0.74 V in the slow settle runs: 2 kohm at 0.66 V, about 5 kohm at 0.74 V
 xbottomb3n b3rn vcm pse vss nswitch
-xtransferb3n b3rn sumn pae vss nswitch w=4 $ about 1 kohm, 0.3 to 0.5 ns with the branch
-xshortb3 b3lp b3ln pa pab vdd vss tgate
+xtransferb3n b3rn sumn pae vss nswitch w=4 $ 0.4 kohm at the 0.5 V summing node at slow, 0.1 ns with the branch
+xshortb3 b3lp b3ln pa pab vdd vss tgate $ the shorted plates sit near 0.5 V
 
 * CM DAMPING
 * Cd sits across CF while the integrator amplifies. While it samples, each plate of one side is shorted to the
@@ -71,11 +71,11 @@ xshortb3 b3lp b3ln pa pab vdd vss tgate
 * Cd reaches CF only through its two switches while it amplifies, so they are sized for Cd, not for a branch.
 * With the branch sizes Cd followed CF with a 1.4 ns lag and the output overshot by half its step.
 xcmdp cmdlp cmdrp sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21 $ Cd = 1 pF empties 43% of the CM charge per cycle; CF + Cd = 2.326 pF integrates the signal
-xcmdsp cmdlp sump pae vss nswitch w=16 $ about 250 ohm; with the tgate, Cd follows CF within 0.45 ns
-xcmdop cmdrp outp pa pab vdd vss tgate wn=8 wp=16 $ four times the default tgate, for the same reason
+xcmdsp cmdlp sump pae vss nswitch w=16 $ 0.1 kohm at the summing node at slow; with the tgate, Cd follows CF within 0.45 ns at tt
+xcmdop cmdrp outp pa pab vdd vss tgate wn=8 wp=16 $ four times the default tgate for the same reason; 0.5 kohm at 0.66 V at slow
 xcmdn cmdln cmdrn sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21 $ Cd = 1 pF empties 43% of the CM charge per cycle; CF + Cd = 2.326 pF integrates the signal
-xcmdsn cmdln sumn pae vss nswitch w=16 $ about 250 ohm; with the tgate, Cd follows CF within 0.45 ns
-xcmdon cmdrn outn pa pab vdd vss tgate wn=8 wp=16 $ four times the default tgate, for the same reason
+xcmdsn cmdln sumn pae vss nswitch w=16 $ 0.1 kohm at the summing node at slow; with the tgate, Cd follows CF within 0.45 ns at tt
+xcmdon cmdrn outn pa pab vdd vss tgate wn=8 wp=16 $ four times the default tgate for the same reason; 0.5 kohm at 0.66 V at slow
 xcmdx1 cmdlp cmdrn ps psb vdd vss tgate
 xcmdx2 cmdln cmdrp ps psb vdd vss tgate
 

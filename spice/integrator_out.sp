@@ -42,13 +42,13 @@ xcoutn outn vss sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24 $ output capacitor; k
 * DAMPING
 * CD sits across CF while the integrator amplifies and is emptied to VCM while it samples.
 xcdp damplp damprp sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03 $ CD = 0.250 pF
-xdampsp damplp sump pae vss nswitch w=4 $ about 1 kohm, 0.25 ns with CD
-xdampop damprp outp pa pab vdd vss tgate
+xdampsp damplp sump pae vss nswitch w=4 $ 0.4 kohm at the 0.5 V summing node at slow, 0.1 ns with CD
+xdampop damprp outp pa pab vdd vss tgate $ the output spans 0.28 to 0.74 V in the slow settle runs: 2 kohm at 0.66 V, about 5 kohm at 0.74 V
 xdamplp damplp vcm ps vss nswitch
 xdamprp damprp vcm ps vss nswitch
 xcdn dampln damprn sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03 $ CD = 0.250 pF
-xdampsn dampln sumn pae vss nswitch w=4 $ about 1 kohm, 0.25 ns with CD
-xdampon damprn outn pa pab vdd vss tgate
+xdampsn dampln sumn pae vss nswitch w=4 $ 0.4 kohm at the 0.5 V summing node at slow, 0.1 ns with CD
+xdampon damprn outn pa pab vdd vss tgate $ the output spans 0.28 to 0.74 V in the slow settle runs: 2 kohm at 0.66 V, about 5 kohm at 0.74 V
 xdampln dampln vcm ps vss nswitch
 xdamprn damprn vcm ps vss nswitch
 
@@ -56,14 +56,14 @@ xdamprn damprn vcm ps vss nswitch
 * Sampled against VCM on the right plate, then transferred with both left plates shorted, so the branch
 * carries the differential charge and no common-mode charge from the source or the trip point.
 xb2p b2lp b2rp sky130_fd_pr__cap_mim_m3_1 w=11.91 l=11.91 $ 0.291 pF
-xsampleb2p v2p b2lp ps psb vdd vss tgate
+xsampleb2p v2p b2lp ps psb vdd vss tgate $ the source spans 0.28 to 0.74 V in the slow settle runs: 2 kohm at 0.66 V, about 5 kohm at 0.74 V
 xbottomb2p b2rp vcm pse vss nswitch
-xtransferb2p b2rp sump pae vss nswitch w=4 $ about 1 kohm, 0.3 to 0.5 ns with the branch
+xtransferb2p b2rp sump pae vss nswitch w=4 $ 0.4 kohm at the 0.5 V summing node at slow, 0.1 ns with the branch
 xb2n b2ln b2rn sky130_fd_pr__cap_mim_m3_1 w=11.91 l=11.91 $ 0.291 pF
-xsampleb2n v2n b2ln ps psb vdd vss tgate
+xsampleb2n v2n b2ln ps psb vdd vss tgate $ the source spans 0.28 to 0.74 V in the slow settle runs: 2 kohm at 0.66 V, about 5 kohm at 0.74 V
 xbottomb2n b2rn vcm pse vss nswitch
-xtransferb2n b2rn sumn pae vss nswitch w=4 $ about 1 kohm, 0.3 to 0.5 ns with the branch
-xshortb2 b2lp b2ln pa pab vdd vss tgate
+xtransferb2n b2rn sumn pae vss nswitch w=4 $ 0.4 kohm at the 0.5 V summing node at slow, 0.1 ns with the branch
+xshortb2 b2lp b2ln pa pab vdd vss tgate $ the shorted plates sit near 0.5 V
 
 * CLAMPS
 xparksump sump vcm hold vss nswitch w=1 $ holds a node at VCM; no signal passes

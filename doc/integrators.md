@@ -2,58 +2,68 @@
 
 Each of the three integrators is two single-ended ring-amplifier halves, one CMFB, CF, its branch capacitors,
 damping where the filter needs it, the switches and the power-down clamps. The halves are identical and share the
-CMFB's cmc. The cells are spice/ringamp.sp, cmfb.sp, tgate.sp, nswitch.sp and integrator_in, _mid and _out.sp.
+CMFB's cmc. The cells are spice/ringamp.sp, cmfb.sp, tgate.sp, nswitch.sp and integrator_in, _mid and _out.sp. The
+whole filter runs at VCM = 0.5 V, so every summing node sits at 0.5 V and every output within 0.5 +/- 0.16 V.
 
 ## Ring amplifier
 
-Stage 1 is an inverter whose input is the summing node: an nfet_01v8_lvt of 2/0.5 um and a pfet_01v8 of 2/0.15 um.
-A pair of the same kinds (0.42/0.5 and 2/0.15 um) in parallel has its gates on cmc. Stage 2 is an inverter split by
-a res_high_po of about 3.7 kohm; its upper node drives the output pfet's gate and its lower node the output nfet's.
-The output stage is a regular nfet of 0.8/0.18 um and a pfet of 3/0.3 um. There is no reset switch and no current
-source; every stage biases itself.
+Stage 1 is led by its pfet (1.92/0.15 um), whose gate is the summing node. At VCM = 0.5 V the pfet keeps 1.12 V
+of gate drive at the slow corner and draws 22, 120 and 255 uA at slow, tt and fast. An nfet_01v8_lvt of 9.22/0.5 um
+with its gate on cmc pulls the other way and sets the trip point. A res_high_po of about 560 ohm in its source
+flattens the trip point's slope against cmc to 1.95, 1.97 and 2.21 V/V at slow, tt and fast (2.66 to 3.81 without
+it), which lets one CMFB gain serve every corner, and lowers the device's noise. cmc settles at 0.66, 0.79 and
+0.90 V. There is no input nfet: at a gate voltage of 0.5 V an nfet_01v8_lvt carries 0.04 uA/um at slow, so it
+would add nothing there and only move the trip point at fast.
 
-The pfet_01v8 threshold is above VCM at the slow corner (1.05 V at 0.5 um against 0.81 V), so a pfet gated by the
-summing node is off there, and the stage-1 trip point of a plain inverter lies 200 mV below VCM at slow and on VCM
-at fast. We therefore let the pair's pfet carry most of the stage-1 pull-up. The CMFB drives cmc to about 0.46,
-0.74 and 1.08 V at slow, tt and fast, which puts the trip point on VCM at each corner. All pfets in the signal path
-are 0.15 um long, where their threshold is 0.63 V at tt and 0.87 V at slow.
+Stage 2 is an inverter (pfet 1.4/0.15 um, nfet_01v8_lvt 1.96/0.35 um) split by the dead-zone resistor. The 0.35 um
+nfet keeps the inverter's trip current within 9 to 1 from tt to slow, where a 0.15 um device spreads 20 to 1.
+A 250 kohm res_high_po runs from stage 1's output (a1) to the middle of the dead-zone resistor. It sets a1 at
+stage 2's own trip point and lowers the stage-1 gain at low frequency, which moves the a1 pole up. Without it the
+slow corner rang with a period of 5 to 10 ns, because stage 1 at 22 uA integrates rather than amplifies.
 
-The dead zone comes from two sources. The stage-2 resistor's drop separates the two output gates. The output devices
-also have higher thresholds than stage 2's: the output nfet is regular and 0.18 um against stage 2's lvt at 0.15 um
-(0.1 to 0.2 V), and the output pfet is 0.3 um against 0.15 um (0.12 to 0.4 V). Threshold offsets suppress the output
-current more at -40 C than at 85 C for the same voltage, which is the direction the slow corner needs, while the
-resistor's drop grows with the stage-2 current at fast. The resistor length (3 um) is the compromise between the
-settling time at fast and the damping at tt. It is the ringamp parameter deadl. integrator_mid uses 4.5 um, because
-its feedback factor is near 0.73 (about 0.45 in integrator_in and 0.56 in _out) and 3 um rang there at tt.
+The output stage is an nfet_01v8_lvt of 3/0.25 um and a pfet_01v8 of 2.2/0.3 um. The lvt nfet and the 0.3 um pfet
+give the output stage some quiescent current at slow, where a regular nfet and a longer pfet leave none (their
+thresholds add up to the 1.62 V supply), and the 0.25 and 0.3 um lengths raise the output stage's own gain. The
+dead-zone resistor is the ringamp parameter deadl. Its drop scales with the stage-2 current, which rises about
+2.5 times from tt to fast, while the drop that the output devices need rises about twice, so the resistor is set
+per integrator at tt and fast:
+
+| Integrator | deadl | Why |
+|---|---|---|
+| integrator_out | 1.44 um | settles at tt and fast with the 2 pF ADC load |
+| integrator_in | 5.5 um | 3 um rang at tt (not settled in the phase), 7 um settled in 8.2 ns at tt |
+| integrator_mid | 6.5 um | 6 um rang at tt, 7 um settled in 8.4 ns at tt and not in the phase at fast |
+
+The halves' n-wells sit on vdd, not on the gated vdda.
 
 ### Output stage switched off in hold
 
-While the integrator samples, its summing node floats on CF alone and the amplifier sees about 0.1 pF, a loop 15 to
-45 times faster than while it amplifies. No sizing settled both. The integrators therefore switch the output stage
-off from the fall of pae to the next rise of pa whenever the clocks run. The ring amplifier's hold port does this:
-tgates between stage 2 and the output gates open and small clamps pull the pfet gate to vdd and the nfet gate to vss.
-The output then keeps the value of the sampling edge, and the hold phase has no loop that could ring. The tgates also
-serve power-down, where they keep the clamps from pulling on stage 2 and its resistor (which would put the resistor
-between vdd and vss) and keep stage 2's pfet from feeding the gated vdda from a clamped drain.
-
-A detector in each integrator keeps this from happening when the integrator clocks stop: a node charged by every ps
-pulse decays in about 100 ns, and once it has decayed the amplifiers stay on and hold their outputs. That is the
-state between release and clk_on, and the state of the CMFB bench with the clocks stopped. The timeout is longer than
-the settle benches' stretched cycle.
+While the clocks run, the integrators switch the output stage off from the fall of pae to the next rise of pa.
+tgates between stage 2 and the output gates open and small clamps pull the pfet gate to vdd and the nfet gate to
+vss, so the output keeps the value of the sampling edge. The gate switches also serve power-down. A detector in each
+integrator keeps this from happening when the integrator clocks stop: a node charged by every ps pulse decays in
+about 100 ns, and once it has decayed the amplifiers stay on and hold their outputs. That is the state between
+release and clk_on.
 
 The clocks-stopped hold is stabilised by load: each output has a MIM capacitor to vss (2 pF in integrator_in and
-_mid, 1.5 pF in integrator_out, which also drives the 2 pF ADC load) and each summing node one of 0.6 pF (_in,
-_out) or 0.3 pF (_mid).
+_mid, 1.5 pF in integrator_out) and each summing node one of 0.6 pF (_in, _out) or 0.3 pF (_mid). The kick bench
+shows that this hold is stable at every corner with the new amplifier (see Results), so these capacitors are kept
+as they were.
 
 ## CMFB
 
-The CMFB is a switched-capacitor integrator built on one auto-zeroed inverter (nfet_01v8_lvt 2/2 um, pfet 6/0.5 um,
-gain near 120, 8 uA at tt) and powered from vdda, so it is off in power-down. While pa is high the inverter is
-shorted input to output and two 100 fF sense capacitors sit between the outputs and its input. On ps the sense plates
-move to VCM, which puts 2 Cs (outcm - VCM) onto the virtual ground, and the inverter drives cmc through a 200 fF
-feedback capacitor, CI. 2 Cs/CI = 1 with the trip-point gain seen at the output (0.4 to 0.6) removes about half of the
-error per refresh. cmc is held on 200 fF between refreshes and parked at VCM while hold is high; the inverter's
-output is left unparked so that its nfet cannot draw from the vcm pin.
+The CMFB is a switched-capacitor integrator built on one auto-zeroed inverter, powered from vdda. Its nfet_01v8_lvt
+of 3.2/1 um and pfet of 1.6/0.15 um trip at 0.64, 0.78 and 0.92 V at slow, tt and fast, close to the settled cmc,
+and carry at least 5 uA at slow. While pa is high the inverter is shorted input to output and two 18 fF sense
+capacitors sit between the outputs and its input. On ps the sense plates move to VCM and the inverter drives cmc
+through the 200 fF feedback capacitor CI. 2 Cs/CI = 0.18, because the pfet-led first stage moves its trip point
+about 2 V per V of cmc and the output common mode follows the trip point 1.2 to 2.4 times within one phase.
+cmc is held on 200 fF between refreshes.
+
+While hold is high the inverter is shorted on itself, CI is shorted on itself, and cmc and the sense plates are
+parked at VCM. CI therefore holds no charge at release, and the first refresh starts cmc at the inverter's trip
+point. With the inverter's input parked at VCM instead, a refresh while hold was high drove cmc to 1.1 V at fast
+and the outputs to the rail. Nothing but cmc and the sense plates reaches the vcm pin in power-down.
 
 A rising cmc lowers the trip point, so a high output common mode raises cmc.
 
@@ -61,77 +71,105 @@ A rising cmc lowers the trip point, so a high output common mode raises cmc.
 
 Every branch samples its source against VCM on its right plate and transfers with the two left plates shorted.
 Such a branch carries the differential charge and no common-mode charge, so the positive common-mode feedback
-through the leapfrog is cut, and the input's common mode does not enter integrator_in. The differential
-coefficient of a branch with shorted left plates is C/CF, the same as for a branch referenced to VCM on both
-sides: each side receives C (xp - xn)/2 instead of C (xp - VCM), so the branch values of the coefficient fit are
-used as they are.
-
-integrator_in and _out keep their common-mode charge in check through the damping capacitors, which are emptied to
-VCM every cycle. integrator_mid has no damping. Its CF is split into CF = 1.326 pF and a common-mode damper
-Cd = 1 pF per side: Cd sits across CF while the integrator amplifies, and while it samples each plate of one side is
-shorted to the opposite plate of the other side. That leaves the two capacitors with equal and opposite voltages,
-which keeps their differential charge and empties their common-mode charge, 43% of the total each cycle. Without
-it the switch charge on the summing nodes (about 1 fC per side per cycle) would walk the trip point away.
-
-While the integrator amplifies, Cd reaches CF only through its two switches. They are four times the branch sizes,
-so Cd follows CF within about 0.45 ns. With the branch sizes Cd lagged by 1.4 ns, and the output overshot by more than
-half its step and settled only after about 11 ns at tt.
+through the leapfrog is cut, and the input's common mode does not enter integrator_in. integrator_in and _out keep
+their common-mode charge in check through the damping capacitors, which are emptied to VCM every cycle.
+integrator_mid has no damping; its CF is split into 1.326 pF and a common-mode damper Cd = 1 pF per side, whose
+plates are crossed between the halves while it samples.
 
 ## Switches
 
-| Use | Cell | Size | Why |
+Every switch is an nfet_01v8_lvt (nswitch) or a tgate whose nfet carries the node at the slow corner. The node
+voltages are the extremes seen in the slow-corner settle, cmfb and kick runs named under Results, and the rest point
+of one ring-amplifier half at slow. In normal operation the outputs stay within 0.34 to 0.66 V; the slow settle
+runs, which do not settle, reach 0.28 to 0.74 V on the outputs and 0.39 to 0.69 V on integrator_mid's summing
+nodes. At ss, 1.62 V, -40 C an nfet_01v8_lvt of L = 0.15 um has 1.6 kohm um at 0.5 V, 3.9 kohm um at 0.66 V and
+7.4 kohm um at 0.72 V.
+
+| Switch | Cell and width | Node at slow | On-resistance at slow |
 |---|---|---|---|
-| Summing node, branch and damping side | nswitch (lvt, 0.15 um) | 4 um | about 1 kohm at VCM at tt, 0.3 ns with a branch |
-| VCM plates of the branches | nswitch | 2 um | about 2 kohm; bottom plate, opens on pse |
-| Source sampling, left-plate short, damping output side | tgate (lvt 0.15 um, pfet 0.2 um) | 2 / 4 um | covers VCM +/- 0.2 V at tt and fast |
-| Cd of integrator_mid, summing side / output side | nswitch / tgate | 16 um / 8 / 16 um | Cd follows CF within 0.45 ns |
-| Clamps | nswitch | 1 um | only holds nodes at VCM |
+| Summing node to branch or damping capacitor | nswitch 4 um | 0.41 to 0.56 V (0.39 to 0.69 V in integrator_mid) | 0.4 to 1.5 kohm |
+| Cd of integrator_mid, summing side | nswitch 16 um | 0.39 to 0.69 V | 0.1 to 0.4 kohm |
+| Branch right plate to VCM, damping plates to VCM | nswitch 2 um | 0.5 V | 0.8 kohm |
+| Source sampling, damping output side | tgate 2 / 4 um | 0.28 to 0.74 V | 2 kohm at 0.66 V, about 5 kohm at 0.74 V |
+| Left-plate short | tgate 2 / 4 um | near 0.5 V | 0.8 kohm |
+| Cd of integrator_mid, output side | tgate 8 / 16 um | 0.37 to 0.74 V | 0.5 kohm at 0.66 V, about 1.3 kohm at 0.74 V |
+| Clamps of every node | nswitch 1 um | 0.5 V | 1.6 kohm |
+| Ring-amplifier gate switches | tgate 1 / 2 um | 0.58 to 0.59 V at rest | 2.5 kohm |
+| CMFB sense | tgate 1 / 2 um | 0.28 to 0.74 V | 4 kohm at 0.66 V, about 10 kohm at 0.74 V |
+| CMFB sense plate to VCM | nswitch 1 um | 0.5 V | 1.6 kohm |
+| CMFB auto-zero, CI to virtual | tgate 0.42 / 0.84 um | 0.64 V (inverter trip point) | 9 kohm |
+| CMFB refresh | tgate 2 / 2 um | 0.66 V (cmc) | 2 kohm |
+| CMFB park of cmc | nswitch 1 um | 0.5 V | 1.6 kohm |
 
 The summing-node and VCM switches open on the early phases, before the signal switches. Every pfet that is off in
 power-down with the supply across it is 0.2 um long: at 0.15 um pfet_01v8 leaks 44 nA/um at ff, 85 C.
 
+## Noise
+
+The ring amplifiers' noise is estimated with .noise in the amplify configuration (`make noise`, the noise bench at
+slow, tt and fast). The bench holds the three integrators side by side with their amplify and CMFB sense phases
+high and their next stages sampling, gives the floating nodes a DC level through 100 Mohm resistors and sets each
+cmc so that the output common mode sits at VCM. KLU gives no .noise in ngspice, so the deck switches to the sparse
+solver with `option sparse`. On a plain RC (10 kohm, 1 pF, 27 C) that solver gives 64.37 uVrms, equal to kT/C.
+
+The differential output noise of each integrator is integrated from 1 MHz to 10 GHz. That variance is taken as
+frozen on the output at the sampling edge and independent from one sample to the next, since the amplifier's
+noise bandwidth (100 to 300 MHz) is well above the 50 MHz clock. It is carried to the filter output by the
+leapfrog's own charge equations, as a sample added to that integrator's output every cycle, and integrated to
+2 MHz. The measurement is benches/measure.py, function noise. This is an estimate and it leaves out kT/C, which
+the model adds.
+
 ## Results
 
-Schematic figures from the CI run of `signoff run signoff/funnelfilter.toml` on 2026-12-20 (commit "CPU time of every bench;
-settle_mid met at tt"). The settle benches flip their input in the sample phase before the measured amplify phase so that
-the phase takes a real step. integrator_out's ADC load is 2 pF per side through a tgate of wn = 16, wp = 32 um
-(about 300 ohm) and is reset to VCM every cycle.
+Schematic figures, each from `signoff sim signoff/funnelfilter.toml BENCH --corner CORNER --samples 0` at the
+corner named. tt is tt, 1.8 V, 27 C; slow is ss, 1.62 V, -40 C; fast is ff, 1.98 V, 85 C.
 
 | Bench | Figure | tt | slow | fast | Limit |
 |---|---|---|---|---|---|
-| settle_out | settle_ns | 4.87 | 20 (not settled) | 3.16 | 8 |
-| settle_out | residual_mv | 0.053 | 5.5 | 0.087 | |
-| settle_out | window_ns | 8.71 | 8.30 | 8.99 | |
-| settle_out, 20 seeds | settle_ns | 3.43 to 6.75 | | | 8 |
-| settle_in | settle_ns | 5.75 | 20 (not settled) | 3.93 | 8 |
-| settle_in | residual_mv | 0.031 | -15.0 | 0.085 | |
-| settle_mid | settle_ns | 7.58 | 20 (not settled) | 4.46 | 8 |
-| settle_mid | residual_mv | -0.018 | 31.3 | -0.045 | |
-| startup | startup_ns | 176 | 400 (not settled in the run) | 196 | 200 |
-| startup | cf_mv | 0.12 | 0.075 | 0.20 | 5 |
-| cmfb | cm_ratio_min / max, stopped | 0.40 / 0.44 | -1.48 / 6.09 | 0.43 / 0.50 | 0.3 / 0.7 |
-| cmfb | cm_ratio_min / max, running | 0.45 / 0.67 | 0.55 / 0.88 | 0.46 / 0.67 | 0.3 / 0.7 |
-| cmfb | sign_changes, stopped / running | 0 / 0 | 3 / 0 | 0 / 0 | 0 |
-| cmfb | static error (mV), stopped / running | 2.6 / 5.6 | 42 / -11 | 7.4 / 11.5 | |
+| settle_out | settle_ns | 6.97 | 20 (not settled) | 5.38 | at most 8 |
+| settle_out | residual_abs_mv | 0.085 | 1.79 | 0.148 | at most 0.08 |
+| settle_out | window_ns | 8.72 | 8.31 | 9.00 | |
+| settle_in | settle_ns | 6.15 | 20 (not settled) | 7.38 | at most 8 |
+| settle_in | residual_abs_mv | 0.052 | 0.94 | 0.143 | at most 0.08 |
+| settle_mid | settle_ns | 8.00 | 20 (not settled) | 8.50 | at most 8 |
+| settle_mid | residual_abs_mv | 0.007 | 0.64 | 0.086 | at most 0.08 |
+| cmfb | cmc_v | 0.792 | 0.662 | 0.905 | at most 0.72 at slow |
+| cmfb | cm_ratio_min / max, stopped | 0.53 / 0.55 | 0.46 / 0.61 | 0.51 / 0.52 | 0.3 / 0.7 |
+| cmfb | cm_ratio_min / max, running | 0.52 / 0.68 | 0.53 / 0.72 | 0.49 / 0.69 | 0.3 / 0.7 |
+| cmfb | sign_changes, stopped / running | 0 / 0 | 0 / 0 | 0 / 0 | 0 |
+| cmfb | static error (mV), stopped / running | 7.5 / 18.0 | 6.5 / -0.6 | 4.7 / 8.5 | |
+| kick | kick_ns, worst (in, mid, out) | 13.0 (3.7, 5.1, 13.0) | 29.7 (11.4, 29.7, 20.0) | 8.6 (3.0, 3.2, 8.6) | at most 100 |
+| startup | startup_ns | 236 | 177 | 236 | at most 200 |
+| startup | cf_mv | 0.24 | 0.13 | 0.38 | at most 5 |
+| noise | noise_filter_uv, total (in, mid, out) | 967 (408, 636, 604) | 383 (171, 292, 180) | 1670 (688, 993, 1152) | share of 120 |
 
-The residual at integrator_out's sampling edge includes the charge of the summing-node switches opening on that edge;
-the settle benches read it at the pae fall.
+The settle benches flip their input in the sample phase before the measured amplify phase, so that the phase
+takes a real step; integrator_out's 2 pF ADC load is reset to VCM every cycle. The settle figure at slow reads the
+whole cycle because the output is still outside the 0.1% band at the sampling edge. The noise figures are an
+estimate (`make noise`). The kick bench shifts each differential output by Q/CF (7 to 12 mV), which it prints as
+kick_shift_mv.
 
-At tt the two halves of integrator_out draw 258 uA from vdda with the CMFB (average over five cycles of settle_out,
-an earlier run of the same cell), about 125 uA per half. doc/cpu_time.md gives the CPU time of every bench.
+The powerdown bench fails to run with these cells, because its deck probes the output nfet by the model name of
+nfet_01v8 and that device is now an nfet_01v8_lvt. A copy of its run folder with the six probe names changed to
+nfet_01v8_lvt read 0.042 uA into the vdd and vcm pins at fast (ff, 1.98 V, 85 C), each output nfet carrying
+0.06 nA.
+
+At the rest point of one half (a DC run of the amplifier in unity feedback at the cmc that puts its trip point on
+VCM), a half draws 29, 164 and 335 uA at slow, tt and fast; the six halves draw 1.77 mW at tt. The CMFB inverter
+draws about 37 uA at tt.
 
 ## Open items
 
-- The slow corner (ss, 1.62 V, -40 C) fails every settle bench. No plain switch conducts near VCM + 0.1 V there
-  (nfet_01v8_lvt 680 kohm um at 0.91 V, pfet_01v8 1.05 Mohm um), so the branches cannot be sampled in a phase, and
-  the amplifiers' first stages run at 1 to 5 uA, five times slower than at tt. This needs boosted gate drive for the
-  signal switches or another supply or VCM choice.
-- integrator_mid settles in 7.58 ns at tt, 0.42 ns inside the limit. The last part is a damped ring of the
-  amplifier loop with a period of about 3 ns. A larger summing-node capacitor to vss damped it further but broke
-  the CMFB ratios. A capacitor between the two summing nodes would lower only the differential
-  feedback factor and has not been tried.
-- The CMFB removes 40 to 60% of a large error per refresh without a sign change, but settles to a static error of
-  2.6 mV with the clocks stopped and 5.6 mV with them running at tt. The stopped part is
-  the auto-zeroed inverter's finite gain; the running part is not yet explained.
-- startup meets 200 ns at tt and fast with little margin at fast (196 ns): the output common mode still drifts a few
-  mV after clk_on while the common-mode charge settles with the clocks running.
+- No integrator settles at the slow corner (doc/failures/ringamp-slow-corner-settling.md). The rows settle,
+  settle_in and settle_mid are missed there, and with them the residual rows and, at slow, the largest CMFB ratio
+  with the clocks running (0.72).
+- integrator_mid settles in 8.00 ns at tt and 8.50 ns at fast against 8 ns. Its dead-zone resistor cannot serve
+  both corners: 6 um rang at tt and 7 um left a slow tail at fast.
+- The residual is above 0.08 mV at fast on every integrator and at tt on integrator_out; it is the amplifier's
+  finite gain (doc/failures/ringamp-residual-finite-gain.md).
+- The noise estimate is 967 uVrms at tt against the ring amplifiers' 120 uVrms share
+  (doc/failures/ringamp-noise.md).
+- startup reads 236 ns at tt and fast against 200 ns. The output common mode moves by the difference between the
+  CMFB's static error with the clocks stopped and running (7.5 and 18 mV at tt) after clk_on, and the loop takes
+  about five refreshes to bring it within 2 mV.
+- The mismatch run of settle_out (20 seeds at tt) is recorded below once it has run.

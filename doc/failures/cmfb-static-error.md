@@ -12,3 +12,11 @@ explained: the loop gain per refresh is half that with the clocks stopped and th
 
 **Status.** Open. The loop removes 40 to 60% of the error per refresh while the error is large, with no sign
 change.
+
+## With the pfet-led first stage
+
+The CMFB inverter is now an nfet_01v8_lvt of 3.2/1 um and a pfet of 1.6/0.15 um, with a gain of 21, 16 and 12 at
+slow, tt and fast, and its trip point within 20 mV of the settled cmc. The cmfb bench reads a static error of
+6.5, 7.5 and 4.7 mV with the clocks stopped and -0.6, 18 and 8.5 mV with them running at slow, tt and fast
+(`signoff sim signoff/funnelfilter.toml cmfb --corner C --samples 0`, schematic). The running part is still not
+explained, and at tt it is larger than before.

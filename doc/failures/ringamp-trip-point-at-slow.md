@@ -12,3 +12,6 @@ common mode off by the same amount, because the damping capacitors pull CF's com
 the trip point at every corner (cmc settles near 0.46, 0.74 and 1.08 V at slow, tt and fast). Short-channel pfets
 (0.15 um) are used throughout because their threshold is 0.63 V at tt and 0.87 V at slow against 0.92 and 1.05 V
 at 0.5 um. The input nfet is 0.5 um long, whose lvt threshold is 0.1 V lower than at 0.15 um at ss.
+
+**Superseded.** With VCM at 0.5 V the first stage is led by its pfet, whose gate on the summing node keeps 1.12 V of
+gate drive at slow, and an nfet_01v8_lvt on cmc sets the trip point (doc/integrators.md, Ring amplifier).

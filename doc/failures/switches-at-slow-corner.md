@@ -7,5 +7,6 @@ nfet_01v8_lvt at L = 0.15 um 35 kohm at 0.81 V and 680 kohm at 0.91 V; at L = 0.
 at L = 0.15 um 9.1 Mohm at 0.81 V and 1.05 Mohm at 0.91 V. A 0.29 pF branch cannot be sampled in a 9 ns phase
 over the output range, and the ring amplifier's first stages run at 1 to 5 uA there, five times slower than at tt.
 
-**Status.** Open, an architecture item: the slow corner needs boosted or bootstrapped gate drive for the signal
-switches, or a supply or VCM choice that leaves overdrive.
+**Fix.** The filter runs at VCM = 0.5 V at every corner (the architecture, section "Common mode and switches"), so a
+signal of up to 0.16 V per side stays below 0.66 V and a 2 um nfet_01v8_lvt passes it with about 2 kohm at slow.
+Every switch is sized at the node voltage that it sees at slow (doc/integrators.md, Switches).
