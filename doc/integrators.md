@@ -129,6 +129,7 @@ corner named. tt is tt, 1.8 V, 27 C; slow is ss, 1.62 V, -40 C; fast is ff, 1.98
 | settle_out | settle_ns | 6.97 | 20 (not settled) | 5.38 | at most 8 |
 | settle_out | residual_abs_mv | 0.085 | 1.79 | 0.148 | at most 0.08 |
 | settle_out | window_ns | 8.72 | 8.31 | 9.00 | |
+| settle_out, 20 seeds | settle_ns | 5.30 to 8.43 | | | at most 8 |
 | settle_in | settle_ns | 6.15 | 20 (not settled) | 7.38 | at most 8 |
 | settle_in | residual_abs_mv | 0.052 | 0.94 | 0.143 | at most 0.08 |
 | settle_mid | settle_ns | 8.00 | 20 (not settled) | 8.50 | at most 8 |
@@ -156,7 +157,7 @@ nfet_01v8_lvt read 0.042 uA into the vdd and vcm pins at fast (ff, 1.98 V, 85 C)
 
 At the rest point of one half (a DC run of the amplifier in unity feedback at the cmc that puts its trip point on
 VCM), a half draws 29, 164 and 335 uA at slow, tt and fast; the six halves draw 1.77 mW at tt. The CMFB inverter
-draws about 37 uA at tt.
+draws 5.6, 37 and 80 uA at slow, tt and fast (a DC run of the inverter at its trip point).
 
 ## Open items
 
@@ -172,4 +173,6 @@ draws about 37 uA at tt.
 - startup reads 236 ns at tt and fast against 200 ns. The output common mode moves by the difference between the
   CMFB's static error with the clocks stopped and running (7.5 and 18 mV at tt) after clk_on, and the loop takes
   about five refreshes to bring it within 2 mV.
-- The mismatch run of settle_out (20 seeds at tt) is recorded below once it has run.
+- Under mismatch, settle_out at tt reads 5.30 to 8.43 ns over 20 fixed-seed samples, two of them above 8 ns
+  (`signoff sim -j 3 signoff/funnelfilter.toml settle_out --corner tt --samples 20`, schematic, 17.5 minutes on three
+  cores). The residual there holds each sample's untrimmed input offset as well, 1.5 to 42 mV in size.
