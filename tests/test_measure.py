@@ -15,12 +15,6 @@ PERIOD = 20e-9
 STEP = 10e-12
 
 
-@pytest.fixture(autouse=True)
-def corner_supply(monkeypatch):
-    """The cases draw their controls between 0 and 1.8 V, as at tt."""
-    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
-
-
 def grid(stop, step=STEP):
     return np.arange(0, stop, step)
 
