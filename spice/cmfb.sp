@@ -13,32 +13,27 @@ xsensep outp sensep palate paln vdd vss tgate wn=1 wp=2
 xsensen outn sensen palate paln vdd vss tgate wn=1 wp=2
 xrefp sensep vcm ps vss nswitch w=1
 xrefn sensen vcm ps vss nswitch w=1
-xcsp sensep virtual sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92 $ 100 fF
-xcsn sensen virtual sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92 $ 100 fF
+xcsp sensep virtual sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4 $ 12 fF
+xcsn sensen virtual sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4 $ 12 fF
 
 * AMPLIFIER
 * One inverter, auto-zeroed on its own trip point while pa is high, so that its offset does not reach the output CM.
-xan drive virtual vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ long channel: gain near 120, about 8 uA at tt
-xap drive virtual vdda vdd sky130_fd_pr__pfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ trip point 0.56, 0.71, 0.89 V at slow, tt, fast, near the settled cmc
+xan drive virtual vss vss sky130_fd_pr__nfet_01v8_lvt w=3.2 l=1 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ long channel: gain near 120, about 8 uA at tt
+xap drive virtual vdda vdd sky130_fd_pr__pfet_01v8 w=1.6 l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ trip point 0.56, 0.71, 0.89 V at slow, tt, fast, near the settled cmc
 xzero virtual drive pa pab vdd vss tgate wn=0.42 wp=0.84
 
 * INTEGRATOR
 * CI closes the loop from cmc to the virtual ground on ps; between refreshes its lower plate floats and keeps the charge.
 xci cmc plate sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85 $ 200 fF: 2 Cs/CI = 1; with the trip-point gain of 0.4 to 0.6 seen at the output this removes about half the CM error per refresh
 xclose plate virtual ps psb vdd vss tgate wn=0.42 wp=0.84
-xrefresh drive cmc ps psb vdd vss tgate wn=0.42 wp=0.84
+xrefresh drive cmc ps psb vdd vss tgate wn=2 wp=2
 xch cmc vss sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85 $ 200 fF: holds cmc against the kick of the ring amplifiers' first stages
 
 * PARK
 * drive is left unparked: with virtual at VCM the inverter's nfet is on and would draw from the vcm pin.
 xparkc cmc vcm hold vss nswitch w=1
-xparkg virtual vcm hold vss nswitch w=0.42
-xparkl plate vcm hold vss nswitch w=0.42
+xparkg virtual drive hold holdb vdd vss tgate wn=0.42 wp=0.84
+xparkl plate cmc hold holdb vdd vss tgate wn=0.42 wp=0.84
 xparkp sensep vcm hold vss nswitch w=0.42
 xparkn sensen vcm hold vss nswitch w=0.42
-
-* WIRE LOADS
-cwvirtual virtual vss 3f
-cwdrive drive vss 3f
-cwcmc cmc vss 5f
 .ends cmfb
