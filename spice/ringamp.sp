@@ -7,7 +7,7 @@
 * faster a1 node; without it the slow corner rang at 5 to 10 ns.
 xip1 a1 in vdda vdd sky130_fd_pr__pfet_01v8 w=1.92 l=0.15 ad=0.557 as=0.557 pd=4.42 ps=4.42 $ 22, 120 and 255 uA at slow, tt and fast
 xcn1 a1 cmc trip vss sky130_fd_pr__nfet_01v8_lvt w=9.22 l=0.5 ad=2.674 as=2.674 pd=19.02 ps=19.02 $ cmc settles at 0.66 V at slow
-xtrip trip vss vss sky130_fd_pr__res_high_po w=1 l=0.5 $ about 560 ohm
+xtrip trip vss vss sky130_fd_pr__res_high_po w=1 l=0.51 $ about 560 ohm; 0.51 um is the shortest body that Magic's rules accept (0.35 um between the contact surrounds)
 xfeedback a1 mid vss sky130_fd_pr__res_high_po w=0.35 l=249 $ about 250 kohm
 
 * STAGE 2
