@@ -19,20 +19,21 @@ TGATE = (["a", "b", "g", "gb", "vdd", "vss"], {"wn": 2, "wp": 4}, [
     ("xp", "pfet_01v8", "a", "gb", "b", "vdd", "wp", 0.2),
 ])
 
-RINGAMP = (["in", "out", "cmc", "hold", "holdb", "vdda", "vdd", "vss"], {"deadl": 3}, [
-    ("xin1", "nfet_01v8_lvt", "a1", "in", "vss", "vss", 2, 0.5),
-    ("xip1", "pfet_01v8", "a1", "in", "vdda", "vdd", 2, 0.15),
-    ("xcn1", "nfet_01v8_lvt", "a1", "cmc", "vss", "vss", 0.42, 0.5),
-    ("xcp1", "pfet_01v8", "a1", "cmc", "vdda", "vdd", 2, 0.15),
-    ("xin2", "nfet_01v8_lvt", "lower", "a1", "vss", "vss", 1, 0.15),
-    ("xip2", "pfet_01v8", "upper", "a1", "vdda", "vdd", 2, 0.15),
-    ("xdead", "res_high_po", "upper", "lower", "vss", 0.35, "deadl"),
+RINGAMP = (["in", "out", "cmc", "hold", "holdb", "vdda", "vdd", "vss"], {"deadl": 1.44}, [
+    ("xip1", "pfet_01v8", "a1", "in", "vdda", "vdd", 1.92, 0.15),
+    ("xcn1", "nfet_01v8_lvt", "a1", "cmc", "trip", "vss", 9.22, 0.5),
+    ("xtrip", "res_high_po", "trip", "vss", "vss", 1, 0.51),
+    ("xfeedback", "res_high_po", "a1", "mid", "vss", 0.35, 249),
+    ("xin2", "nfet_01v8_lvt", "lower", "a1", "vss", "vss", 1.96, 0.35),
+    ("xip2", "pfet_01v8", "upper", "a1", "vdda", "vdd", 1.4, 0.15),
+    ("xdeadu", "res_high_po", "upper", "mid", "vss", 0.35, "deadl/2"),
+    ("xdeadl", "res_high_po", "mid", "lower", "vss", 0.35, "deadl/2"),
     ("xgatep", "tgate", ["upper", "pgate", "holdb", "hold", "vdd", "vss"], {"wn": 1, "wp": 2}),
     ("xgaten", "tgate", ["lower", "ngate", "holdb", "hold", "vdd", "vss"], {"wn": 1, "wp": 2}),
     ("xclampp", "pfet_01v8", "pgate", "holdb", "vdd", "vdd", 0.42, 0.2),
     ("xclampn", "nfet_01v8", "ngate", "hold", "vss", "vss", 0.42, 0.15),
-    ("xon", "nfet_01v8", "out", "ngate", "vss", "vss", 0.8, 0.18),
-    ("xop", "pfet_01v8", "out", "pgate", "vdda", "vdd", 3, 0.3),
+    ("xon", "nfet_01v8_lvt", "out", "ngate", "vss", "vss", 3, 0.25),
+    ("xop", "pfet_01v8", "out", "pgate", "vdda", "vdd", 2.2, 0.3),
 ])
 
 CMFB = (["outp", "outn", "vcm", "cmc", "pa", "pab", "ps", "psb", "hold", "holdb", "vdda", "vdd", "vss"], {}, [
@@ -45,18 +46,18 @@ CMFB = (["outp", "outn", "vcm", "cmc", "pa", "pab", "ps", "psb", "hold", "holdb"
     ("xsensen", "tgate", ["outn", "sensen", "palate", "paln", "vdd", "vss"], {"wn": 1, "wp": 2}),
     ("xrefp", "nswitch", ["sensep", "vcm", "ps", "vss"], {"w": 1}),
     ("xrefn", "nswitch", ["sensen", "vcm", "ps", "vss"], {"w": 1}),
-    ("xcsp", "cap_mim_m3_1", "sensep", "virtual", 6.92, 6.92, 1),
-    ("xcsn", "cap_mim_m3_1", "sensen", "virtual", 6.92, 6.92, 1),
-    ("xan", "nfet_01v8_lvt", "drive", "virtual", "vss", "vss", 2, 2),
-    ("xap", "pfet_01v8", "drive", "virtual", "vdda", "vdd", 6, 0.5),
+    ("xcsp", "cap_mim_m3_1", "sensep", "virtual", 2.4, 2.4, 1),
+    ("xcsn", "cap_mim_m3_1", "sensen", "virtual", 2.4, 2.4, 1),
+    ("xan", "nfet_01v8_lvt", "drive", "virtual", "vss", "vss", 3.2, 1),
+    ("xap", "pfet_01v8", "drive", "virtual", "vdda", "vdd", 1.6, 0.15),
     ("xzero", "tgate", ["virtual", "drive", "pa", "pab", "vdd", "vss"], {"wn": 0.42, "wp": 0.84}),
     ("xci", "cap_mim_m3_1", "cmc", "plate", 9.85, 9.85, 1),
     ("xclose", "tgate", ["plate", "virtual", "ps", "psb", "vdd", "vss"], {"wn": 0.42, "wp": 0.84}),
-    ("xrefresh", "tgate", ["drive", "cmc", "ps", "psb", "vdd", "vss"], {"wn": 0.42, "wp": 0.84}),
+    ("xrefresh", "tgate", ["drive", "cmc", "ps", "psb", "vdd", "vss"], {"wn": 2, "wp": 2}),
     ("xch", "cap_mim_m3_1", "cmc", "vss", 9.85, 9.85, 1),
     ("xparkc", "nswitch", ["cmc", "vcm", "hold", "vss"], {"w": 1}),
-    ("xparkg", "nswitch", ["virtual", "vcm", "hold", "vss"], {"w": 0.42}),
-    ("xparkl", "nswitch", ["plate", "vcm", "hold", "vss"], {"w": 0.42}),
+    ("xparkg", "tgate", ["virtual", "drive", "hold", "holdb", "vdd", "vss"], {"wn": 0.42, "wp": 0.84}),
+    ("xparkl", "tgate", ["plate", "cmc", "hold", "holdb", "vdd", "vss"], {"wn": 0.42, "wp": 0.84}),
     ("xparkp", "nswitch", ["sensep", "vcm", "hold", "vss"], {"w": 0.42}),
     ("xparkn", "nswitch", ["sensen", "vcm", "hold", "vss"], {"w": 0.42}),
 ])
@@ -128,13 +129,10 @@ SUBCIRCUITS = {"nswitch": NSWITCH, "tgate": TGATE, "ringamp": RINGAMP, "cmfb": C
 
 # PLACEMENT
 # Rows of transistors from the bottom (next to the capacitors) up, each with its terminals facing a channel of
-# metal2 tracks above ("up") or below ("down"), or facing down into the channel of the "up" row below it
-# ("shares"), where the two rows of the ring amplifiers meet on one set of tracks. An "up" row and a "down" row
-# above it face each other, so their common nets stay within two neighbouring channels. A pair is drawn
-# mirrored about the axis, the first device to the left, listed from the axis outward. Single devices sit in
-# the middle. A number is an empty gap (um) that lines a row up with the one it faces; the 6.6 um of the shared
-# row also keeps any two facing stubs from asking for their tracks in both orders. The last entry names a supply
-# whose sources are strapped to a metal2 rail on the far side of the row, out of the channel.
+# metal2 tracks above ("up") or below ("down"). An "up" row and a "down" row above it face each other, so their
+# common nets stay within two neighbouring channels. A pair is drawn mirrored about the axis, the first device to
+# the left, listed from the axis outward. Single devices sit in the middle. The two ring amplifier rows take their
+# devices from AMPLIFIER instead.
 ROWS = [
     ("n", "down",
      [("xtransferb2p.xswitch", "xtransferb2n.xswitch"), ("xdampsp.xswitch", "xdampsn.xswitch"),
@@ -144,30 +142,33 @@ ROWS = [
       ("xparkdamprp.xswitch", "xparkdamprn.xswitch"), ("xdampop.xn", "xdampon.xn"),
       ("xparkoutp.xswitch", "xparkoutn.xswitch"), ("xparkb2lp.xswitch", "xparkb2ln.xswitch"),
       ("xsampleb2p.xn", "xsampleb2n.xn")],
-     ["xshortb2.xn"], None),
-    ("n", "up",
-     [("xampp.xdead", "xampn.xdead"), ("xampp.xin2", "xampn.xin2"), ("xampp.xin1", "xampn.xin1"),
-      ("xampp.xcn1", "xampn.xcn1"), ("xampp.xgatep.xn", "xampn.xgatep.xn"),
-      ("xampp.xgaten.xn", "xampn.xgaten.xn"), ("xampp.xclampn", "xampn.xclampn"), ("xampp.xon", "xampn.xon")],
-     [], None),
-    ("p", "shares",
-     [6.6, ("xampp.xip2", "xampn.xip2"), ("xampp.xip1", "xampn.xip1"), ("xampp.xcp1", "xampn.xcp1"),
-      ("xampp.xgatep.xp", "xampn.xgatep.xp"), ("xampp.xgaten.xp", "xampn.xgaten.xp"),
-      ("xampp.xclampp", "xampn.xclampp"), ("xampp.xop", "xampn.xop")],
-     [], "vdda"),
+     ["xshortb2.xn"]),
+    ("p", "down", None, None),
+    ("n", "up", None, None),
     ("p", "up",
      [("xcmfb.xsensep.xp", "xcmfb.xsensen.xp"), ("xsampleb2p.xp", "xsampleb2n.xp"), ("xdampop.xp", "xdampon.xp")],
      ["xrecentp", "xstoppedp", "xidlep1", "xidlep2", "xfreezep1", "xfreezep2", "xfrozenp", "xcmfb.xlate1p",
-      "xcmfb.xlate2p", "xcmfb.xzero.xp", "xcmfb.xap", "xcmfb.xclose.xp", "xcmfb.xrefresh.xp", "xshortb2.xp"],
-     None),
+      "xcmfb.xlate2p", "xcmfb.xzero.xp", "xcmfb.xap", "xcmfb.xparkg.xp", "xcmfb.xclose.xp", "xcmfb.xrefresh.xp",
+      "xcmfb.xparkl.xp", "xshortb2.xp"]),
     ("n", "down",
      [("xcmfb.xsensep.xn", "xcmfb.xsensen.xn"), ("xcmfb.xrefp.xswitch", "xcmfb.xrefn.xswitch"),
       ("xcmfb.xparkp.xswitch", "xcmfb.xparkn.xswitch")],
      ["xrecentn1", "xstoppedn", "xidlen1", "xidlen2", "xfreezen1", "xfreezen2", "xfrozenn", "xcmfb.xlate1n",
-      "xcmfb.xlate2n", "xcmfb.xzero.xn", "xcmfb.xan", "xcmfb.xclose.xn", "xcmfb.xrefresh.xn",
-      "xcmfb.xparkc.xswitch", "xcmfb.xparkg.xswitch", "xcmfb.xparkl.xswitch", "xrecentn2"],
-     None),
+      "xcmfb.xlate2n", "xcmfb.xzero.xn", "xcmfb.xan", "xcmfb.xparkg.xn", "xcmfb.xclose.xn", "xcmfb.xrefresh.xn",
+      "xcmfb.xparkl.xn", "xcmfb.xparkc.xswitch", "xrecentn2"]),
 ]
+
+# Ring amplifier half xampp, from the axis outward; xampn is its mirror image. Each column holds p devices in the
+# row below a gap and n devices in the row above it. The terminals on the half's own nets face the gap and are
+# joined there on local interconnect, and the ports face the channels on the far sides. A "~" turns a device,
+# so that its gate faces the axis (a resistor: its second end faces the gap). A number is an empty gap (um) that
+# keeps the resistors clear of the guard rings. The feedback resistor is folded between the columns and the axis.
+AMPLIFIER = [
+    1.6, (["xip1"], ["xcn1"]), (["~xip2"], ["~xin2"]), 1.6, (["xdeadu", 0.8, "~xdeadl"], ["xtrip"]), 1.6,
+    (["xgatep.xp"], ["xgatep.xn"]), (["xgaten.xp"], ["xgaten.xn"]), (["xclampp"], ["xclampn"]), (["~xop"], ["~xon"]),
+]
+FINGERS = {"xcn1": 2}  # a tall device folded about a shared drain
+FEEDBACK = "xfeedback"
 
 # Capacitor array: columns from the axis outward, mirrored on the right with p and n exchanged. Each column holds
 # one kind, its p units reached from the channel on its left and its n units from the channel on its right.
@@ -209,6 +210,11 @@ BUS_PITCH = 0.7
 CAPM_TO_M3 = 1.4   # capm to any metal3 of another plate (Magic 1.34, KLayout 1.2 between bottom plates)
 CHANNEL = 3.0      # gap between unit columns: two metal4 tracks, two metal2 tracks and a shield
 ROW_GAP = 1.6      # gap between unit rows, so that a plate is 1.34 from the next capm
+LANE = 0.23        # local interconnect lane in the ring amplifier's gap
+LANE_PITCH = 0.46  # two stubs that end on neighbouring lanes stay 0.14 apart
+GAP_CLEAR = 0.62   # diffusion edge to the nearest lane, past the gate contacts
+HEAD = 2.08        # res_high_po contact head
+RES_SPACE = 0.21   # between two precision resistor bodies
 POWER = {"vdd", "vss", "vdda"}
 
 
@@ -227,7 +233,7 @@ def flatten(subcircuit, nets, prefix, parameters, devices):
         return local.get(name, prefix + name)
 
     def value(item):
-        return values[item] if isinstance(item, str) else item
+        return eval(item, {}, dict(values)) if isinstance(item, str) else item
 
     for element in elements:
         name = prefix + element[0]
@@ -279,14 +285,15 @@ class Drawing:
 
 
 # DEVICES
-# Each device is drawn in its own frame with its diffusion (or resistor body) from y = 0 up. It returns its
-# shapes, its slot width along the row and its terminals as (net, x, y, end): a metal1 stub starts at (x, y) and
-# runs up, past end where a source or drain strip must be covered.
+# Each device is drawn in its own frame with its diffusion (or resistor body) from y = 0 up, the side away from
+# its channel at y = 0. It returns its shapes, its slot width along the row and its terminals as
+# (net, x, y, end, kind): a metal1 stub at x must cover y to end and runs on to its track or lane.
 
-def mosfet(device):
-    w, l = device["w"], device["l"]
+def mosfet(device, fingers=1, gate_out=False, short=()):
+    w, l = device["w"] / fingers, device["l"]
     ptype = device["model"].startswith("pfet")
-    length = 2 * SD + l
+    pitch = SD + l
+    length = fingers * pitch + SD
     shapes = [("diff", 0, 0, length, w)]
 
     # SOURCE AND DRAIN
@@ -296,85 +303,106 @@ def mosfet(device):
     vias = int((strip[1] - strip[0] - 0.17) / 0.36 + 1e-9) + 1
     via_first = (strip[0] + strip[1]) / 2 - (vias - 1) * 0.18
     pins = []
-    for terminal, x in (("s", 0.145), ("d", length - 0.145)):
+    for finger in range(fingers + 1):
+        x = finger * pitch + 0.145
+        terminal = "d" if finger % 2 else "s"
         for index in range(count):
             y = first + 0.34 * index
             shapes.append(("licon", x - 0.085, y, x + 0.085, y + 0.17))
         shapes.append(("li", x - 0.085, strip[0], x + 0.085, strip[1]))
-        for index in range(vias):
+        # A terminal in short is contacted at its y = 0 end only, and local interconnect carries it along the
+        # strip, which keeps metal1 from running beside the next strip.
+        used = min(vias, 2) if terminal in short else vias
+        for index in range(used):
             y = via_first + 0.36 * index
             shapes.append(("mcon", x - 0.085, y - 0.085, x + 0.085, y + 0.085))
-        pins.append((device[terminal], x, min(strip[0], via_first - 0.145),
-                     max(strip[1], via_first + (vias - 1) * 0.36 + 0.145), True))
+        pins.append((device[terminal], x, min(strip[0], via_first - 0.145) if used == vias else via_first - 0.145,
+                     max(strip[1], via_first + (vias - 1) * 0.36 + 0.145) if used == vias else
+                     via_first + (used - 1) * 0.36 + 0.145, "strip"))
 
     # GATE
-    # The gate is contacted below the diffusion and taken out beside the source, so that all three terminals
-    # leave on metal1 and the gate stub runs next to the source, not the drain, which would add Miller
-    # capacitance along its whole length.
+    # The gate is contacted beyond the diffusion and taken out beside the source, so the gate stub never runs
+    # along the drain, which would add Miller capacitance over its whole length. It is contacted on the far side
+    # and its stub runs past the device, unless gate_out puts the contact on the channel side.
     centre = SD + l / 2
     gate = -0.255
-    shapes += [
-        ("poly", SD, -0.2, SD + l, w + 0.13),
-        ("poly", min(SD, centre - 0.135), -0.53, max(SD + l, centre + 0.135), -0.2),
+    gate_shapes = [("poly", SD + finger * pitch, -0.2, SD + finger * pitch + l, w + 0.13) for finger in range(fingers)]
+    gate_shapes += [
+        ("poly", min(SD, centre - 0.135), -0.53, max(length - SD, centre + 0.135), -0.2),
         ("licon", centre - 0.085, -0.45, centre + 0.085, -0.28),
         ("npc", min(SD, centre - 0.185), -0.55, max(SD + l, centre + 0.185), -0.18),
         ("li", gate - 0.085, -0.45, centre + 0.165, -0.28),
         ("mcon", gate - 0.085, -0.45, gate + 0.085, -0.28),
     ]
-    pins.append((device["g"], gate, -0.51, -0.22, False))
-    shift = 0.4
-    return dict(shapes=[(layer, x1 + shift, y1, x2 + shift, y2) for layer, x1, y1, x2, y2 in shapes],
-                pins=[(net, x + shift, y, top, strip) for net, x, y, top, strip in pins], width=length + 0.97,
-                height=w,
-                diffusion=(shift, shift + length),
-                group="lvt" if device["model"].endswith("lvt") else ("p" if ptype else "n"))
+    gate_pin = (device["g"], gate, -0.51, -0.22, "gate")
+    if gate_out:
+        gate_shapes = [(layer, x1, w - y2, x2, w - y1) for layer, x1, y1, x2, y2 in gate_shapes]
+        gate_pin = (device["g"], gate, w + 0.22, w + 0.51, "gate")
+    shapes += gate_shapes
+    pins.append(gate_pin)
+    return dict(shapes=shapes, pins=pins, width=length + 0.97, height=w, shift=0.4,
+                diffusion=(0, length), group="lvt" if device["model"].endswith("lvt") else ("p" if ptype else "n"))
 
 
-def resistor(device):
-    head = 2.08
-    body = device["l"]
-    length = body + 2 * head
-    shapes = [
-        ("poly", 0, 0, length, 0.35), ("polyres", head, 0, head + body, 0.35),
-        ("psdm", -0.11, -0.11, length + 0.11, 0.46), ("npc", -0.095, -0.095, length + 0.095, 0.445),
-        ("rpm", -0.2, -0.46, length + 0.2, 0.81),
-    ]
-    pins = []
-    for terminal, start in (("a", 0), ("b", length - head)):
-        shapes += [
-            ("licon", start + (0.08 if terminal == "a" else 0), 0.08,
-             start + (head if terminal == "a" else head - 0.08), 0.27),
-            ("li", start + (0 if terminal == "a" else -0.08), 0, start + head + (0.08 if terminal == "a" else 0),
-             0.35),
-            ("m1", start + (0.03 if terminal == "a" else -0.055), 0.05,
-             start + head + (0.055 if terminal == "a" else -0.03), 0.30),
-        ]
-        for index in range(6):
-            x = 0.185 + 0.36 * index if terminal == "a" else length - 0.185 - 0.36 * index
-            shapes.append(("mcon", x - 0.085, 0.09, x + 0.085, 0.26))
-        pins.append((device[terminal], start + head / 2, 0.05, 0.30, False))
-    return dict(shapes=[(layer, x1 + 0.8, y1, x2 + 0.8, y2) for layer, x1, y1, x2, y2 in shapes],
-                pins=[(net, x + 0.8, y, top, strip) for net, x, y, top, strip in pins], width=length + 1.6,
-                height=0.81,
-                diffusion=None,
-                group="res")
+def resistor(device, turned=False, contacts=(6, 6)):
+    """A res_high_po standing across the row, with one head at y = 0 and the other at the far end. contacts
+    gives the number of mcons on each head, counted from its outer end."""
+    w, body = device["w"], device["l"]
+    length = body + 2 * HEAD
+    ends = ("b", "a") if turned else ("a", "b")
+    shapes = [("polyres", 0, HEAD, w, HEAD + body)]
+    shapes += head(w / 2, 0, w, contacts[0]) + head(w / 2, length, w, contacts[1], up=False)
+    shapes.append(("poly", 0, HEAD, w, HEAD + body))
+    pins = [(device[ends[0]], w / 2, 0.03, 0.03 + max(contacts[0], 1) * 0.36 - 0.06, "head"),
+            (device[ends[1]], w / 2, length - 0.03 - max(contacts[1], 1) * 0.36 + 0.06, length - 0.03, "far")]
+    return dict(shapes=shapes, pins=pins, width=w + RES_SPACE, height=length, shift=0, diffusion=None, group="res")
 
 
-def draw_device(device):
-    return resistor(device) if device["model"] == "res_high_po" else mosfet(device)
+def draw_device(device, name, local=None):
+    """Draws a device, turned (x mirrored in its slot) where its name in the table starts with a "~". With
+    local, the test for a ring amplifier's own nets, its gate is contacted on the channel side unless it is on
+    such a net, and the terminals on such nets take few contacts."""
+    turned = name.startswith("~")
+    if device["model"] == "res_high_po":
+        ends = [device[terminal] for terminal in (("b", "a") if turned else ("a", "b"))]
+        return resistor(device, turned, (2 if local and local(ends[0]) else 6, 0 if local and local(ends[1]) else 6))
+    drawing = mosfet(device, FINGERS.get(name.lstrip("~").split(".")[-1], 1), bool(local and not local(device["g"])),
+                     {terminal for terminal in "sd" if local and local(device[terminal])})
+    shift, width = drawing["shift"], drawing["width"]
+
+    def x(value):
+        return width - shift - value if turned else shift + value
+
+    drawing["shapes"] = [(layer, min(x(x1), x(x2)), y1, max(x(x1), x(x2)), y2)
+                         for layer, x1, y1, x2, y2 in drawing["shapes"]]
+    drawing["pins"] = [(net, x(pin_x), y, end, kind) for net, pin_x, y, end, kind in drawing["pins"]]
+    drawing["diffusion"] = tuple(sorted(x(value) for value in drawing["diffusion"]))
+    return drawing
 
 
 # TRANSISTOR ROWS
 
-def place_rows(devices):
+def inner(net):
+    return net.startswith("xamp")
+
+
+def place_rows(devices, gap):
     rows = []
-    for kind, direction, pairs, centre, rail in ROWS:
+    amplifier = place_amplifier(devices, gap)
+    for kind, direction, pairs, centre in ROWS:
+        if pairs is None:
+            rows.append(dict(kind=kind, sign=1 if direction == "up" else -1, gap=True, placed=amplifier[kind],
+                             height=max(drawing["height"] for _, _, _, drawing in amplifier[kind]
+                                        if drawing["diffusion"]),
+                             depth=max(drawing["height"] for _, _, _, drawing in amplifier[kind]),
+                             feedback=amplifier["feedback"]))
+            continue
         placed = []
         width = 0
         previous = None
         drawings = []
         for name in centre:
-            drawing = draw_device(devices[name])
+            drawing = draw_device(devices[name], name)
             if previous and previous != drawing["group"]:
                 width += 0.4
             drawings.append((name, width, drawing))
@@ -385,13 +413,9 @@ def place_rows(devices):
             placed.append((name, start + x, False, drawing))
         edge = start
         first = drawings[0][2]["group"] if drawings else None
-        for item in pairs:
-            if not isinstance(item, tuple):
-                edge = snap(edge - item)
-                continue
-            left, right = item
-            drawing = draw_device(devices[left])
-            mirror = draw_device(devices[right])
+        for left, right in pairs:
+            drawing = draw_device(devices[left], left)
+            mirror = draw_device(devices[right], right)
             if drawing["shapes"] != mirror["shapes"]:
                 raise ValueError(f"{left} and {right} differ, so they cannot be mirrored")
             gap = 0.4 if first and first != drawing["group"] else 0
@@ -399,17 +423,189 @@ def place_rows(devices):
             placed.append((left, edge, False, drawing))
             placed.append((right, edge, True, mirror))
             first = drawing["group"]
-        rows.append(dict(kind=kind, sign=1 if direction == "up" else -1, shares=direction == "shares", rail=rail,
-                         placed=placed,
-                         height=max(drawing["height"] for _, _, _, drawing in placed)))
+        height = max(drawing["height"] for _, _, _, drawing in placed)
+        rows.append(dict(kind=kind, sign=1 if direction == "up" else -1, gap=False, placed=placed, height=height,
+                         depth=height))
     return rows
+
+
+def place_amplifier(devices, gap):
+    """Places both halves of the ring amplifier by the columns of AMPLIFIER, the p devices of a column in the
+    row below the gap and its n devices in the row above, each from the axis end of the column."""
+    columns = []
+    for column in AMPLIFIER:
+        if not isinstance(column, list) and not isinstance(column, tuple):
+            columns.append(column)
+            continue
+        sides = {}
+        for kind, names in zip("pn", column):
+            drawings = []
+            for name in names:
+                if not isinstance(name, str):
+                    drawings.append((None, [dict(width=name)]))
+                    continue
+                pair = []
+                for prefix in ("xampp.", "xampn."):
+                    device = devices[prefix + name.lstrip("~")]
+                    pair.append(draw_device(device, name, inner))
+                if pair[0]["shapes"] != pair[1]["shapes"]:
+                    raise ValueError(f"the two halves of {name} differ, so they cannot be mirrored")
+                drawings.append((name, pair))
+            sides[kind] = drawings
+        columns.append(sides)
+
+    # FEEDBACK RESISTOR
+    # The fewest columns (an odd count) whose legs fit between the far ends of the dead-zone pair and the top of
+    # the guard ring of the n row.
+    feedback = devices["xampp." + FEEDBACK]
+    w, step = feedback["w"], pitch(feedback)
+    heights = {kind: [pair[0]["height"] for column in columns if isinstance(column, dict)
+                      for name, pair in column[kind] if name and (kind == "p" or pair[0]["diffusion"])]
+               for kind in "pn"}
+    bottom = -max(heights["p"])
+    top = gap + max(heights["n"]) + 1.31 - step - w / 2
+    count = 1
+    while feedback_length(feedback_path(0, count, bottom, gap, top, w), w) < feedback["l"]:
+        count += 2
+    start = -snap(w + count * step + 0.8)
+
+    placed = {"p": [], "n": [], "feedback": (start, count, w, [(1, feedback["a"]),
+                                                               (-1, devices["xampn." + FEEDBACK]["a"])])}
+    edge = start
+    groups = {}
+    for column in columns:
+        if not isinstance(column, dict):
+            edge = snap(edge - column)
+            continue
+        widths = {}
+        for kind, drawings in column.items():
+            group = drawings[0][1][0]["group"] if drawings else None
+            widths[kind] = sum(pair[0]["width"] for _, pair in drawings)
+            widths[kind] += 0.4 if group and groups.get(kind) not in (None, group) else 0
+            if drawings:
+                groups[kind] = drawings[-1][1][0]["group"]
+        for kind, drawings in column.items():
+            x = edge - (widths[kind] - sum(pair[0]["width"] for _, pair in drawings))
+            for name, (left, *right) in drawings:
+                x = snap(x - left["width"])
+                if not name:
+                    continue
+                right = right[0]
+                placed[kind].append(("xampp." + name.lstrip("~"), x, False, left))
+                placed[kind].append(("xampn." + name.lstrip("~"), x, True, right))
+        edge = snap(edge - max(widths.values()))
+    return placed
+
+
+def pitch(resistor):
+    return resistor["w"] + RES_SPACE
+
+
+def feedback_path(x0, count, bottom, head, top, w=0.35):
+    """Centre line of the folded feedback resistor, from the head on its column 1 (lower end at bottom) to the
+    head on its column 0 (lower end at head), with its top bends at top. Column 0 is nearest the devices."""
+    step = w + RES_SPACE
+    xs = [x0 + index * step for index in range(count + 1)]
+    low = bottom + w / 2
+    points = [(xs[1], bottom + HEAD)]
+    for index in range(1, count):
+        y = top if index % 2 else low
+        points += [(xs[index], y), (xs[index + 1], y)]
+    points += [(xs[count], top + step), (xs[0], top + step), (xs[0], head + HEAD)]
+    return points
+
+
+def feedback_length(points, w=0.35):
+    """Length as Magic extracts it: the centre line, less half a width at every corner."""
+    length = sum(abs(x2 - x1) + abs(y2 - y1) for (x1, y1), (x2, y2) in zip(points, points[1:]))
+    return length - (len(points) - 2) * w / 2
+
+
+def head(x, y, w, contacts, up=True):
+    """Contact head of a res_high_po with its outer end at y and its body beyond y + HEAD (below y - HEAD unless
+    up), with metal1 over the first contacts mcons from the outer end."""
+    sign = 1 if up else -1
+    slots = max(1, int((w - 0.33) / 0.36 + 0.5))
+    shapes = [("poly", 0, 0, HEAD), ("li", 0, 0, HEAD + 0.08)]
+    if contacts:
+        shapes.append(("m1", 0.03, 0.03, contacts * 0.36 - 0.03 if contacts < 6 else HEAD + 0.055))
+    for index in range(slots):
+        shapes.append(("licon", (index - (slots - 1) / 2) * 0.36, 0.08, HEAD))
+    shapes += [("mcon", 0, 0.1 + 0.36 * index, 0.27 + 0.36 * index) for index in range(contacts)]
+    half = {"poly": w / 2, "li": w / 2, "m1": 0.125, "licon": 0.095, "mcon": 0.085}
+    drawn = []
+    for layer, *rest in shapes:
+        centre = rest[0] if layer == "licon" else 0
+        y1, y2 = rest[-2:]
+        drawn.append((layer, x + centre - half[layer], min(y + sign * y1, y + sign * y2), x + centre + half[layer],
+                      max(y + sign * y1, y + sign * y2)))
+    return drawn
+
+
+def draw_feedback(drawing, devices, rows, bases):
+    """Draws the folded feedback resistor of each half, the bridge from its head to the far heads of the
+    dead-zone pair, and one implant and marker area over every resistor of the half."""
+    low = [index for index, row in enumerate(rows) if row["gap"]][0]
+    high = low + 1
+    start, count = rows[low]["feedback"][:2]
+    feedback = devices["xampp." + FEEDBACK]
+    w = feedback["w"]
+    step = pitch(feedback)
+    resistors = [(x, drawn, row) for row in (low, high) for name, x, mirrored, drawn in rows[row]["placed"]
+                 if name.startswith("xampp.") and drawn["group"] == "res"]
+    pair = [(x, drawn) for x, drawn, row in resistors if row == low]
+    if {drawn["pins"][1][0] for _, drawn in pair} != {feedback["b"]}:
+        raise ValueError("the far ends of the dead-zone pair are not the feedback resistor's second end")
+    bottom = bases[low] - max(drawn["height"] for _, drawn in pair)
+
+    # FOLD
+    # The top bends are set so that the length is exactly the schematic's.
+    def length(top):
+        return feedback_length(feedback_path(start + w / 2, count, bottom, bases[high], top, w), w)
+
+    top = bases[high] + rows[high]["height"] + 1.31 - step - w / 2
+    top = snap(top - (length(top) - feedback["l"]) / (length(top) - length(top - 1)))
+    points = feedback_path(start + w / 2, count, bottom, bases[high], top, w)
+    if top + step < bases[high] + HEAD + w or abs(length(top) - feedback["l"]) > 0.05:
+        raise ValueError("the feedback resistor does not fit its columns")
+    shapes = head(points[0][0], bottom, w, 0) + head(points[-1][0], bases[high], w, 2)
+    last = len(points) - 2
+    for index, ((x1, y1), (x2, y2)) in enumerate(zip(points, points[1:])):
+        # Each straight piece is drawn w wide and reaches half a width past its corners.
+        before, after = (0 if index == 0 else w / 2), (0 if index == last else w / 2)
+        if x1 == x2:
+            box = (x1 - w / 2, min(y1, y2) - (after if y1 > y2 else before), x1 + w / 2,
+                   max(y1, y2) + (before if y1 > y2 else after))
+        else:
+            box = (min(x1, x2) - (after if x1 > x2 else before), y1 - w / 2,
+                   max(x1, x2) + (before if x1 > x2 else after), y1 + w / 2)
+        shapes += [("poly",) + box, ("polyres",) + box]
+
+    # BRIDGE AND IMPLANTS
+    # The head on column 1 meets the far heads of the dead-zone pair on local interconnect below the p row.
+    # One area of implant and marker covers the feedback resistor and one each column of resistors in the rows.
+    shapes.append(("li", min(x for x, _ in pair), bottom, points[0][0] + w / 2, bottom + 0.35))
+    areas = [[start - 0.2, bottom - 0.2, start + w + count * step + 0.2, top + step + w / 2 + 0.2]]
+    for x, drawn, row in sorted(resistors, key=lambda item: item[0]):
+        low, high = (bases[row] - drawn["height"], bases[row]) if rows[row]["sign"] < 0 else \
+            (bases[row], bases[row] + drawn["height"])
+        box = [x - 0.2, low - 0.2, x + drawn["width"] - RES_SPACE + 0.2, high + 0.2]
+        area = areas[-1] if len(areas) > 1 and box[0] < areas[-1][2] + 1 else None
+        if area:
+            area[:] = [min(area[0], box[0]), min(area[1], box[1]), max(area[2], box[2]), max(area[3], box[3])]
+        else:
+            areas.append(box)
+    shapes += [(layer,) + tuple(area) for area in areas for layer in ("rpm", "psdm", "npc")]
+    for side in (1, -1):
+        for layer, x1, y1, x2, y2 in shapes:
+            drawing.box(layer, side * x1, y1, side * x2, y2)
 
 
 def place(x0, mirrored, x):
     return -(x0 + x) if mirrored else x0 + x
 
 
-def draw_rows(drawing, rows, bases, channels):
+def draw_rows(drawing, rows, bases, channels, gap):
     """Draws the rows, flipped where they face down, and returns every terminal as
     (channel, net, x, y, direction of its stub, end of the strip that the stub must cover)."""
     pins = []
@@ -418,119 +614,158 @@ def draw_rows(drawing, rows, bases, channels):
         sign = row["sign"]
         tie = "vdd" if row["kind"] == "p" else "vss"
         left, right = 1e9, -1e9
-        straps, rail_straps = [], []
-        rail_y = base - sign * 0.79
+        extents = {False: [], True: []}
+        straps = []
         for name, x0, mirrored, device in row["placed"]:
-            # Every device meets the channel side of the row, so the short ones have short stubs too.
-            lift = row["height"] - device["height"]
+            # A device meets the gap of the ring amplifier rows and the channel side of the others, so that the
+            # stubs of the short devices are short too.
+            lift = 0 if row["gap"] else row["height"] - device["height"]
             for layer, x1, y1, x2, y2 in device["shapes"]:
                 a, b = place(x0, mirrored, x1), place(x0, mirrored, x2)
                 drawing.box(layer, a, base + sign * (y1 + lift), b, base + sign * (y2 + lift))
-                left, right = min(left, a, b), max(right, a, b)
-            for net, x, y, top, strip in device["pins"]:
-                x, y, top = place(x0, mirrored, x), base + sign * (y + lift), base + sign * (top + lift)
-                if net == tie and strip:
-                    # A source on the ring's own net is strapped to the far side of the ring, which keeps its
-                    # stub out of the channel and away from the drain beside it.
-                    straps.append((x, top))
-                elif net == row["rail"] and strip:
-                    rail_straps.append((x, top))
+                if device["diffusion"]:
+                    left, right = min(left, a, b), max(right, a, b)
+                extents[mirrored].append((min(a, b), max(a, b), device["diffusion"] is None))
+            for net, x, y, end, kind in device["pins"]:
+                x, y, end = place(x0, mirrored, x), base + sign * (y + lift), base + sign * (end + lift)
+                if row["gap"] and inner(net):
+                    if kind != "far":
+                        pins.append((gap, net, x, end, -sign, y))
+                elif net == tie and kind == "strip":
+                    # A source on the ring's own net is strapped to the ring, which keeps its stub out of the
+                    # channel: to the far side in the plain rows, away from the drain beside it.
+                    straps.append((x, y, end))
                 else:
-                    pins.append((channel, net, x, y, sign, top))
+                    pins.append((channel, net, x, y, sign, end))
+        if row["gap"] and sign > 0:
+            start, count, w, nets = row["feedback"]
+            for side, net in nets:
+                pins.append((gap, net, side * (start + w / 2), base + 0.69, -1, base + 0.03))
 
         # IMPLANTS
         # One implant (and one lvtn) spans each run of neighbouring devices that need it, so no gap between
         # them is narrower than the 0.38 um the layers allow.
         runs = []
         for name, x0, mirrored, device in sorted(row["placed"], key=lambda item: place(item[1], item[2], 0)):
+            if row["gap"] and mirrored and runs and runs[-1] and runs[-1][0] < 0:
+                runs.append(None)
             if device["diffusion"] is None:
                 runs.append(None)
                 continue
             a, b = (place(x0, mirrored, x) for x in device["diffusion"])
-            runs.append((min(a, b), max(a, b), row["height"] - device["height"], device["group"]))
+            lift = 0 if row["gap"] else row["height"] - device["height"]
+            runs.append((min(a, b), max(a, b), lift, lift + device["height"], device["group"]))
         implant = "psdm" if row["kind"] == "p" else "nsdm"
         for layer, margin, member in ((implant, 0.125, lambda group: True),
                                       ("lvtn", 0.18, lambda group: group == "lvt")):
             current = None
             for run in runs + [None]:
-                if run and member(run[3]):
-                    current = run if current is None else (current[0], run[1], min(current[2], run[2]), "")
+                if run and member(run[4]):
+                    current = run if current is None else (current[0], run[1], min(current[2], run[2]),
+                                                           max(current[3], run[3]), "")
                     continue
                 if current:
                     drawing.box(layer, current[0] - margin, base + sign * (current[2] - margin), current[1] + margin,
-                                base + sign * (row["height"] + margin))
+                                base + sign * (current[3] + margin))
                 current = None
 
         # GUARD RING
-        # A ring of tap around every row ties the substrate (vss) or the n-well (vdd) and guards the row.
-        low, high = sorted((base - sign * 0.9, base + sign * (row["height"] + 0.5)))
-        margin = 0.8 if row["rail"] else 0.5
-        inner = (left - margin, low, right + margin, high)
-        outer = (inner[0] - 0.41, inner[1] - 0.41, inner[2] + 0.41, inner[3] + 0.41)
-        tie = "vdd" if row["kind"] == "p" else "vss"
-        implant = "nsdm" if row["kind"] == "p" else "psdm"
-        for x1, y1, x2, y2 in ((outer[0], outer[1], outer[2], inner[1]), (outer[0], inner[3], outer[2], outer[3]),
-                               (outer[0], inner[1], inner[0], inner[3]), (inner[2], inner[1], outer[2], inner[3])):
-            drawing.box("tap", x1, y1, x2, y2)
-            drawing.box(implant, x1 - 0.125, y1 - 0.125, x2 + 0.125, y2 + 0.125)
-            centre_x, centre_y = (x1 + x2) / 2, (y1 + y2) / 2
-            if x2 - x1 > y2 - y1:
-                drawing.box("li", x1 + 0.1, centre_y - 0.125, x2 - 0.1, centre_y + 0.125)
-                count = int((x2 - x1 - 0.6) / 0.5)
-                for step in range(count + 1):
-                    drawing.square("licon", centre_x + (step - count / 2) * 0.5, centre_y, 0.17)
-            else:
-                drawing.box("li", centre_x - 0.125, y1 - 0.1, centre_x + 0.125, y2 + 0.1)
-                count = int((y2 - y1 - 0.6) / 0.5)
-                for step in range(count + 1):
-                    drawing.square("licon", centre_x, centre_y + (step - count / 2) * 0.5, 0.17)
-        if row["kind"] == "p":
-            box = (outer[0] - 0.18, outer[1] - 0.18, outer[2] + 0.18, outer[3] + 0.18)
-            drawing.box("nwell", *box)
+        # A ring of tap around every row ties the substrate (vss) or the n-well (vdd) and guards the row. Each half
+        # of the ring amplifier has a ring of its own, open on the gap, with the resistors outside it.
+        groups = [(left, right)]
+        if row["gap"]:
+            groups = []
+            for spans in extents.values():
+                # A resistor between two devices splits the ring, so that it stays out of the n-well.
+                for a, b, resistor in sorted(spans) + [(0, 0, True)]:
+                    if resistor:
+                        groups.append(None)
+                    elif groups and groups[-1]:
+                        groups[-1] = (min(groups[-1][0], a), max(groups[-1][1], b))
+                    else:
+                        groups.append((a, b))
+            groups = [group for group in groups if group]
+        for left, right in groups:
+            box = ring(drawing, row, base, channel, left, right,
+                       [strap for strap in straps if left <= strap[0] <= right], pins)
+        if row["kind"] == "p" and not row["gap"]:
             if well:
                 # Two n-well rows next to each other are joined, as they are closer than 1.27 um.
                 drawing.box("nwell", max(box[0], well[0]), well[3], min(box[2], well[2]), box[1])
             well = box
         else:
             well = None
-        side = (inner[3] + outer[3]) / 2 if sign > 0 else (inner[1] + outer[1]) / 2
-        far = (inner[1] + outer[1]) / 2 if sign > 0 else (inner[3] + outer[3]) / 2
-        for x, top in straps:
-            drawing.box("m1", x - STUB / 2, top, x + STUB / 2, far - sign * 0.145)
-            drawing.square("mcon", x, far, 0.17)
-        if rail_straps:
-            # The rail reaches the channel by one stub at each end of the row, just inside the ring.
-            ends = (inner[0] + 0.3, inner[2] - 0.3)
-            drawing.box("m2", ends[0] - 0.2, rail_y - 0.15, ends[1] + 0.2, rail_y + 0.15)
-            for x, top in rail_straps + [(x, rail_y) for x in ends]:
-                drawing.box("m1", x - STUB / 2, top, x + STUB / 2, rail_y - sign * 0.16)
-                drawing.square("via1", x, rail_y, 0.15)
-            for x in ends:
-                pins.append((channel, row["rail"], x, rail_y - sign * 0.16, sign, rail_y + sign * 0.16))
-        for x in (inner[0] - 0.205, inner[2] + 0.205):
-            drawing.square("mcon", x, side, 0.17)
-            pins.append((channel, tie, x, side - sign * 0.145, sign, side + sign * 0.145))
-        row["extent"] = (outer[0] - 0.18, outer[2] + 0.18)
+        row["extent"] = (min(box[0], -box[2]), max(box[2], -box[0]))
     return pins
 
 
-def row_channels(rows):
-    """The channel that each row faces, counted from the bottom, and the number of channels."""
-    channels = []
-    for index, row in enumerate(rows):
-        if row["shares"]:
-            if not index or rows[index - 1]["sign"] < 0:
-                raise ValueError("a row that shares a channel needs an up row below it")
-            channels.append(channels[-1])
+def ring(drawing, row, base, channel, left, right, straps, pins):
+    """Guard ring around left to right, with the straps of the sources on its net; returns its n-well or outline."""
+    sign = row["sign"]
+    tie = "vdd" if row["kind"] == "p" else "vss"
+    # The far side of a plain row and the channel side of a ring amplifier row hold the gate contacts.
+    low, high = sorted((base - sign * (0.3 if row["gap"] else 0.9), base + sign * (row["height"] + (0.9 if row["gap"] else 0.5))))
+    inside = (left - 0.5, low, right + 0.5, high)
+    outer = (inside[0] - 0.41, inside[1] - 0.41, inside[2] + 0.41, inside[3] + 0.41)
+    implant = "nsdm" if row["kind"] == "p" else "psdm"
+    sides = [(outer[0], inside[1], inside[0], inside[3]), (inside[2], inside[1], outer[2], inside[3])]
+    for bottom in (True, False):
+        if not row["gap"] or (sign > 0) != bottom:
+            sides.append((outer[0], outer[1], outer[2], inside[1]) if bottom else
+                         (outer[0], inside[3], outer[2], outer[3]))
+    for x1, y1, x2, y2 in sides:
+        drawing.box("tap", x1, y1, x2, y2)
+        drawing.box(implant, x1 - 0.125, y1 - 0.125, x2 + 0.125, y2 + 0.125)
+        centre_x, centre_y = (x1 + x2) / 2, (y1 + y2) / 2
+        if x2 - x1 > y2 - y1:
+            drawing.box("li", x1 + 0.1, centre_y - 0.125, x2 - 0.1, centre_y + 0.125)
+            count = int((x2 - x1 - 0.6) / 0.5)
+            for step in range(count + 1):
+                drawing.square("licon", centre_x + (step - count / 2) * 0.5, centre_y, 0.17)
         else:
-            channels.append(channels[-1] + 1 if channels else 0)
-    return channels, channels[-1] + 1
+            drawing.box("li", centre_x - 0.125, y1 - 0.1, centre_x + 0.125, y2 + 0.1)
+            count = int((y2 - y1 - 0.6) / 0.5)
+            for step in range(count + 1):
+                drawing.square("licon", centre_x, centre_y + (step - count / 2) * 0.5, 0.17)
+    box = [outer[0] - 0.18, outer[1] - 0.18, outer[2] + 0.18, outer[3] + 0.18]
+    if row["kind"] == "p":
+        if row["gap"]:
+            box[1 if sign > 0 else 3] = inside[1 if sign > 0 else 3] - sign * 0.18
+        drawing.box("nwell", *box)
+    side = (inside[3] + outer[3]) / 2 if sign > 0 else (inside[1] + outer[1]) / 2
+    far = (inside[1] + outer[1]) / 2 if sign > 0 else (inside[3] + outer[3]) / 2
+    for x, y, end in straps:
+        target = side if row["gap"] else far
+        drawing.box("m1", x - STUB / 2, y if row["gap"] else end, x + STUB / 2,
+                    target + (sign if row["gap"] else -sign) * 0.145)
+        drawing.square("mcon", x, target, 0.17)
+    for x in (inside[0] - 0.205, inside[2] + 0.205):
+        drawing.square("mcon", x, side, 0.17)
+        pins.append((channel, tie, x, side - sign * 0.145, sign, side + sign * 0.145))
+    return box
+
+
+def row_channels(rows):
+    """The channel that each row faces, counted from the bottom, the gap of the ring amplifier rows and the
+    number of channels."""
+    channels = []
+    for row in rows:
+        channels.append((channels[-1] if channels else -1) + (2 if row["gap"] and row["sign"] > 0 else 1))
+    gap = [channel for channel, row in zip(channels, rows) if row["gap"]][0] + 1
+    return channels, gap, channels[-1] + 1
 
 
 def row_span(row):
-    # below and above the diffusion base, rings and n-well included
+    """Below and above the base, rings, n-well and resistors included."""
+    if row["gap"]:
+        outside = max(row["height"] + 0.9 + 0.41 + 0.18, row["depth"] + 0.2) + 0.3
+        return (outside, 0) if row["sign"] < 0 else (0, outside)
     inside, outside = 0.9 + 0.41 + 0.18 + 0.3, row["height"] + 0.5 + 0.41 + 0.18 + 0.3
     return (inside, outside) if row["sign"] > 0 else (outside, inside)
+
+
+def gap_height(lanes):
+    return 2 * GAP_CLEAR + max(lanes * LANE_PITCH - (LANE_PITCH - LANE), 0)
 
 
 # CAPACITORS
@@ -670,10 +905,11 @@ def draw_side(drawing, devices, names, inner, y0, straps, sign):
 # in more than one channel, on a capacitor or at a port has a metal4 riser that joins its tracks, its metal3 bus
 # below the transistors and, for a port, the top edge of the cell.
 
-def mirror_nets(devices):
+def mirror_nets(devices, rows):
     nets = {}
-    pairs = [pair for _, _, row_pairs, _, _ in ROWS for pair in row_pairs if isinstance(pair, tuple)] + SIDE_PAIRS
-    pairs += [(p, n) for p, n, _ in ARRAY]
+    pairs = [(left[0], right[0]) for row in rows for left, right in zip(row["placed"], row["placed"][1:])
+             if not left[2] and right[2] and left[1] == right[1]]
+    pairs += SIDE_PAIRS + [(p, n) for p, n, _ in ARRAY] + [("xampp." + FEEDBACK, "xampn." + FEEDBACK)]
     for left, right in pairs:
         for terminal in ("d", "g", "s", "a", "b", "top", "bottom"):
             if terminal in devices[left]:
@@ -789,43 +1025,50 @@ def assign_tracks(intervals, mirror, slots, outer=(), above=()):
 
 def build(path):
     devices = flatten(INTEGRATOR_OUT, INTEGRATOR_OUT[0], "", {}, {})
-    mirror = mirror_nets(devices)
-    rows = place_rows(devices)
+    rows = place_rows(devices, 2 * GAP_CLEAR)
     lefts, columns = array_columns()
     in_rows = [name for row in rows for name, _, _, _ in row["placed"]]
-    placed = in_rows + [name for column in columns if column for name in column[:2]]
+    placed = in_rows + ["xampp." + FEEDBACK, "xampn." + FEEDBACK]
+    placed += [name for column in columns if column for name in column[:2]]
     placed += [name for side in SIDE_LEFT + SIDE_RIGHT for name in side]
     missing = sorted(set(devices) - set(placed))
     repeated = sorted({name for name in in_rows if in_rows.count(name) > 1})
     if missing or repeated:
         raise ValueError(f"no place for {missing}, two places for {repeated}")
-    channels, channel_count = row_channels(rows)
-    owner = {channel: row for channel, row in zip(channels, rows) if not row["shares"]}
-    pins = draw_rows(Drawing(), rows, [0] * len(rows), channels)
+    mirror = mirror_nets(devices, rows)
+    channels, gap, channel_count = row_channels(rows)
+    owner = dict(zip(channels, rows))
     capacitors = [name for name, device in devices.items() if device["model"] == "cap_mim_m3_1"]
     bus_nets = {devices[name][plate] for name in capacitors for plate in ("top", "bottom")}
-    risers = choose_risers(pins, bus_nets, mirror, lefts, channel_count)
 
     # TRACKS
+    # The gap of the ring amplifier needs its lanes counted before the feedback resistor can be folded to fit
+    # it, so the rows are placed a second time.
     slots = lambda net: 2 if net in POWER else 1
-    channel_tracks = []
-    for channel in range(channel_count):
-        spans = {}
-        for index, net, x, _, _, _ in pins:
-            if index == channel:
-                spans.setdefault(net, []).append(x)
-        for net in spans:
-            spans[net] += [x for x, low, high in risers.get(net, []) if low <= channel <= high]
-        intervals = {net: (min(xs) - 0.3, max(xs) + 0.3) for net, xs in spans.items()}
-        facing = channel + owner[channel]["sign"]
-        shared = ({net for index, net, _, _, _, _ in pins if index == facing} if 0 <= facing < channel_count
-                  and owner[facing]["sign"] == -owner[channel]["sign"] else set())
-        # A stub from above and one from below at nearly the same x must not meet.
-        stubs = [pin for pin in pins if pin[0] == channel]
-        above = {(a[1], b[1]) for a in stubs for b in stubs
-                 if a[4] < 0 < b[4] and a[1] != b[1] and abs(a[2] - b[2]) < STUB + 0.15}
-        tracks, count = assign_tracks(intervals, mirror, slots, shared & set(intervals), above)
-        channel_tracks.append((intervals, tracks, count))
+    for attempt in range(2):
+        if attempt:
+            rows = place_rows(devices, gap_height(channel_tracks[gap][2]))
+        pins = draw_rows(Drawing(), rows, [0] * len(rows), channels, gap)
+        risers = choose_risers(pins, bus_nets, mirror, lefts, channel_count)
+        channel_tracks = []
+        for channel in range(channel_count):
+            spans = {}
+            for index, net, x, _, _, _ in pins:
+                if index == channel:
+                    spans.setdefault(net, []).append(x)
+            for net in spans:
+                spans[net] += [x for x, low, high in risers.get(net, []) if low <= channel <= high]
+            intervals = {net: (min(xs) - 0.3, max(xs) + 0.3) for net, xs in spans.items()}
+            facing = channel + owner[channel]["sign"] if channel in owner else None
+            shared = ({net for index, net, _, _, _, _ in pins if index == facing} if facing in owner
+                      and owner[facing]["sign"] == -owner[channel]["sign"] else set())
+            # A stub from above and one from below at nearly the same x must not meet.
+            stubs = [pin for pin in pins if pin[0] == channel]
+            above = {(a[1], b[1]) for a in stubs for b in stubs
+                     if a[4] < 0 < b[4] and a[1] != b[1] and abs(a[2] - b[2]) < STUB + 0.15}
+            tracks, count = assign_tracks(intervals, mirror, lambda net: 1 if channel == gap else slots(net),
+                                          shared & set(intervals), above)
+            channel_tracks.append((intervals, tracks, count))
 
     # SIDE CAPACITORS, HORIZONTALLY
     # Each column has its straps on the side toward the transistors, where they may reach the bus region.
@@ -869,35 +1112,46 @@ def build(path):
     bus_top = shields[-1] + BUS / 2
     reach = {("vss", "below"): shields[0], ("vss", "above"): shields[-1]}
 
-    # Tracks may run over the rows themselves, as the devices use no metal2, which keeps the stubs short.
+    # Tracks may run over the rows themselves, as the devices use no metal2, which keeps the stubs short. The
+    # channels of the ring amplifier rows lie beyond their rings, off the devices, and the two rows face each other
+    # across the gap.
     bases, channel_bottoms = [], [None] * channel_count
     y = bus_top + 1.0
     top_edge = y
-    for index, (row, channel) in enumerate(zip(rows, channels)):
+    for row, channel in zip(rows, channels):
         under, over = row_span(row)
         height = channel_tracks[channel][2] * TRACK_PITCH
-        shared = index + 1 < len(rows) and rows[index + 1]["shares"]
-        if row["shares"]:
-            base = max(y + under, channel_bottoms[channel] + height + 0.3 + row["height"])
+        if row["gap"] and row["sign"] < 0:
+            channel_bottoms[channel] = y
+            base = y + height + 0.3 + under
+            channel_bottoms[gap] = base + GAP_CLEAR
+        elif row["gap"]:
+            base = bases[-1] + gap_height(channel_tracks[gap][2])
+            channel_bottoms[channel] = base + over
         elif row["sign"] > 0:
-            # A shared channel starts above the diffusions, where no stub from the row above can meet them.
             base = y + under
-            channel_bottoms[channel] = base + 0.3 + (row["height"] if shared else 0)
+            channel_bottoms[channel] = base + 0.3
         else:
             base = max(y + under, y + height + 0.3)
             channel_bottoms[channel] = base - 0.3 - height
         bases.append(base)
         y = base + over
-        top_edge = max(top_edge, y, channel_bottoms[channel] + height)
-        if row["sign"] > 0 and not shared:
+        if row["sign"] > 0:
             y = max(y, channel_bottoms[channel] + height + 0.3)
+        top_edge = max(top_edge, y)
     top_edge += 0.6
 
     # DRAWING
-    pins = draw_rows(drawing, rows, bases, channels)
+    pins = draw_rows(drawing, rows, bases, channels, gap)
+    draw_feedback(drawing, devices, rows, bases)
     centres = {}
     for channel, (intervals, tracks, count) in enumerate(channel_tracks):
         for net, (left, right) in intervals.items():
+            if channel == gap:
+                bottom = channel_bottoms[channel] + tracks[net] * LANE_PITCH
+                drawing.box("li", left, bottom, right, bottom + LANE)
+                centres[(channel, net)] = bottom + LANE / 2
+                continue
             index = tracks[net] if owner[channel]["sign"] > 0 else count - tracks[net] - slots(net)
             bottom = channel_bottoms[channel] + index * TRACK_PITCH
             height = TRACK + (slots(net) - 1) * TRACK_PITCH
@@ -914,7 +1168,7 @@ def build(path):
             drawing.box("m1", min(x, near[0][2]) - STUB / 2, centre - 0.16, max(x, near[0][2]) + STUB / 2,
                         centre + 0.16)
         else:
-            drawing.square("via1", x, centre, 0.15)
+            drawing.square("mcon" if channel == gap else "via1", x, centre, 0.17 if channel == gap else 0.15)
             placed.append((channel, net, x))
 
     labels = {}
