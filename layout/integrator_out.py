@@ -164,7 +164,7 @@ ROWS = [
 # so that its gate faces the axis (a resistor: its second end faces the gap). A number is an empty gap (um) that
 # keeps the resistors clear of the guard rings. The feedback resistor is folded between the columns and the axis.
 AMPLIFIER = [
-    1.6, (["xip1"], ["xcn1"]), (["~xip2"], ["~xin2"]), 1.6, (["xdeadu", 0.8, "~xdeadl"], ["xtrip"]), 1.6,
+    1.6, ([0.79, "xip1"], ["xcn1"]), (["~xip2"], ["~xin2"]), 1.6, (["xdeadu", 0.8, "~xdeadl"], ["xtrip"]), 1.6,
     (["xgatep.xp"], ["xgatep.xn"]), (["xgaten.xp"], ["xgaten.xn"]), (["xclampp"], ["xclampn"]), (["~xop"], ["~xon"]),
 ]
 FINGERS = {"xcn1": 2}  # a tall device folded about a shared drain
@@ -210,9 +210,9 @@ BUS_PITCH = 0.7
 CAPM_TO_M3 = 1.4   # capm to any metal3 of another plate (Magic 1.34, KLayout 1.2 between bottom plates)
 CHANNEL = 3.0      # gap between unit columns: two metal4 tracks, two metal2 tracks and a shield
 ROW_GAP = 1.6      # gap between unit rows, so that a plate is 1.34 from the next capm
-LANE = 0.23        # local interconnect lane in the ring amplifier's gap
+LANE = 0.17        # local interconnect lane in the ring amplifier's gap
 LANE_PITCH = 0.46  # two stubs that end on neighbouring lanes stay 0.14 apart
-GAP_CLEAR = 0.62   # diffusion edge to the nearest lane, past the gate contacts
+GAP_CLEAR = 0.64   # diffusion edge to the nearest lane, past the gate contacts
 HEAD = 2.08        # res_high_po contact head
 RES_SPACE = 0.21   # between two precision resistor bodies
 POWER = {"vdd", "vss", "vdda"}
@@ -479,11 +479,11 @@ def place_amplifier(devices, gap):
             continue
         widths = {}
         for kind, drawings in column.items():
-            group = drawings[0][1][0]["group"] if drawings else None
+            named = [pair[0]["group"] for name, pair in drawings if name]
             widths[kind] = sum(pair[0]["width"] for _, pair in drawings)
-            widths[kind] += 0.4 if group and groups.get(kind) not in (None, group) else 0
-            if drawings:
-                groups[kind] = drawings[-1][1][0]["group"]
+            widths[kind] += 0.4 if named and groups.get(kind) not in (None, named[0]) else 0
+            if named:
+                groups[kind] = named[-1]
         for kind, drawings in column.items():
             x = edge - (widths[kind] - sum(pair[0]["width"] for _, pair in drawings))
             for name, (left, *right) in drawings:
