@@ -164,8 +164,9 @@ ROWS = [
 # so that its gate faces the axis (a resistor: its second end faces the gap). A number is an empty gap (um) that
 # keeps the resistors clear of the guard rings. The feedback resistor is folded between the columns and the axis.
 AMPLIFIER = [
-    1.6, ([0.79, "xip1"], ["xcn1"]), (["~xip2"], ["~xin2"]), 1.6, (["xdeadu", 0.8, "~xdeadl"], ["xtrip"]), 1.6,
-    (["xgatep.xp"], ["xgatep.xn"]), (["xgaten.xp"], ["xgaten.xn"]), (["xclampp"], ["xclampn"]), (["~xop"], ["~xon"]),
+    ([], ["xtrip"]), 1.6, ([0.79, "xip1"], ["xcn1"]), (["~xip2"], ["~xin2"]), 1.6, ([], ["xdeadu", 0.8, "~xdeadl"]),
+    1.6, (["xgatep.xp"], ["xgatep.xn"]), (["xgaten.xp"], ["xgaten.xn"]), (["xclampp"], ["xclampn"]),
+    (["~xop"], ["~xon"]),
 ]
 FINGERS = {"xcn1": 2}  # a tall device folded about a shared drain
 FEEDBACK = "xfeedback"
@@ -215,6 +216,7 @@ LANE_PITCH = 0.46  # two stubs that end on neighbouring lanes stay 0.14 apart
 GAP_CLEAR = 0.64   # diffusion edge to the nearest lane, past the gate contacts
 HEAD = 2.08        # res_high_po contact head
 RES_SPACE = 0.21   # between two precision resistor bodies
+BRIDGE = 1.75      # top of the feedback resistor above the tallest n device, over the bridge to its head
 POWER = {"vdd", "vss", "vdda"}
 
 
@@ -455,19 +457,17 @@ def place_amplifier(devices, gap):
         columns.append(sides)
 
     # FEEDBACK RESISTOR
-    # The fewest columns (an odd count) whose legs fit between the far ends of the dead-zone pair and the top of
-    # the guard ring of the n row.
+    # The fewest columns (an odd count) whose legs fit between the bottom of the p row's guard ring and the
+    # bridge above the n row's ring.
     feedback = devices["xampp." + FEEDBACK]
     w, step = feedback["w"], pitch(feedback)
-    heights = {kind: [pair[0]["height"] for column in columns if isinstance(column, dict)
-                      for name, pair in column[kind] if name and (kind == "p" or pair[0]["diffusion"])]
-               for kind in "pn"}
-    bottom = -max(heights["p"])
-    top = gap + max(heights["n"]) + 1.31 - step - w / 2
+    heights = {kind: max(pair[0]["height"] for column in columns if isinstance(column, dict)
+                         for name, pair in column[kind] if name and pair[0]["diffusion"]) for kind in "pn"}
+    low = -heights["p"] - 1.49 + step + w / 2
     count = 1
-    while feedback_length(feedback_path(0, count, bottom, gap, top, w), w) < feedback["l"]:
+    while feedback_length(feedback_path(0, 1, count, gap + heights["n"] + BRIDGE, 0, low, w), w) < feedback["l"]:
         count += 2
-    start = -snap(w + count * step + 0.8)
+    start = -snap(w + (count - 1) * step + 0.8)
 
     placed = {"p": [], "n": [], "feedback": (start, count, w, [(1, feedback["a"]),
                                                                (-1, devices["xampn." + FEEDBACK]["a"])])}
@@ -501,17 +501,17 @@ def pitch(resistor):
     return resistor["w"] + RES_SPACE
 
 
-def feedback_path(x0, count, bottom, head, top, w=0.35):
-    """Centre line of the folded feedback resistor, from the head on its column 1 (lower end at bottom) to the
-    head on its column 0 (lower end at head), with its top bends at top. Column 0 is nearest the devices."""
+def feedback_path(x0, x1, count, high, head, low, w=0.35):
+    """Centre line of the folded feedback resistor: from the head whose upper end is at high on column 1, down
+    and up over columns 1 to count (x1 onward), with its lower bends at low, then along the bottom to column 0
+    at x0 and up to the head whose upper end is at head."""
     step = w + RES_SPACE
-    xs = [x0 + index * step for index in range(count + 1)]
-    low = bottom + w / 2
-    points = [(xs[1], bottom + HEAD)]
+    xs = [x0] + [x1 + index * step for index in range(count)]
+    points = [(xs[1], high - HEAD)]
     for index in range(1, count):
-        y = top if index % 2 else low
+        y = low if index % 2 else high - w / 2
         points += [(xs[index], y), (xs[index + 1], y)]
-    points += [(xs[count], top + step), (xs[0], top + step), (xs[0], head + HEAD)]
+    points += [(xs[count], low - step), (xs[0], low - step), (xs[0], head - HEAD)]
     return points
 
 
@@ -544,61 +544,68 @@ def head(x, y, w, contacts, up=True):
 
 def draw_feedback(drawing, devices, rows, bases):
     """Draws the folded feedback resistor of each half, the bridge from its head to the far heads of the
-    dead-zone pair, and one implant and marker area over every resistor of the half."""
-    low = [index for index, row in enumerate(rows) if row["gap"]][0]
-    high = low + 1
-    start, count = rows[low]["feedback"][:2]
+    dead-zone pair, and the implant and marker areas over every resistor of the half."""
+    low_row = [index for index, row in enumerate(rows) if row["gap"]][0]
+    high_row = low_row + 1
+    start, count = rows[low_row]["feedback"][:2]
     feedback = devices["xampp." + FEEDBACK]
     w = feedback["w"]
     step = pitch(feedback)
-    resistors = [(x, drawn, row) for row in (low, high) for name, x, mirrored, drawn in rows[row]["placed"]
+    resistors = [(x, drawn, row) for row in (low_row, high_row) for name, x, mirrored, drawn in rows[row]["placed"]
                  if name.startswith("xampp.") and drawn["group"] == "res"]
-    pair = [(x, drawn) for x, drawn, row in resistors if row == low]
+    nearest = max(x for x, _, row in resistors if row == high_row)
+    pair = [(x, drawn) for x, drawn, row in resistors if row == high_row and x < nearest]
     if {drawn["pins"][1][0] for _, drawn in pair} != {feedback["b"]}:
         raise ValueError("the far ends of the dead-zone pair are not the feedback resistor's second end")
-    bottom = bases[low] - max(drawn["height"] for _, drawn in pair)
+    x0, x1 = nearest + w / 2, start + w / 2
+    high = bases[high_row] + rows[high_row]["height"] + BRIDGE
 
     # FOLD
-    # The top bends are set so that the length is exactly the schematic's.
-    def length(top):
-        return feedback_length(feedback_path(start + w / 2, count, bottom, bases[high], top, w), w)
+    # Head A stands below the gap under the trip resistor, head B above the n row. The lower bends are set so
+    # that the length is exactly the schematic's.
+    def path(low):
+        return feedback_path(x0, x1, count, high, bases[low_row], low, w)
 
-    top = bases[high] + rows[high]["height"] + 1.31 - step - w / 2
-    top = snap(top - (length(top) - feedback["l"]) / (length(top) - length(top - 1)))
-    points = feedback_path(start + w / 2, count, bottom, bases[high], top, w)
-    if top + step < bases[high] + HEAD + w or abs(length(top) - feedback["l"]) > 0.05:
+    low = bases[low_row] - rows[low_row]["height"] - 1.49 + step + w / 2
+    slope = feedback_length(path(low - 1), w) - feedback_length(path(low), w)
+    low = snap(low + (feedback_length(path(low), w) - feedback["l"]) / slope)
+    points = path(low)
+    if low - step > bases[low_row] - HEAD - w or abs(feedback_length(points, w) - feedback["l"]) > 0.05:
         raise ValueError("the feedback resistor does not fit its columns")
-    shapes = head(points[0][0], bottom, w, 0) + head(points[-1][0], bases[high], w, 2)
+    shapes = head(x1, high, w, 0, up=False) + head(x0, bases[low_row], w, 2, up=False)
     last = len(points) - 2
-    for index, ((x1, y1), (x2, y2)) in enumerate(zip(points, points[1:])):
+    for index, ((xa, ya), (xb, yb)) in enumerate(zip(points, points[1:])):
         # Each straight piece is drawn w wide and reaches half a width past its corners.
         before, after = (0 if index == 0 else w / 2), (0 if index == last else w / 2)
-        if x1 == x2:
-            box = (x1 - w / 2, min(y1, y2) - (after if y1 > y2 else before), x1 + w / 2,
-                   max(y1, y2) + (before if y1 > y2 else after))
+        if xa == xb:
+            box = (xa - w / 2, min(ya, yb) - (after if ya > yb else before), xa + w / 2,
+                   max(ya, yb) + (before if ya > yb else after))
         else:
-            box = (min(x1, x2) - (after if x1 > x2 else before), y1 - w / 2,
-                   max(x1, x2) + (before if x1 > x2 else after), y1 + w / 2)
+            box = (min(xa, xb) - (after if xa > xb else before), ya - w / 2,
+                   max(xa, xb) + (before if xa > xb else after), ya + w / 2)
         shapes += [("poly",) + box, ("polyres",) + box]
 
     # BRIDGE AND IMPLANTS
-    # The head on column 1 meets the far heads of the dead-zone pair on local interconnect below the p row.
-    # One area of implant and marker covers the feedback resistor and one each column of resistors in the rows.
-    shapes.append(("li", min(x for x, _ in pair), bottom, points[0][0] + w / 2, bottom + 0.35))
-    areas = [[start - 0.2, bottom - 0.2, start + w + count * step + 0.2, top + step + w / 2 + 0.2]]
+    # Head B meets the far heads of the dead-zone pair on local interconnect above the n row's guard ring.
+    # One area of implant and marker covers the feedback resistor with the trip resistor, and one the pair.
+    tops = bases[high_row] + max(drawn["height"] for _, drawn in pair)
+    lefts = [x for x, _ in pair]
+    shapes += [("li", min(lefts), tops - 0.35, max(lefts) + w, high),
+               ("li", min(lefts), high - 0.35, x1 + w / 2, high)]
+    areas = [[x0 - w / 2 - 0.2, low - step - w / 2 - 0.2, x1 + w / 2 + (count - 1) * step + 0.2, high + 0.2]]
     for x, drawn, row in sorted(resistors, key=lambda item: item[0]):
-        low, high = (bases[row] - drawn["height"], bases[row]) if rows[row]["sign"] < 0 else \
-            (bases[row], bases[row] + drawn["height"])
-        box = [x - 0.2, low - 0.2, x + drawn["width"] - RES_SPACE + 0.2, high + 0.2]
-        area = areas[-1] if len(areas) > 1 and box[0] < areas[-1][2] + 1 else None
+        box = [x - 0.2, bases[row] - 0.2, x + drawn["width"] - RES_SPACE + 0.2, bases[row] + drawn["height"] + 0.2]
+        if rows[row]["sign"] < 0:
+            box[1], box[3] = bases[row] - drawn["height"] - 0.2, bases[row] + 0.2
+        area = next((area for area in areas if box[0] < area[2] + 1 and area[0] < box[2] + 1), None)
         if area:
             area[:] = [min(area[0], box[0]), min(area[1], box[1]), max(area[2], box[2]), max(area[3], box[3])]
         else:
             areas.append(box)
     shapes += [(layer,) + tuple(area) for area in areas for layer in ("rpm", "psdm", "npc")]
     for side in (1, -1):
-        for layer, x1, y1, x2, y2 in shapes:
-            drawing.box(layer, side * x1, y1, side * x2, y2)
+        for layer, xa, ya, xb, yb in shapes:
+            drawing.box(layer, side * xa, ya, side * xb, yb)
 
 
 def place(x0, mirrored, x):
@@ -610,7 +617,7 @@ def draw_rows(drawing, rows, bases, channels, gap):
     (channel, net, x, y, direction of its stub, end of the strip that the stub must cover)."""
     pins = []
     well = None
-    for row, base, channel in zip(rows, bases, channels):
+    for index, (row, base, channel) in enumerate(zip(rows, bases, channels)):
         sign = row["sign"]
         tie = "vdd" if row["kind"] == "p" else "vss"
         left, right = 1e9, -1e9
@@ -637,10 +644,13 @@ def draw_rows(drawing, rows, bases, channels, gap):
                     straps.append((x, y, end))
                 else:
                     pins.append((channel, net, x, y, sign, end))
-        if row["gap"] and sign > 0:
-            start, count, w, nets = row["feedback"]
+        if row["gap"] and sign < 0:
+            # Head A of the feedback resistor, under the resistor of the n row nearest the axis
+            _, _, w, nets = row["feedback"]
+            x = max(x0 for name, x0, mirrored, device in rows[index + 1]["placed"]
+                    if device["group"] == "res" and not mirrored) + w / 2
             for side, net in nets:
-                pins.append((gap, net, side * (start + w / 2), base + 0.69, -1, base + 0.03))
+                pins.append((gap, net, side * x, base - 0.69, 1, base - 0.03))
 
         # IMPLANTS
         # One implant (and one lvtn) spans each run of neighbouring devices that need it, so no gap between
