@@ -146,16 +146,15 @@ ROWS = [
     ("p", "down", None, None),
     ("n", "up", None, None),
     ("p", "up",
-     [("xcmfb.xsensep.xp", "xcmfb.xsensen.xp"), ("xsampleb2p.xp", "xsampleb2n.xp"), ("xdampop.xp", "xdampon.xp")],
-     ["xrecentp", "xstoppedp", "xidlep1", "xidlep2", "xfreezep1", "xfreezep2", "xfrozenp", "xcmfb.xlate1p",
-      "xcmfb.xlate2p", "xcmfb.xzero.xp", "xcmfb.xap", "xcmfb.xparkg.xp", "xcmfb.xclose.xp", "xcmfb.xrefresh.xp",
-      "xcmfb.xparkl.xp", "xshortb2.xp"]),
+     [("xsampleb2p.xp", "xsampleb2n.xp"), ("xdampop.xp", "xdampon.xp")],
+     ["xrecentp", "xstoppedp", "xidlep1", "xidlep2", "xfreezep1", "xfreezep2", "xfrozenp", "xcmfb.xsensep.xp",
+      "xcmfb.xlate1p", "xcmfb.xlate2p", "xcmfb.xsensen.xp", "xcmfb.xzero.xp", "xcmfb.xap", "xcmfb.xparkg.xp",
+      "xcmfb.xclose.xp", "xcmfb.xrefresh.xp", "xcmfb.xparkl.xp", "xshortb2.xp"]),
     ("n", "down",
-     [("xcmfb.xsensep.xn", "xcmfb.xsensen.xn"), ("xcmfb.xrefp.xswitch", "xcmfb.xrefn.xswitch"),
-      ("xcmfb.xparkp.xswitch", "xcmfb.xparkn.xswitch")],
-     ["xrecentn1", "xstoppedn", "xidlen1", "xidlen2", "xfreezen1", "xfreezen2", "xfrozenn", "xcmfb.xlate1n",
-      "xcmfb.xlate2n", "xcmfb.xzero.xn", "xcmfb.xan", "xcmfb.xparkg.xn", "xcmfb.xclose.xn", "xcmfb.xrefresh.xn",
-      "xcmfb.xparkl.xn", "xcmfb.xparkc.xswitch", "xrecentn2"]),
+     [("xcmfb.xrefp.xswitch", "xcmfb.xrefn.xswitch"), ("xcmfb.xparkp.xswitch", "xcmfb.xparkn.xswitch")],
+     ["xrecentn1", "xstoppedn", "xidlen1", "xidlen2", "xfreezen1", "xfreezen2", "xfrozenn", "xcmfb.xsensep.xn",
+      "xcmfb.xlate1n", "xcmfb.xlate2n", "xcmfb.xsensen.xn", "xcmfb.xzero.xn", "xcmfb.xan", "xcmfb.xparkg.xn",
+      "xcmfb.xclose.xn", "xcmfb.xrefresh.xn", "xcmfb.xparkl.xn", "xcmfb.xparkc.xswitch", "xrecentn2"]),
 ]
 
 # Ring amplifier half xampp, from the axis outward; xampn is its mirror image. Each column holds p devices in the
@@ -184,9 +183,12 @@ ARRAY = [
 
 # Single capacitors beside the transistors: columns from the transistors outward, each stacked up from the bus
 # region, on the left and on the right. Those of SIDE_PAIRS are mirrored.
-SIDE_LEFT = [["xcxp", "xrecentc", "xcmfb.xlatec"], ["xcoutp", "xcmfb.xcsp"]]
+SIDE_LEFT = [["xcxp", "xrecentc"], ["xcoutp", "xcmfb.xcsp"]]
 SIDE_RIGHT = [["xcxn", "xcmfb.xci", "xcmfb.xch"], ["xcoutn", "xcmfb.xcsn"]]
 SIDE_PAIRS = [("xcxp", "xcxn"), ("xcoutp", "xcoutn"), ("xcmfb.xcsp", "xcmfb.xcsn")]
+
+# Capacitors drawn above the top row, on the riser of their top plate, to keep that net short.
+ABOVE = ["xcmfb.xlatec"]
 
 # Nets labelled inside the cell so that benches can probe them.
 PROBED = ["sump", "sumn"]
@@ -937,8 +939,9 @@ def allowed(x, lefts, width):
     return any(left + 0.25 + width / 2 <= x <= left + UNIT - 0.25 - width / 2 for left in lefts)
 
 
-def choose_risers(pins, bus_nets, mirror, lefts, channels):
-    """x of every riser, with the range of channels it spans (-1: the bus region, channels: the top edge)."""
+def choose_risers(pins, bus_nets, mirror, lefts, channels, above=()):
+    """x of every riser, with the range of channels it spans (-1: the bus region, channels: the top edge). The
+    nets of above rise to a capacitor above the top row, and other risers keep clear of it there."""
     by_net = {}
     for channel, net, x, _, _, _ in pins:
         by_net.setdefault(net, []).append((channel, x))
@@ -947,7 +950,7 @@ def choose_risers(pins, bus_nets, mirror, lefts, channels):
         used = {channel for channel, _ in places}
         if len(used) > 1 or net in bus_nets or net in INTEGRATOR_OUT[0] or net in PROBED:
             low = -1 if net in bus_nets else min(used)
-            high = channels if net in INTEGRATOR_OUT[0] else max(used)
+            high = channels if net in INTEGRATOR_OUT[0] or net in above else max(used)
             wanted[net] = (low, high, statistics.median(x for _, x in places))
     risers = {}
     taken = []
@@ -958,13 +961,17 @@ def choose_risers(pins, bus_nets, mirror, lefts, channels):
         return all(abs(x - other) > RISER_PITCH - 0.01 or high < a or b < low for other, a, b in taken)
 
     candidates = sorted((0.4 + 0.8 * step) * side for step in range(200) for side in (-1, 1))
-    for net in sorted(wanted, key=lambda net: (net not in POWER, wanted[net][0] - wanted[net][1], net)):
+    for net in sorted(wanted, key=lambda net: (net not in POWER, net not in above, wanted[net][0] - wanted[net][1],
+                                               net)):
         if net in risers:
             continue
         low, high, target = wanted[net]
         partner = mirror.get(net, net)
+        clear = [0]
         if net in POWER:
             targets = [-abs(target) - 4, abs(target) + 4]
+        elif net in above:
+            targets, clear = [target], [-1.6, -0.8, 0, 0.8, 1.6]
         elif partner != net:
             targets = [target]
         else:
@@ -974,7 +981,8 @@ def choose_risers(pins, bus_nets, mirror, lefts, channels):
                 if partner != net and (x > 0) != (target > 0):
                     continue
                 mirrored = -x if partner != net else x
-                if free(x, low, high) and free(mirrored, low, high):
+                if all(free(x + dx, high, high) for dx in clear) and free(x, low, high) and free(mirrored, low, high):
+                    taken += [(x + dx, high, high) for dx in clear]
                     taken.append((x, low, high))
                     risers.setdefault(net, []).append((x, low, high))
                     if partner != net:
@@ -1040,7 +1048,7 @@ def build(path):
     in_rows = [name for row in rows for name, _, _, _ in row["placed"]]
     placed = in_rows + ["xampp." + FEEDBACK, "xampn." + FEEDBACK]
     placed += [name for column in columns if column for name in column[:2]]
-    placed += [name for side in SIDE_LEFT + SIDE_RIGHT for name in side]
+    placed += [name for side in SIDE_LEFT + SIDE_RIGHT for name in side] + ABOVE
     missing = sorted(set(devices) - set(placed))
     repeated = sorted({name for name in in_rows if in_rows.count(name) > 1})
     if missing or repeated:
@@ -1048,7 +1056,7 @@ def build(path):
     mirror = mirror_nets(devices, rows)
     channels, gap, channel_count = row_channels(rows)
     owner = dict(zip(channels, rows))
-    capacitors = [name for name, device in devices.items() if device["model"] == "cap_mim_m3_1"]
+    capacitors = [name for name, device in devices.items() if device["model"] == "cap_mim_m3_1" and name not in ABOVE]
     bus_nets = {devices[name][plate] for name in capacitors for plate in ("top", "bottom")}
 
     # TRACKS
@@ -1059,7 +1067,7 @@ def build(path):
         if attempt:
             rows = place_rows(devices, gap_height(channel_tracks[gap][2]))
         pins = draw_rows(Drawing(), rows, [0] * len(rows), channels, gap)
-        risers = choose_risers(pins, bus_nets, mirror, lefts, channel_count)
+        risers = choose_risers(pins, bus_nets, mirror, lefts, channel_count, {devices[name]["top"] for name in ABOVE})
         channel_tracks = []
         for channel in range(channel_count):
             spans = {}
@@ -1150,6 +1158,11 @@ def build(path):
             y = max(y, channel_bottoms[channel] + height + 0.3)
         top_edge = max(top_edge, y)
     top_edge += 0.6
+    tops = {}
+    for name in ABOVE:
+        device = devices[name]
+        tops[device["top"]] = (name, top_edge + 0.34)
+        top_edge = max(top_edge, top_edge + device["w"] + 1.2)
 
     # DRAWING
     pins = draw_rows(drawing, rows, bases, channels, gap)
@@ -1186,6 +1199,14 @@ def build(path):
         for x, low, high in places:
             bottom = reach.get((net, "above"), bus_y.get(net)) if low < 0 else centres[(low, net)]
             top = top_edge if high == channel_count else centres[(high, net)]
+            if net in tops:
+                # The riser ends on the capacitor's top plate, whose bottom plate reaches the nearest vss riser.
+                name, bottom_y = tops[net]
+                w = devices[name]["w"]
+                _, top = mim(drawing, x - w / 2, bottom_y, w)
+                ground = min((other for other, _, _ in risers["vss"]), key=lambda other: abs(other - x))
+                drawing.box("m3", x, top - 0.2, ground + (0.2 if ground > x else -0.2), top + 0.2)
+                drawing.square("via3", ground, top, 0.2)
             drawing.box("m4", x - RISER / 2, bottom - 0.2, x + RISER / 2, top + (0 if high == channel_count else 0.2))
             for channel in range(max(low, 0), min(high, channel_count - 1) + 1):
                 if (channel, net) in centres:
