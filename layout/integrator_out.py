@@ -183,12 +183,14 @@ ARRAY = [
 
 # Single capacitors beside the transistors: columns from the transistors outward, each stacked up from the bus
 # region, on the left and on the right. Those of SIDE_PAIRS are mirrored.
-SIDE_LEFT = [["xcxp", "xrecentc"], ["xcoutp", "xcmfb.xcsp"]]
-SIDE_RIGHT = [["xcxn", "xcmfb.xci", "xcmfb.xch"], ["xcoutn", "xcmfb.xcsn"]]
+SIDE_LEFT = [["xcxp", "xrecentc"], ["xcoutp"]]
+SIDE_RIGHT = [["xcxn", "xcmfb.xci", "xcmfb.xch"], ["xcoutn"]]
 SIDE_PAIRS = [("xcxp", "xcxn"), ("xcoutp", "xcoutn"), ("xcmfb.xcsp", "xcmfb.xcsn")]
 
-# Capacitors drawn above the top row, on the riser of their top plate, to keep that net short.
-ABOVE = ["xcmfb.xlatec"]
+# Capacitors drawn above the top row, each on the riser of its top plate, so that the CMFB's own nets stay short
+# and away from the clocks and the outputs. Their bottom plates meet on metal3 strips, vss above them and any
+# other net below them.
+ABOVE = ["xcmfb.xcsp", "xcmfb.xcsn", "xcmfb.xlatec"]
 
 # Nets labelled inside the cell so that benches can probe them.
 PROBED = ["sump", "sumn"]
@@ -939,9 +941,10 @@ def allowed(x, lefts, width):
     return any(left + 0.25 + width / 2 <= x <= left + UNIT - 0.25 - width / 2 for left in lefts)
 
 
-def choose_risers(pins, bus_nets, mirror, lefts, channels, above=()):
+def choose_risers(pins, bus_nets, mirror, lefts, channels, above=(), reach=()):
     """x of every riser, with the range of channels it spans (-1: the bus region, channels: the top edge). The
-    nets of above rise to a capacitor above the top row, and other risers keep clear of it there."""
+    nets of above rise to a capacitor above the top row, and other risers keep clear of it there. The nets of
+    reach rise above the top row too."""
     by_net = {}
     for channel, net, x, _, _, _ in pins:
         by_net.setdefault(net, []).append((channel, x))
@@ -950,7 +953,7 @@ def choose_risers(pins, bus_nets, mirror, lefts, channels, above=()):
         used = {channel for channel, _ in places}
         if len(used) > 1 or net in bus_nets or net in INTEGRATOR_OUT[0] or net in PROBED:
             low = -1 if net in bus_nets else min(used)
-            high = channels if net in INTEGRATOR_OUT[0] or net in above else max(used)
+            high = channels if net in INTEGRATOR_OUT[0] or net in above or net in reach else max(used)
             wanted[net] = (low, high, statistics.median(x for _, x in places))
     risers = {}
     taken = []
@@ -981,8 +984,9 @@ def choose_risers(pins, bus_nets, mirror, lefts, channels, above=()):
                 if partner != net and (x > 0) != (target > 0):
                     continue
                 mirrored = -x if partner != net else x
-                if all(free(x + dx, high, high) for dx in clear) and free(x, low, high) and free(mirrored, low, high):
-                    taken += [(x + dx, high, high) for dx in clear]
+                if all(free(x + dx, high, high) and free(mirrored + dx, high, high) for dx in clear) and \
+                        free(x, low, high) and free(mirrored, low, high):
+                    taken += [(centre + dx, high, high) for dx in clear for centre in {x, mirrored}]
                     taken.append((x, low, high))
                     risers.setdefault(net, []).append((x, low, high))
                     if partner != net:
@@ -1067,7 +1071,8 @@ def build(path):
         if attempt:
             rows = place_rows(devices, gap_height(channel_tracks[gap][2]))
         pins = draw_rows(Drawing(), rows, [0] * len(rows), channels, gap)
-        risers = choose_risers(pins, bus_nets, mirror, lefts, channel_count, {devices[name]["top"] for name in ABOVE})
+        risers = choose_risers(pins, bus_nets, mirror, lefts, channel_count, {devices[name]["top"] for name in ABOVE},
+                               {devices[name]["bottom"] for name in ABOVE} - POWER)
         channel_tracks = []
         for channel in range(channel_count):
             spans = {}
@@ -1157,12 +1162,14 @@ def build(path):
         if row["sign"] > 0:
             y = max(y, channel_bottoms[channel] + height + 0.3)
         top_edge = max(top_edge, y)
-    top_edge += 0.6
-    tops = {}
-    for name in ABOVE:
-        device = devices[name]
-        tops[device["top"]] = (name, top_edge + 0.34)
-        top_edge = max(top_edge, top_edge + device["w"] + 1.2)
+    # Above the top row: a strip for the bottom plates on signal nets, the capacitors, then a vss strip.
+    tops = {devices[name]["top"]: name for name in ABOVE}
+    strips = {}
+    strip_low = top_edge + 0.4
+    capacitor_low = strip_low + 0.2 + CAPM_TO_M3 - 0.14
+    capacitor_high = capacitor_low + max(devices[name]["w"] for name in ABOVE) + 0.28
+    strip_high = capacitor_high - 0.14 + CAPM_TO_M3 + 0.2
+    top_edge = strip_high + 1.0
 
     # DRAWING
     pins = draw_rows(drawing, rows, bases, channels, gap)
@@ -1200,13 +1207,17 @@ def build(path):
             bottom = reach.get((net, "above"), bus_y.get(net)) if low < 0 else centres[(low, net)]
             top = top_edge if high == channel_count else centres[(high, net)]
             if net in tops:
-                # The riser ends on the capacitor's top plate, whose bottom plate reaches the nearest vss riser.
-                name, bottom_y = tops[net]
-                w = devices[name]["w"]
-                _, top = mim(drawing, x - w / 2, bottom_y, w)
-                ground = min((other for other, _, _ in risers["vss"]), key=lambda other: abs(other - x))
-                drawing.box("m3", x, top - 0.2, ground + (0.2 if ground > x else -0.2), top + 0.2)
-                drawing.square("via3", ground, top, 0.2)
+                # The riser ends on the capacitor's top plate, and its bottom plate reaches down (or up, for
+                # vss) to the strip of its net.
+                w = devices[tops[net]]["w"]
+                _, top = mim(drawing, x - w / 2, capacitor_low + 0.14, w)
+                plate = devices[tops[net]]["bottom"]
+                level = strip_high if plate in POWER else strip_low
+                drawing.box("m3", x - 0.2, min(level, top), x + 0.2, max(level, top))
+                strips.setdefault(plate, [level]).append(x)
+            elif net in {devices[name]["bottom"] for name in ABOVE} - POWER and high == channel_count:
+                top = strip_low + 0.2
+                strips.setdefault(net, [strip_low]).append(x)
             drawing.box("m4", x - RISER / 2, bottom - 0.2, x + RISER / 2, top + (0 if high == channel_count else 0.2))
             for channel in range(max(low, 0), min(high, channel_count - 1) + 1):
                 if (channel, net) in centres:
@@ -1217,6 +1228,14 @@ def build(path):
             if low < 0:
                 drawing.square("via3", x, bottom, 0.2)
             labels.setdefault(net, (x, top))
+
+    for net, (level, *xs) in strips.items():
+        if net in POWER:
+            xs.append(min((x for x, _, _ in risers[net]), key=lambda x: abs(x - statistics.mean(xs))))
+        drawing.box("m3", min(xs) - 0.2, level - 0.2, max(xs) + 0.2, level + 0.2)
+        for x, _, _ in risers[net]:
+            if min(xs) <= x <= max(xs):
+                drawing.square("via3", x, level, 0.2)
 
     # BUSES
     for net, xs in spans.items():
