@@ -9,6 +9,7 @@ import klayout.db as db
 # resistor: name, "res_high_po", end, end, bulk, w, l
 # capacitor: name, "cap_mim_m3_1", top plate, bottom plate, w, l, units
 # instance: name, subcircuit, nets in port order, parameters
+# A size in quotes is an expression of the subcircuit's parameters.
 
 NSWITCH = (["a", "b", "g", "vss"], {"w": 2}, [
     ("xswitch", "nfet_01v8_lvt", "a", "g", "b", "vss", "w", 0.15),
@@ -440,7 +441,7 @@ def place_amplifier(devices, gap):
     row below the gap and its n devices in the row above, each from the axis end of the column."""
     columns = []
     for column in AMPLIFIER:
-        if not isinstance(column, list) and not isinstance(column, tuple):
+        if not isinstance(column, tuple):
             columns.append(column)
             continue
         sides = {}
@@ -448,7 +449,7 @@ def place_amplifier(devices, gap):
             drawings = []
             for name in names:
                 if not isinstance(name, str):
-                    drawings.append((None, [dict(width=name)]))
+                    drawings.append((None, [dict(width=name)] * 2))
                     continue
                 pair = []
                 for prefix in ("xampp.", "xampn."):
@@ -490,11 +491,10 @@ def place_amplifier(devices, gap):
                 groups[kind] = named[-1]
         for kind, drawings in column.items():
             x = edge - (widths[kind] - sum(pair[0]["width"] for _, pair in drawings))
-            for name, (left, *right) in drawings:
+            for name, (left, right) in drawings:
                 x = snap(x - left["width"])
                 if not name:
                     continue
-                right = right[0]
                 placed[kind].append(("xampp." + name.lstrip("~"), x, False, left))
                 placed[kind].append(("xampn." + name.lstrip("~"), x, True, right))
         edge = snap(edge - max(widths.values()))
@@ -555,7 +555,7 @@ def draw_feedback(drawing, devices, rows, bases):
     feedback = devices["xampp." + FEEDBACK]
     w = feedback["w"]
     step = pitch(feedback)
-    resistors = [(x, drawn, row) for row in (low_row, high_row) for name, x, mirrored, drawn in rows[row]["placed"]
+    resistors = [(x, drawn, row) for row in (low_row, high_row) for name, x, _, drawn in rows[row]["placed"]
                  if name.startswith("xampp.") and drawn["group"] == "res"]
     nearest = max(x for x, _, row in resistors if row == high_row)
     pair = [(x, drawn) for x, drawn, row in resistors if row == high_row and x < nearest]
@@ -915,9 +915,10 @@ def draw_side(drawing, devices, names, inner, y0, straps, sign):
 
 
 # ROUTING
-# Every terminal leaves its row on metal1 to a metal2 track of its net in the channel that the row faces. A net
-# in more than one channel, on a capacitor or at a port has a metal4 riser that joins its tracks, its metal3 bus
-# below the transistors and, for a port, the top edge of the cell.
+# Every terminal leaves its row on metal1 to a metal2 track of its net in the channel that the row faces, or, on
+# a ring amplifier's own net, to a local interconnect lane in the gap between its two rows. A net in more than
+# one channel, on a capacitor or at a port has a metal4 riser that joins its tracks, its metal3 bus below the
+# transistors and, for a port, the top edge of the cell.
 
 def mirror_nets(devices, rows):
     nets = {}
