@@ -183,7 +183,7 @@ ARRAY = [
 ]
 
 # Single capacitors beside the transistors: columns from the transistors outward, each stacked up from the bus
-# region, on the left and on the right. Those of SIDE_PAIRS are mirrored.
+# region, on the left and on the right. The capacitors of SIDE_PAIRS are mirror images, wherever they stand.
 SIDE_LEFT = [["xcxp", "xrecentc"], ["xcoutp"]]
 SIDE_RIGHT = [["xcxn", "xcmfb.xci", "xcmfb.xch"], ["xcoutn"]]
 SIDE_PAIRS = [("xcxp", "xcxn"), ("xcoutp", "xcoutn"), ("xcmfb.xcsp", "xcmfb.xcsn")]

@@ -10,57 +10,95 @@ and spice/nswitch.sp line by line, so a changed size in a schematic is a changed
 
 ## Floorplan
 
-The cell is 206.0 by 115.9 um, 23,874 um2 (integrator_out.area_um2, printed by
+The cell is 204.3 by 127.1 um, 25,958 um2 (integrator_out.area_um2, printed by
 `signoff run signoff/integrator_out.toml --only drc,lvs`). From the bottom up it holds:
 
 - the capacitor array of CF, CD and the V2 branch, 144 um wide, inside a ring of dummy units;
 - a bus region, where one metal3 bus per capacitor net runs between two grounded metal3 shields;
-- the transistors in five rows in the middle, up to 64 um wide;
-- on each side, two columns of single capacitors: CX, recentc and latec or CI and CH next to the transistors,
-  COUT and CS outside them.
+- the switch nfets in one row;
+- the ring amplifier, a p row and an n row facing each other across a gap, with the folded feedback resistors
+  of both halves at the axis;
+- the freeze logic and the CMFB in two rows;
+- the CMFB's sense and delay capacitors above the top row;
+- on each side, two columns of single capacitors: CX, recentc, CI and CH next to the transistors, COUT outside
+  them.
 
-Ports are labelled on metal4 pins along the top edge of the transistors, in the schematic's port order. sump and
-sumn carry plain labels on their risers, so that the settle bench can probe them in the extracted netlist.
+Ports are labelled on metal4 pins along the top edge, in the schematic's port order. sump and sumn carry plain
+labels on their risers, so that the settle bench can probe them in the extracted netlist.
 
 ## Symmetry
 
 The cell is mirrored about x = 0. Every device of the p half (ring amplifier xampp, its damping, branch and clamp
-switches, the CMFB sense path, CX, COUT and CS) is the exact mirror of its n partner, and the two nets of a pair
-share one metal2 track and have mirrored risers. The devices that serve both halves (the freeze logic, the CMFB
-amplifier and integrator, the branch short switch) sit in the middle of their rows. The array is mirrored too,
-with p and n units exchanged, so that every capacitor half has its centroid on the axis.
+switches, CX and COUT) is the exact mirror of its n partner, and the two nets of a pair share one metal2 track or
+lane and have mirrored risers. The devices that serve both halves (the freeze logic, the CMFB, the branch short
+switch) sit in the middle of their rows. The two sense switches of the CMFB sit side by side next to its delay
+inverters rather than mirrored, and the sense capacitors stand mirrored about the axis above the top row. The
+array is mirrored too, with p and n units exchanged, so that every capacitor half has its centroid on the axis.
 
 ## Transistor rows
 
 | Row | Devices | Terminals face |
 |---|---|---|
 | 0 | switch nfets, branch short | a channel below, next to the bus region |
-| 1 | ring amplifier nfets, the dead-zone resistors | one channel shared with row 2 |
-| 2 | ring amplifier pfets | the channel of row 1 |
+| 1 | ring amplifier pfets | ports: a channel below; own nets: the gap above |
+| 2 | ring amplifier nfets, the trip and dead-zone resistors | own nets: the gap below; ports: a channel above |
 | 3 | freeze logic and CMFB pfets, switch pfets | a channel above |
-| 4 | freeze logic and CMFB nfets | a channel below, next to row 3's |
+| 4 | freeze logic and CMFB nfets, switch nfets | a channel below, next to row 3's |
 
-Every device is a single finger with 0.29 um of source and drain, as the schematics' ad and as assume. Each
-terminal leaves on a metal1 stub to a metal2 track of its net. The gate is contacted below the diffusion and taken
-out beside the source, so the gate stub never runs along the drain, which would add Miller capacitance over its
-whole length. A source on the row's own supply (vss in an n row, vdd in a p row) is strapped to the far side of the
-guard ring instead of going to a track, and the vdda sources of the ring amplifier pfets are strapped to a metal2
-rail on the far side of row 2, which reaches the channel by one stub at each end of the row. Within a row every
-device meets the channel side, so a short device has short stubs. Tracks may run over the rows. In the shared channel of rows 1 and 2 a stub
-from above and one from below at the same x set the order of their tracks; the gap of 6.6 um at the start of row 2
-lines the two rows up so that no two such orders contradict each other. A net in more than one channel, on a
-capacitor or at a port has a metal4 riser.
+Every device of rows 0, 3 and 4 is a single finger with 0.29 um of source and drain, as the schematics' ad and
+as assume. Each terminal leaves on a metal1 stub to a metal2 track of its net. The gate is contacted beyond the
+diffusion and taken out beside the source, so the gate stub never runs along the drain, which would add Miller
+capacitance over its whole length. A source on the row's own supply (vss in an n row, vdd in a p row) is strapped
+to its guard ring instead of going to a track. Within a row every device meets the channel side, so a short device
+has short stubs. Tracks may run over these rows. A net in more than one channel, on a capacitor or at a port has a
+metal4 riser.
 
 Every row sits inside its own guard ring of tap with a contact every 0.5 um: p+ tap on vss around the n rows and
-n+ tap on vdd inside the n-well of the p rows. Rows 2 and 3 share one n-well. All n-wells are on vdd, as the
-schematics put the pfet bodies on vdd and not on the gated vdda.
+n+ tap on vdd inside the n-well of the p rows. All n-wells are on vdd, as the schematics put the pfet bodies on vdd
+and not on the gated vdda.
 
-## Dead-zone resistors
+## Ring amplifier
 
-The two res_high_po resistors (0.35 um wide, 3 um body, 2.08 um contact heads) lie in row 1 on either side of
-the axis, 1.2 um apart, as a mirrored pair with the same surroundings. Magic extracts them as
-res_high_po_0p35 with l = 3, and LVS accepts them for the schematic's res_high_po (resistor bodies are not
-compared). Both models give 3,948 ohm at tt (an ngspice operating point of each model at 0.1 V).
+Each half is drawn as columns of a pfet in row 1 below an nfet in row 2, from the axis outward:
+
+| Column | Row 1 (p) | Row 2 (n) |
+|---|---|---|
+| 0 | head of the feedback resistor on a1 | xtrip (w 1 um, l 0.51 um), standing |
+| 1 | xip1 | xcn1, two fingers about a shared drain on a1 |
+| 2 | xip2 | xin2 |
+| 3 | | xdeadu and xdeadl, standing, 1.01 um apart |
+| 4 | xgatep.xp | xgatep.xn |
+| 5 | xgaten.xp | xgaten.xn |
+| 6 | xclampp | xclampn |
+| 7 | xop | xon |
+
+The terminals on the half's own nets (a1, trip, mid, upper, lower, pgate, ngate) face the gap between the rows,
+and the ports face the channels on the far sides. In the gap each own net has one lane of local interconnect,
+0.17 um wide on a 0.46 um pitch, reached by metal1 stubs and mcons. Two nets share a lane where they do not
+overlap, and the halves share their lanes, so the gap holds three lanes and is 2.37 um high. A gate on an own net
+is contacted on the gap side, a gate on a port on the channel side. A source or drain strip on an own net has
+mcons only at its gap end, and local interconnect carries it along the strip, so no metal1 runs beside the
+neighbouring strip. The drain of xip1 lies under the shared drain of xcn1, so the two meet on one straight stub.
+The rows' guard rings are open on the gap and split where a resistor stands, so that no resistor lies in an
+n-well. The channels of rows 1 and 2 lie beyond the rings, so no metal2 runs over the devices of the amplifier.
+
+The feedback resistor (res_high_po, 0.35 um wide, 249 um) is folded into 23 legs at a 0.56 um pitch between
+column 0 and the axis, and returns along the bottom to a last leg in column 0. Its head on a1 ends that leg in row
+1 under xtrip and meets the gap, and its head on mid stands above row 2, where a bridge of local interconnect over
+the guard ring joins it to the far heads of the dead-zone pair. Magic extracts a bent res_high_po with the length
+of its centre line less half a width at every corner, so the script sets the height of the fold from that rule
+(249.04 um extracted). The dead-zone resistors (0.72 um each) and xtrip stand across row 2 with one head on the
+gap. A res_high_po needs at least 0.51 um of body in Magic's rules, because Magic takes 0.08 um at each end as the
+contact surround and asks for 0.35 um between them, so spice/ringamp.sp gives xtrip 0.51 um and not 0.5 um. The
+dead-zone pair of each half is mirrored about its own centre, and the pairs of the two halves are mirror images
+with the same surroundings.
+
+## CMFB capacitors
+
+The delay capacitor xlatec and the sense capacitors xcsp and xcsn stand above row 4, each on the metal4 riser of
+its top plate (paln, sensep, sensen), which keeps those nets short and off the bus region. The bottom plates meet
+on metal3 strips 1.34 um from every capm: vss above the capacitors, reaching the nearest vss riser, and virtual
+below them, reaching the riser of virtual at the axis. Other risers keep 2.4 um clear of these capacitors.
 
 ## Capacitor array
 
@@ -101,62 +139,87 @@ plate tied to that plate, so it is a shorted dummy, which LVS drops.
 
 | Check | Command | Result |
 |---|---|---|
-| DRC, KLayout (sky130A_mr.drc) and Magic (drc(full)) | `signoff run signoff/integrator_out.toml --only drc` | pass, no marker |
-| LVS | `signoff run signoff/integrator_out.toml --only lvs` | fails: the schematic holds ideal elements (the wire loads of spice/ringamp.sp and spice/cmfb.sp) |
-| LVS, those wire-load lines deleted in copies under build/ | `signoff run` on a copy of the configuration that points ringamp and cmfb at the copies | match |
-| Extraction and match | `signoff extract signoff/integrator_out.toml integrator_out` | build/extracted/integrator_out.spice, 326 devices, 908 coupling capacitors |
+| DRC, KLayout (sky130A_mr.drc) and Magic (drc(full)) | `signoff run signoff/integrator_out.toml --only drc,lvs` | pass, no marker |
+| LVS | same run | match |
+| Extraction and match | `signoff extract signoff/integrator_out.toml integrator_out` | build/extracted/integrator_out.spice, 332 devices, 910 capacitors |
 | Planted fault (tests/faults/array_plate_via.patch) | `signoff run signoff/integrator_out.toml --only faults` | caught by Magic's capm.8 - via2.4 at 207 places |
 
-LVS of the drawn cell needs subcircuits without ideal elements. The estimated wire loads of the ring amplifier
-and the CMFB stand inside their subcircuits, which the layout cannot draw; they have to leave ringamp.sp and
-cmfb.sp before LVS of the committed configuration can pass.
+LVS holds every device to its schematic size within 1% (the MIM units by area after the parallel units are
+merged, xcn1 after its two fingers are merged).
 
 ## Extracted capacitance against the schematic
 
-LVS holds every device to its schematic size within 1% (the MIM units by area after the parallel units are
-merged). The wiring that the schematic estimated is now extracted (`signoff extract`, parasitics "c", summed over
-all coupling capacitors of the net):
+Each figure is the total capacitance of the net in build/extracted/integrator_out.spice, written by
+`signoff extract signoff/integrator_out.toml integrator_out` (parasitics "c"). It is the sum of every capacitor
+element with the net on either terminal, coupling capacitors included at their full value, for example
 
-| Net | Schematic estimate | Extracted wiring | Largest parts |
+```
+awk -v n=xampp_a1 '/^C/ && ($2==n || $3==n) {s+=$4} END {print s*1e15}' build/extracted/integrator_out.spice
+```
+
+Device capacitance (junctions, gates, the resistor bodies of the res_high_po model) is not in these figures. The
+schematic column gives the wire-load estimates that stood in the schematics before the layout replaced them.
+
+| Net | Schematic estimate (fF) | Extracted (fF) | Largest parts (fF) |
 |---|---|---|---|
-| sump | 5 fF | 206 fF | 110 fF to vss (bus and channel shields), 35 fF to outp, 22 fF to sumn, 13 fF to outn |
-| outp | 15 fF | 261 fF | 157 fF to vss, 35 fF to sump, 31 fF to outn |
-| cmc | 5 fF | 51 fF | |
-| xampp.a1 | 2 fF | 8.2 fF | 2.1 fF to vss, 1.5 fF to vdda, 1.2 fF to sump |
-| xampp.upper | 2 fF | 7.6 fF | |
-| xampp.lower | 2 fF | 7.1 fF | |
-| xampp.pgate | none | 8.6 fF | |
-| xampp.ngate | none | 6.5 fF | |
+| xampp.a1 | 2 | 3.33 | 1.08 to vss, 1.00 to trip, 0.41 to vdd |
+| xampp.trip | none | 2.84 | 1.45 to vss, 1.00 to a1, 0.27 to cmc |
+| xampp.mid | 1 | 3.09 | 2.63 to vss |
+| xampp.upper | 2 | 2.98 | 0.76 to lower, 0.75 to vss, 0.60 to pgate |
+| xampp.lower | 2 | 3.10 | 1.15 to vss, 0.76 to upper, 0.56 to ngate |
+| xampp.pgate | none | 2.21 | 0.60 to upper, 0.46 to vdd, 0.32 to ngate |
+| xampp.ngate | none | 1.92 | 0.73 to vss, 0.56 to lower, 0.32 to pgate |
+| xcmfb.paln | none | 10.6 | 2.27 to frozen, 1.86 to vss, 1.51 to vdd |
+| xcmfb.palate | none | 11.6 | 1.85 to vss, 1.61 to cmc, 1.56 to vdda |
+| xcmfb.sensep | none | 14.3 | 3.61 to hold, 2.84 to vss, 1.36 to outp |
+| xcmfb.sensen | none | 15.4 | 3.58 to hold, 3.05 to vss, 1.36 to outn |
+| xcmfb.virtual | 3 | 27.6 | 6.96 to vss, 5.53 to plate, 3.19 to drive |
+| xcmfb.drive | 3 | 24.0 | 4.79 to stopped, 4.65 to plate, 3.19 to virtual |
+| xcmfb.plate | none | 45.3 | 20.2 to vss, 5.53 to virtual, 4.65 to drive |
+| sump | 5 | 197 | 110 to vss, 33.0 to outp, 22.9 to sumn |
+| sumn | 5 | 195 | 109 to vss, 32.9 to outn, 22.9 to sump |
+| outp | 15, and 5 in the ring amplifier | 272 | 160 to vss, 33.0 to sump, 31.0 to outn |
+| outn | 15, and 5 in the ring amplifier | 271 | 158 to vss, 32.9 to sumn, 31.0 to outp |
+| cmc | 5, and 5 in the CMFB | 57.6 | 24.5 to vss, 6.00 to recent, 3.83 to frozenb |
 
-The n half has the same values within 0.05 fF. Between the plates of a capacitor the wiring adds 35 fF to CF
-(16 fF of it from the metal of the units), 9.8 fF to the branch and 9.6 fF to CD. The branch loses 0.5% against CF
-and CD less than 0.1%.
+The n half of the ring amplifier has the same values within 0.01 fF. Every inner node of a half carries 1.9 to
+3.3 fF, against 6.5 to 8.6 fF in the layout of tracks that this one replaced. Three stay above 3 fF: a1, whose
+coupling to trip is inside xcn1 (its drain strip between its two source strips), lower, which runs the longest
+lane, and mid, whose bridge over the guard ring is 9 um long. The big nets are set by the array, the bus region and
+the side capacitors, and are almost unchanged. The wiring between sump and outp adds 33 fF to CF (0.89 pF).
 
 ## Extracted settling
 
-The extracted cell does not settle within its phase at any corner, while its schematic settles in 4.13 ns at tt
-(see the failure note "Extracted integrator_out rings"). Each run is `signoff sim CONFIG settle_out --corner CORNER
---samples 0`, where CONFIG is a copy of signoff/integrator_out.toml whose ringamp and cmfb schematics are copies
-without their wire-load lines, as LVS needs:
+The extracted cell does not settle within its phase at any corner with the ring amplifier and the CMFB as they
+stand (see the failure note "Extracted integrator_out does not settle"). Each extracted run is
+`signoff sim signoff/integrator_out.toml settle_out --corner CORNER --samples 0`, which simulates
+build/integrator_out.gds extracted with capacitance and the clock generator, tgate and nswitch as schematics. The
+schematic runs add `--schematic`.
 
-| Corner | settle_ns | residual_mv | step_mv | Netlist |
-|---|---|---|---|---|
-| tt | 20 (not settled) | -0.83 | 82.9 | extracted |
-| slow | 20 (not settled) | 0.88 | 56.3 | extracted |
-| fast | 20 (not settled, hold 10.4) | -0.077 | 115.0 | extracted |
-| tt | 4.13 | 0.056 | 99.7 | schematic (`--schematic`) |
+| Corner | settle_ns | amp_settle_ns | hold_settle_ns | residual_mv | step_mv | Netlist |
+|---|---|---|---|---|---|---|
+| tt | 20 (not settled) | 20 | 20 | 0.283 | 89.9 | extracted |
+| slow | 20 (not settled) | 20 | 20 | -1.01 | 99.8 | extracted |
+| fast | 20 (not settled) | 20 | 20 | 0.167 | 89.1 | extracted |
+| tt | 5.23 | 5.23 | 0.22 | 0.083 | 92.4 | schematic |
+| slow | 20 (not settled) | 20 | 20 | 1.87 | 85.9 | schematic |
+| fast | 3.90 | 3.90 | 0.17 | 0.144 | 94.4 | schematic |
+
+The schematic itself does not settle at slow yet. These figures are reported as they come, because the sizes of
+the ring amplifier and the CMFB are still moving.
 
 ## Redrawing for a new schematic
 
 - Change the sizes and devices in the tables RINGAMP, CMFB and INTEGRATOR_OUT to match spice/.
-- Put every new or renamed device in ROWS, as a mirrored pair in the halves or in the middle list, and remove those
-  that went. The script stops if a pair is not drawn alike or if a device of a table has no place.
-- For the announced stage 1 (an input pfet_01v8 with an nfet_01v8_lvt trip device on cmc, no cmc pfet): remove
-  ("xampp.xcp1", "xampn.xcp1") from row 2, give xip1 and xin1 (or the new trip device) their new sizes and keep the
-  trip device in row 1 under the input pfet.
-- If the script stops with "cross in both orders", change the gap at the start of row 2 (now 6.6 um) until the
-  two rows line up without such a crossing.
+- Put every new or renamed device in ROWS or, for the ring amplifier, in AMPLIFIER (columns of one half from the
+  axis outward, p devices first), and remove those that went. The script stops if a pair is not drawn alike or if
+  a device of a table has no place.
+- The feedback resistor takes as many legs as its length needs, and the script stops if it does not fit. A
+  resistor in AMPLIFIER needs the gaps of 1.6 um beside its column and at least 0.51 um of body.
+- The 0.79 um in front of xip1 lines its drain up with the shared drain of xcn1 and equals one finger pitch of
+  xcn1 (0.29 um plus its length); change it with that length.
 - If CF, CD or the branch change, change UNIT or the units in INTEGRATOR_OUT and the patterns of ARRAY (the script
   counts the units against the table), and the m of the capacitors in spice/integrator_out.sp.
-- New single capacitors go into SIDE_LEFT and SIDE_RIGHT, and into SIDE_PAIRS if they are mirrored.
+- New single capacitors go into SIDE_LEFT and SIDE_RIGHT, and into SIDE_PAIRS if they are mirrored. A small CMFB
+  capacitor whose top plate is one of the CMFB's own nets goes into ABOVE.
 - Remake tests/faults/array_plate_via.patch if the lines it changes move.
