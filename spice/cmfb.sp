@@ -39,9 +39,4 @@ xparkg virtual drive hold holdb vdd vss tgate wn=0.42 wp=0.84
 xparkl plate cmc hold holdb vdd vss tgate wn=0.42 wp=0.84
 xparkp sensep vcm hold vss nswitch w=0.42
 xparkn sensen vcm hold vss nswitch w=0.42
-
-* WIRE LOADS
-cwvirtual virtual vss 3f
-cwdrive drive vss 3f
-cwcmc cmc vss 5f
 .ends cmfb
