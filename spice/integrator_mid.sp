@@ -98,9 +98,37 @@ xparkcmdrp cmdrp vcm hold vss nswitch w=1 $ holds a node at VCM; no signal passe
 xparkcmdrn cmdrn vcm hold vss nswitch w=1 $ holds a node at VCM; no signal passes
 
 * WIRE LOADS
-cwsump sump vss 5f
-cwsumn sumn vss 5f
-cwoutp outp vss 15f
-cwoutn outn vss 15f
-cwcmc cmc vss 5f
+* Taken from the extraction of the drawn integrator_out, which this cell would follow. The inner nodes of the ring
+* amplifiers and the CMFB are reached by their flattened names, because their own cells carry no capacitors: LVS
+* refuses them in the drawn cell.
+cwsump sump vss 140f
+cwsumn sumn vss 140f
+cwoutp outp vss 210f
+cwoutn outn vss 210f
+cwcfp sump outp 33f
+cwcfn sumn outn 33f
+cwsum sump sumn 23f
+cwout outp outn 31f
+cwcmc cmc vss 58f
+cwpa1 xampp.a1 vss 3.3f
+cwptrip xampp.trip vss 2.8f
+cwpmid xampp.mid vss 3.1f
+cwpupper xampp.upper vss 3.0f
+cwplower xampp.lower vss 3.1f
+cwppgate xampp.pgate vss 2.2f
+cwpngate xampp.ngate vss 1.9f
+cwna1 xampn.a1 vss 3.3f
+cwntrip xampn.trip vss 2.8f
+cwnmid xampn.mid vss 3.1f
+cwnupper xampn.upper vss 3.0f
+cwnlower xampn.lower vss 3.1f
+cwnpgate xampn.pgate vss 2.2f
+cwnngate xampn.ngate vss 1.9f
+cwcpaln xcmfb.paln vss 10.6f
+cwcpalate xcmfb.palate vss 11.6f
+cwcsensep xcmfb.sensep vss 14.3f
+cwcsensen xcmfb.sensen vss 15.4f
+cwcvirtual xcmfb.virtual vss 27.6f
+cwcdrive xcmfb.drive vss 24.0f
+cwcplate xcmfb.plate vss 45.3f
 .ends integrator_mid
