@@ -390,7 +390,7 @@ def powerdown(folder):
     supply, reference = average(time, vector(raw, "ivdd"), start, stop), average(time, vector(raw, "ivcm"), start, stop)
     figures = {"idd_ua": (supply + abs(reference)) * 1e6, "idd_vdd_ua": supply * 1e6, "idd_vcm_ua": reference * 1e6,
                "vdda_v": average(time, vector(raw, "vdda"), start, stop)}
-    for stage in ("in", "mid", "out"):
+    for stage in ("in", "mid"):
         for side in ("p", "n"):
             figures[f"idn_{stage}_{side}_na"] = average(time, vector(raw, f"idn_{stage}_{side}"), start, stop) * 1e9
     return figures

@@ -34,10 +34,11 @@ cready ready 0 10f $ controller input and wire
 .tran 0.1n 0.6u
 .control
 set num_threads=1
+* integrator_out is simulated extracted, where devices are renumbered, so only the output nfets of the two
+* schematic integrators are probed. Its share is in the pin currents.
 save vivdd#branch vivcm#branch xdut.xcore.vdda
 + @m.xdut.xcore.xin.xampp.xon.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xcore.xin.xampn.xon.msky130_fd_pr__nfet_01v8_lvt[id]
 + @m.xdut.xcore.xmid.xampp.xon.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xcore.xmid.xampn.xon.msky130_fd_pr__nfet_01v8_lvt[id]
-+ @m.xdut.xcore.xout.xampp.xon.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xcore.xout.xampn.xon.msky130_fd_pr__nfet_01v8_lvt[id]
 run
 let ivdd = i(vivdd)
 let ivcm = i(vivcm)
@@ -46,10 +47,8 @@ let idn_in_p = @m.xdut.xcore.xin.xampp.xon.msky130_fd_pr__nfet_01v8_lvt[id]
 let idn_in_n = @m.xdut.xcore.xin.xampn.xon.msky130_fd_pr__nfet_01v8_lvt[id]
 let idn_mid_p = @m.xdut.xcore.xmid.xampp.xon.msky130_fd_pr__nfet_01v8_lvt[id]
 let idn_mid_n = @m.xdut.xcore.xmid.xampn.xon.msky130_fd_pr__nfet_01v8_lvt[id]
-let idn_out_p = @m.xdut.xcore.xout.xampp.xon.msky130_fd_pr__nfet_01v8_lvt[id]
-let idn_out_n = @m.xdut.xcore.xout.xampn.xon.msky130_fd_pr__nfet_01v8_lvt[id]
 * A current vector is written as i(name), so these are left untyped to keep their plain names.
-settype notype ivdd ivcm idn_in_p idn_in_n idn_mid_p idn_mid_n idn_out_p idn_out_n
-write powerdown.raw ivdd ivcm vdda idn_in_p idn_in_n idn_mid_p idn_mid_n idn_out_p idn_out_n
+settype notype ivdd ivcm idn_in_p idn_in_n idn_mid_p idn_mid_n
+write powerdown.raw ivdd ivcm vdda idn_in_p idn_in_n idn_mid_p idn_mid_n
 .endc
 .end

@@ -407,12 +407,12 @@ def test_powerdown_adds_both_pins(tmp_path):
     time = grid(800e-9, 50e-12)
     vectors = {"time": time, "ivdd": np.full_like(time, 0.4e-6) + 0.1e-6 * np.sin(2 * np.pi * time / PERIOD),
                "ivcm": np.full_like(time, -0.2e-6), "vdda": np.full_like(time, 0.05)}
-    vectors |= {f"idn_{stage}_{side}": np.full_like(time, 1e-9) for stage in ("in", "mid", "out") for side in "pn"}
+    vectors |= {f"idn_{stage}_{side}": np.full_like(time, 1e-9) for stage in ("in", "mid") for side in "pn"}
     write_raw(tmp_path / "powerdown.raw", vectors)
     figures = measure.powerdown(tmp_path)
     assert figures["idd_ua"] == pytest.approx(0.6, abs=1e-3)
     assert figures["idd_vcm_ua"] == pytest.approx(-0.2, abs=1e-6)
-    assert figures["idn_out_n_na"] == pytest.approx(1.0)
+    assert figures["idn_mid_n_na"] == pytest.approx(1.0)
 
 
 # CLOCKGEN
