@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it. They worked concrete cases through the plan and reported only faults they could show. A second reading of the plan and the specification found three more cases (C1 to C3), which were then run on the circuit. Design work found one more at the slow corner (N1), which needs an architecture change and therefore the same review before it is fixed. The table keeps each finding with its failing case, its severity, the fix and the test or run that covers it. Where a test is not built yet, the table says so, and the item is on the pending list (signoff/pending).
+The plan was reviewed before design work by reviewers who had no part in it. They worked concrete cases through the plan and reported only faults they could show. A second reading of the plan and the specification found three more cases (C1 to C3), which were then run on the circuit. Design work found one more at the slow corner (N1), an architecture change. Its two proposed fixes were reviewed the same way before either was built, and that review's findings are A1 to A3 for the dropped proposal and S1 to S5 for the adopted one. The table keeps each finding with its failing case, its severity, the fix and the test or run that covers it. Where a test is not built yet, the table says so, and the item is on the pending list (signoff/pending).
 
 .. list-table::
    :header-rows: 1
@@ -41,7 +41,7 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - A header switched on at en charges CF to about 0.9 V against the clamps in the 60 ns before release, so the filter wakes from a rail.
      - Serious
      - The header is switched by release, on the edge that opens the clamps.
-     - startup prints cf_mv at release (project row cf_at_release, below 5 mV); wakeup at every corner.
+     - startup prints cf_mv, the worse of the charge on CF once the clamps are off (hold below 10% of the supply) and at clk_on, with 300 mV differential on V2 (project row cf_at_release, at most 5 mV); wakeup at every corner.
    * - R7
      - The starting capacitor values give -3.56 dB at 2 MHz and a 1.56 dB response error.
      - Minor
@@ -88,7 +88,47 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - Separate CMFB phases (c1, c2 and complements) gated by cmfb_on, integrator phases gated by clk_on, and separate CMFB phase ports on every integrator.
      - wakeup with the project row cmfb_starts_first (cmfb_lead_ns of at least 20). The CMFB phases start 140 ns before the integrator phases at every corner.
    * - N1
-     - Found in design work, after the review. At ss, 1.62 V, -40 C an nfet_01v8_lvt switch with its source at VCM has about 41 kohm um against 4.1 kohm um at tt, a pfet_01v8 with its n-well on vdd about 9 Mohm um, and the two thresholds add to more than the supply. The branches cannot be sampled or transferred in a phase, and the first stages of the ring amplifiers run at 1 to 5 uA. No integrator settles, and the filter loses its gain (gain_2m -18.9 dB).
+     - Found in design work, after the review. At ss, 1.62 V, -40 C an nfet_01v8_lvt switch with its source near 0.81 V has about 30 kohm um and a pfet_01v8 with its n-well on vdd about 71 Mohm um, so the first cut, at a VCM near mid-rail, could neither sample nor transfer its branches in a phase, its ring amplifiers' first stages ran at 1 to 5 uA, and gain_2m read -19.5 dB at slow.
      - Serious
-     - None yet. The signal and summing-node switches need boosted or bootstrapped gate drive, or the supply and VCM plan needs more overdrive. Either changes the architecture and gets the same review before it is built.
-     - settle_out, settle_in, settle_mid, startup, cmfb, response and wakeup at slow, all run in CI. The rows they fail at slow are in signoff/pending.
+     - Two architecture changes were reviewed (below). Proposal A was dropped for A1 to A3. Proposal B was adopted: the filter runs at VCM = 0.5 V at every corner, every switch sees 0.66 V or less at slow, and stage 1 of the ring amplifier is led by its pfet with an nfet_01v8_lvt on cmc setting the trip point.
+     - Every bench takes the corner's vcm, and every switch's node voltage at slow is written beside its size (doc/integrators.md, Switches). The settle, startup, cmfb, response and wakeup benches at slow run in CI. What is still missed at slow is in signoff/pending.
+   * - A1
+     - Proposal A (summing nodes at each stage 1's trip point, signal nodes at 0.5 V): every capacitor on a summing node holds the trip point minus VCM, which power-down resets, so the CMFB must supply and hold about 1 pC per summing node, with bottom-plate drive of 2.0 to 3.8 V.
+     - Serious
+     - Proposal A dropped.
+     - None needed; shown by the review with single-cell runs.
+   * - A2
+     - Proposal A: at release the output common mode jumps by up to 0.91 V at fast, and at clk_on the damping and branch plates take another 0.30 pC after the CMFB has settled. The startup row fails at every corner.
+     - Serious
+     - Proposal A dropped.
+     - None needed; shown by the review.
+   * - A3
+     - Proposal A: a CMFB inverter with input and output parked at 0.5 V draws 1.2 to 1.5 uA per nfet at ff, 85 C, 3.5 to 4.6 uA in all, against the 1 uA power-down limit.
+     - Serious
+     - Proposal A dropped.
+     - None needed; shown by the review.
+   * - S1
+     - Proposal B: the trip point now moves about 2.1 V per V of cmc, so the CMFB as first built, at its old gain, swings the output common mode rail to rail with the clocks stopped.
+     - Serious
+     - Two 18 fF sense capacitors against a CI of 200 fF (2 Cs/CI = 0.18), and a 560 ohm source resistor on the trip device that flattens the trip-point slope to 1.95 to 2.21 V/V over the corners.
+     - cmfb bench at tt, slow and fast in CI (rows cmfb_ratio_*, cmfb_sign_*): S1_RESULT
+   * - S2
+     - Proposal B: one half with integrator_out's capacitors, kicked with 10 fC at slow with the clocks stopped, limit-cycles at 100 to 150 mVpp.
+     - Serious
+     - Output and summing-node capacitors to vss that stabilise the clocks-stopped hold (1.5 to 2 pF per output, 0.3 to 0.6 pF per summing node), kept on while the clocks run.
+     - kick bench (10 fC on each integrator's summing node, clocks stopped) with the project row kick_recovery, at most 100 ns at tt, slow and fast in CI: S2_RESULT
+   * - S3
+     - Proposal B: a 0.15 um pfet leading stage 1 halves the stage-1 gain, and the summing-node residual rises to about 0.21 mV at fast against the 0.08 mV budget of R1.
+     - Serious
+     - A 250 kohm resistor from stage 1's output to the middle of the dead-zone resistor, an lvt output nfet of 0.25 um and an output pfet of 0.3 um that raise the output stage's own gain (doc/failures/ringamp-residual-finite-gain.md).
+     - residual_mv and residual_abs_mv of settle_out, settle_in and settle_mid at tt, slow and fast in CI, with the project rows residual_out, residual_in and residual_mid: S3_RESULT
+   * - S4
+     - Proposal B: the trip-point device adds noise without signal, which takes the ring amplifiers from 120 uVrms to 200 to 290 uVrms at the filter output.
+     - Serious
+     - The 560 ohm source resistor degenerates the trip device. The amplifiers' share is not met yet (doc/failures/ringamp-noise.md).
+     - noise bench, .noise of the three integrators in the amplify configuration at tt, slow and fast (`make noise`, outside CI because the sparse solver that .noise needs is slow): S4_RESULT
+   * - S5
+     - Proposal B: the CMFB inverter's pfet of 6/0.5 um draws 0.40 uA at slow, so a refresh removes only 15 to 20% of the error in a 9 ns phase.
+     - Serious
+     - Inverter of nfet_01v8_lvt 3.2/1 um and pfet 1.6/0.15 um, tripping close to the settled cmc.
+     - A DC run of the inverter at its trip point gives 5.6, 37 and 80 uA at slow, tt and fast (doc/integrators.md, Results); the cmfb rows at slow in CI: S5_RESULT
