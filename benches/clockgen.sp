@@ -37,14 +37,18 @@ xadcn voutn adcloadn valid vcmpin vddpin 0 adc_sampler
 .tran 20p 100n
 .control
 set num_threads=1
-save xdut.p1 valid xdut.p2 xdut.p2e xdut.c1 xdut.c2
+save clk xdut.p1 xdut.p1b valid xdut.p1eb xdut.p2 xdut.p2b xdut.p2e xdut.p2eb xdut.c1 xdut.c2
 run
 let p1 = v(xdut.p1)
+let p1b = v(xdut.p1b)
 let p1e = v(valid)
+let p1eb = v(xdut.p1eb)
 let p2 = v(xdut.p2)
+let p2b = v(xdut.p2b)
 let p2e = v(xdut.p2e)
+let p2eb = v(xdut.p2eb)
 let c1 = v(xdut.c1)
 let c2 = v(xdut.c2)
-write clockgen.raw p1 p1e p2 p2e c1 c2
+write clockgen.raw clk p1 p1b p1e p1eb p2 p2b p2e p2eb c1 c2
 .endc
 .end

@@ -158,6 +158,21 @@ def edges(time, values, edge, name="a control"):
     return found
 
 
+def transition(time, values, edge, after, name="a control"):
+    """Mean 10-90% time of the edges of one kind whose midpoint lies after a given instant."""
+    level = supply()
+    low, middle, high = (crossings(time, values, share * level, edge) for share in (0.1, 0.5, 0.9))
+    start, stop = (low, high) if edge == "rise" else (high, low)
+    times = []
+    for mid in middle[middle >= after]:
+        before, beyond = start[start <= mid], stop[stop >= mid]
+        if len(before) and len(beyond):
+            times.append(beyond[0] - before[-1])
+    if not times:
+        raise MeasureError(f"{name} has no whole {edge} between 10% and 90% of the supply")
+    return float(np.mean(times))
+
+
 def last_outside(time, values, target, band, start, stop):
     """Time from start to the last instant in [start, stop] where |values - target| exceeds band, and whether the
     waveform is inside the band at stop."""
@@ -165,11 +180,15 @@ def last_outside(time, values, target, band, start, stop):
     error = np.abs(values[inside] - target) > band
     if not np.any(error):
         return 0.0, True
-    times = time[inside]
+    times, offsets = time[inside], values[inside] - target
     last = np.nonzero(error)[0][-1]
     if last == len(times) - 1:
         return stop - start, False
-    return times[last + 1] - start, True
+    # the band edge is found between the last point outside and the next, so the figure does not step with the
+    # simulator's time step
+    edge = np.sign(offsets[last]) * band
+    share = (offsets[last] - edge) / (offsets[last] - offsets[last + 1])
+    return times[last] + share * (times[last + 1] - times[last]) - start, True
 
 
 def settled_from(times, samples, band, final=None):
@@ -399,7 +418,7 @@ def powerdown(folder):
 def clockgen(folder):
     raw = read_raw(folder / "clockgen.raw")
     time = vector(raw, "time")
-    rise = {name: edges(time, vector(raw, name), "rise", name) for name in ("p1", "p2")}
+    rise = {name: edges(time, vector(raw, name), "rise", name) for name in ("p1", "p2", "p1e", "p2e")}
     fall = {name: edges(time, vector(raw, name), "fall", name) for name in ("p1", "p2", "p1e", "p2e")}
     start = max(rise["p1"][0], rise["p2"][0])
     highs, gaps, leads, windows = [], [], [], []
@@ -418,9 +437,24 @@ def clockgen(folder):
                 gaps.append(next_rise[0] - down[0])
     if len(highs) < 3 or not gaps:
         raise MeasureError("fewer than three whole clock cycles")
-    return {"high_ns": float(np.mean(highs)) * 1e9, "high_spread_ns": (max(highs) - min(highs)) * 1e9,
-            "gap_ns": min(gaps) * 1e9, "lead_ns": min(leads) * 1e9, "window_ns": min(windows) * 1e9,
-            "cmfb_gap_ns": _smallest_gap(time, vector(raw, "c1"), vector(raw, "c2"), start) * 1e9}
+    figures = {"high_ns": float(np.mean(highs)) * 1e9, "high_spread_ns": (max(highs) - min(highs)) * 1e9,
+               "gap_ns": min(gaps) * 1e9, "lead_ns": min(leads) * 1e9, "window_ns": min(windows) * 1e9,
+               "cmfb_gap_ns": _smallest_gap(time, vector(raw, "c1"), vector(raw, "c2"), start) * 1e9}
+
+    # timing for benches that drive an integrator from ideal phase sources
+    clock = edges(time, vector(raw, "clk"), "rise", "clk")
+    delays = [up - clock[clock < up][-1] for up in rise["p1"][rise["p1"] >= start] if np.any(clock < up)]
+    if not delays:
+        raise MeasureError("no rise of p1 follows a rise of clk")
+    figures["delay_ns"] = float(np.mean(delays)) * 1e9
+    ahead = [up - rise[name + "e"][np.argmin(np.abs(rise[name + "e"] - up))] for name in ("p1", "p2")
+             for up in rise[name][rise[name] >= start]]
+    figures["early_rise_ns"] = float(np.mean(ahead)) * 1e9
+    for suffix, names in (("", ("p1", "p1e", "p2", "p2e")), ("_b", ("p1b", "p1eb", "p2b", "p2eb"))):
+        for edge in ("rise", "fall"):
+            times = [transition(time, vector(raw, name), edge, start, name) for name in names]
+            figures[f"edge_{edge}{suffix}_ns"] = float(np.mean(times)) * 1e9
+    return figures
 
 
 def _smallest_gap(time, first, second, start):

@@ -195,6 +195,16 @@ def test_settle_of_an_exponential(tmp_path):
     assert figures["residual_mv"] == pytest.approx(0.05, abs=1e-4)
 
 
+def test_settle_between_coarse_time_points(tmp_path):
+    case = settle_case(tmp_path, amplify_tau=1e-9, hold_amplitude=0.0, hold_tau=1e-9)
+    for name in ("run", "ref"):
+        vectors = measure.read_raw(case / f"settle_{name}.raw")
+        coarse = {key.removeprefix("v(").removesuffix(")"): values[::10] for key, values in vectors.items()}
+        write_raw(case / f"settle_{name}.raw", coarse)
+    figures = measure.settle(case)
+    assert figures["amp_settle_ns"] == pytest.approx(math.log(1000), abs=5e-3)
+
+
 def test_settle_takes_the_later_of_amplify_and_hold(tmp_path):
     slow_amplify = measure.settle(settle_case(tmp_path, amplify_tau=1.1e-9, hold_amplitude=2e-3, hold_tau=0.2e-9))
     assert slow_amplify["settle_ns"] == pytest.approx(slow_amplify["amp_settle_ns"])
@@ -417,23 +427,76 @@ def test_powerdown_adds_both_pins(tmp_path):
 
 # CLOCKGEN
 
-@pytest.mark.parametrize("gaps", [(0.8e-9, 1.2e-9), (1.2e-9, 0.8e-9)])
-def test_clockgen_takes_the_smallest_gap(tmp_path, gaps):
-    first, second = gaps
+def wrapped_phase(time, rise, fall, edge):
+    """A phase whose fall may lie in the next period."""
+    rise, fall = rise % PERIOD, fall % PERIOD
+    if rise < fall:
+        return phase(time, PERIOD, rise, fall, edge=edge)
+    return 1.8 - phase(time, PERIOD, fall, rise, edge=edge)
+
+
+def clockgen_case(tmp_path, first, second, delay=0.5e-9, edge=100e-12, edge_b=100e-12, clock=0.5e-9, early=0.0):
     time = grid(200e-9)
     high = (PERIOD - first - second) / 2
-    p1 = phase(time, PERIOD, 0.5e-9, 0.5e-9 + high)
-    p2 = phase(time, PERIOD, 0.5e-9 + high + first, 0.5e-9 + 2 * high + first)
-    vectors = {"time": time, "clk": phase(time, PERIOD, 0, 10e-9), "p1": p1, "p2": p2,
-               "p1e": phase(time, PERIOD, 0.5e-9, 0.5e-9 + high - 0.4e-9),
-               "p2e": phase(time, PERIOD, 0.5e-9 + high + first, 0.5e-9 + 2 * high + first - 0.6e-9), "c1": p1, "c2": p2}
+    delay += clock
+    rises = {"p1": delay, "p1e": delay - early, "p2": delay + high + first, "p2e": delay + high + first - early}
+    falls = {"p1": delay + high, "p1e": delay + high - 0.4e-9, "p2": delay + 2 * high + first,
+             "p2e": delay + 2 * high + first - 0.6e-9}
+    vectors = {"time": time, "clk": phase(time, PERIOD, clock, clock + 10e-9)}
+    for name in rises:
+        vectors[name] = wrapped_phase(time, rises[name], falls[name], edge)
+        vectors[name + "b"] = 1.8 - wrapped_phase(time, rises[name], falls[name], edge_b)
+    vectors["c1"], vectors["c2"] = vectors["p1"], vectors["p2"]
     write_raw(tmp_path / "clockgen.raw", vectors)
+    return high
+
+
+@pytest.mark.parametrize("gaps", [(0.8e-9, 1.2e-9), (1.2e-9, 0.8e-9)])
+def test_clockgen_takes_the_smallest_gap(tmp_path, gaps):
+    high = clockgen_case(tmp_path, *gaps)
     figures = measure.clockgen(tmp_path)
     assert figures["gap_ns"] == pytest.approx(0.8, abs=1e-3)
     assert figures["high_ns"] == pytest.approx(high * 1e9, abs=1e-3)
     assert figures["lead_ns"] == pytest.approx(0.4, abs=1e-3)
     assert figures["window_ns"] == pytest.approx(high * 1e9 - 0.6, abs=1e-3)
     assert figures["cmfb_gap_ns"] == pytest.approx(0.8, abs=1e-3)
+
+
+@pytest.mark.parametrize("edges", [(100e-12, 150e-12), (150e-12, 100e-12)])
+def test_clockgen_edges_and_delay(tmp_path, edges):
+    edge, edge_b = edges
+    clockgen_case(tmp_path, 0.8e-9, 1.2e-9, delay=2.5e-9, edge=edge, edge_b=edge_b, early=60e-12)
+    figures = measure.clockgen(tmp_path)
+    assert figures["delay_ns"] == pytest.approx(2.5, abs=1e-3)
+    assert figures["early_rise_ns"] == pytest.approx(0.06, abs=1e-3)
+    for name in ("edge_rise_ns", "edge_fall_ns"):
+        assert figures[name] == pytest.approx(0.8 * edge * 1e9, abs=1e-3)
+    for name in ("edge_rise_b_ns", "edge_fall_b_ns"):
+        assert figures[name] == pytest.approx(0.8 * edge_b * 1e9, abs=1e-3)
+
+
+def test_clockgen_without_the_complements_fails(tmp_path):
+    clockgen_case(tmp_path, 0.8e-9, 1.2e-9)
+    vectors = measure.read_raw(tmp_path / "clockgen.raw")
+    del vectors["v(p2eb)"]
+    write_raw(tmp_path / "clockgen.raw", {name.removeprefix("v(").removesuffix(")"): values
+                                          for name, values in vectors.items()})
+    with pytest.raises(measure.MeasureError, match="p2eb"):
+        measure.clockgen(tmp_path)
+
+
+def test_clockgen_truncated_raw_fails(tmp_path):
+    clockgen_case(tmp_path, 0.8e-9, 1.2e-9)
+    truncate(tmp_path / "clockgen.raw")
+    with pytest.raises(measure.MeasureError):
+        measure.clockgen(tmp_path)
+
+
+def test_transition_of_a_line_that_never_reaches_the_rail_fails():
+    time = grid(100e-9)
+    half = 0.8 * phase(time, PERIOD, 2e-9, 12e-9)
+    with pytest.raises(measure.MeasureError, match="no whole rise"):
+        measure.transition(time, half, "rise", 0.0, "p1")
 
 
 # SEQUENCER NETLIST

@@ -190,23 +190,38 @@ the side capacitors, and are almost unchanged. The wiring between sump and outp 
 
 ## Extracted settling
 
+The settle row of signoff/integrator_out.toml runs benches/settle_out_alone.sp, in which integrator_out is the only
+cell of the project, so signoff judges it on the extracted netlist. It is settle_out with the clock generator
+replaced by ideal phase sources and with the next stage's V3 branch and the two ADC samplers written out from kit
+devices at the sizes of tgate, nswitch and adc_sampler. The stimulus, the stretched reference run and the printed
+figures are those of settle_out.
+
+The phase sources take their timing from the clockgen bench, which measures the clock generator inside the filter
+with the three integrators on its phase lines. Each corner of integrator_out.toml holds the high time, the gap, the
+early lead and rise, the delay from the clock edge and the 10-90% edge times as clk_* parameters, and these must be
+measured again when the load on a phase line changes. The CMFB phases are given the timing of the integrator
+phases, which they follow within 30 ps in the clockgen run.
+
+Both decks agree on the schematic at tt. The step differs most, because it is read at the pa rise, where the ADC
+sampler starts to load the output, and the edges there are not exactly those of the clock generator.
+
+| Deck | Command | settle_ns | residual_mv | step_mv | final_mv | CPU |
+|---|---|---|---|---|---|---|
+| settle_out.sp | `signoff sim signoff/funnelfilter.toml settle_out --corner tt --samples 0 --schematic` | 5.237 | 0.0833 | 93.3 | -144.07 | 72 s |
+| settle_out_alone.sp | `signoff sim signoff/integrator_out.toml settle_out --corner tt --samples 0 --schematic` | 5.264 | 0.0837 | 86.6 | -143.98 | 17 s |
+
 The extracted cell does not settle within its phase at any corner with the ring amplifier and the CMFB as they
 stand (see the failure note "Extracted integrator_out does not settle"). Each extracted run is
-`signoff sim signoff/integrator_out.toml settle_out --corner CORNER --samples 0`, which simulates
-build/integrator_out.gds extracted with capacitance and the clock generator, tgate and nswitch as schematics. The
-schematic runs add `--schematic`.
+`signoff sim signoff/integrator_out.toml settle_out --corner CORNER --samples 0`.
 
-| Corner | settle_ns | amp_settle_ns | hold_settle_ns | residual_mv | step_mv | Netlist |
+| Corner | settle_ns | amp_settle_ns | hold_settle_ns | residual_mv | step_mv | CPU |
 |---|---|---|---|---|---|---|
-| tt | 20 (not settled) | 20 | 20 | 0.283 | 89.9 | extracted |
-| slow | 20 (not settled) | 20 | 20 | -1.01 | 99.8 | extracted |
-| fast | 20 (not settled) | 20 | 20 | 0.167 | 89.1 | extracted |
-| tt | 5.23 | 5.23 | 0.22 | 0.083 | 92.4 | schematic |
-| slow | 20 (not settled) | 20 | 20 | 1.87 | 85.9 | schematic |
-| fast | 3.90 | 3.90 | 0.17 | 0.144 | 94.4 | schematic |
+| tt | 20 (not settled) | 20 | 20 | 0.278 | 85.3 | 24 s |
+| slow | 20 (not settled) | 20 | 20 | -1.18 | 91.6 | 23 s |
+| fast | 20 (not settled) | 20 | 20 | 0.148 | 84.1 | 24 s |
 
-The schematic itself does not settle at slow yet. These figures are reported as they come, because the sizes of
-the ring amplifier and the CMFB are still moving.
+These figures are reported as they come, because the sizes of the ring amplifier and the CMFB are still moving.
+The runs in this section use the cells of commit 2e04084.
 
 ## Redrawing for a new schematic
 
