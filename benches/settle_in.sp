@@ -52,6 +52,8 @@ xshort1 b1lp b1ln p2 p2b vddpin 0 tgate
 
 .control
 set num_threads=1
+* Steps stay capped at 20 ps, because at 50 ps the residual of this integrator, unsettled at tt, moved by 7 uV,
+* a tenth of its distance to the limit.
 save outp outn xdut.sump xdut.sumn p1 p1e
 tran 20p 214n
 let sump = v(xdut.sump)

@@ -63,8 +63,10 @@ xshort2o b2olp b2oln p1 p1b vddpin 0 tgate
 
 .control
 set num_threads=1
+* Steps are capped at 50 ps. measure.py places the band edge between time points, and a 20 ps cap took 1.7
+* times the CPU and moved the residual by 0.4% at tt.
 save outp outn xdut.sump xdut.sumn p2 p2e
-tran 20p 224n
+tran 50p 224n
 let sump = v(xdut.sump)
 let sumn = v(xdut.sumn)
 let pa = v(p2)
@@ -73,7 +75,7 @@ write settle_run.raw outp outn sump sumn pa pae
 alterparam stretch=1
 reset
 save outp outn xdut.sump xdut.sumn p2 p2e
-tran 20p 256n
+tran 50p 256n
 let sump = v(xdut.sump)
 let sumn = v(xdut.sumn)
 let pa = v(p2)

@@ -54,8 +54,10 @@ xadcn outn loadn p1e vcmpin vddpin 0 adc_sampler
 
 .control
 set num_threads=1
+* Steps are capped at 50 ps. measure.py places the band edge between time points, and a 20 ps cap took twice
+* the CPU and moved settle_ns by 6 ps and the residual by 2.4% or less at tt and slow.
 save outp outn xdut.sump xdut.sumn p1 p1e
-tran 20p 214n
+tran 50p 214n
 let sump = v(xdut.sump)
 let sumn = v(xdut.sumn)
 let pa = v(p1)
@@ -64,7 +66,7 @@ write settle_run.raw outp outn sump sumn pa pae
 alterparam stretch=1
 reset
 save outp outn xdut.sump xdut.sumn p1 p1e
-tran 20p 246n
+tran 50p 246n
 let sump = v(xdut.sump)
 let sumn = v(xdut.sumn)
 let pa = v(p1)
