@@ -19,6 +19,9 @@ then takes the smaller of the step and a fiftieth of the run as its maximum.
 | startup | 430 ns | 20 ps | 107 s | 88 s |
 | clockgen | 100 ns | 20 ps | 53 s | 61 s |
 
+The settle_out and settle_mid rows of the table were measured with a 20 ps cap, which is now 50 ps (section "Step
+caps of 50 ps").
+
 wakeup took 644 s at fast. Outside CI, `make sequencer-netlist` (sequencer_netlist at tt, slow and fast, 1.7 us
 each) took 141 s in all, `make clock-retiming` (20 runs of 140 ns at each of the three corners) 940 s, and each
 crossing run costs about as much as the bench at the nearest corner.
@@ -45,6 +48,69 @@ wake-up row judges (failure note "Wake-up run over its CPU budget").
 
 clockgen grew from 21 s to 53 s at tt, because it now measures the clock generator inside filter_core, with the
 three integrators as its phase-line loads.
+
+## Step caps of 50 ps
+
+In every settle and CMFB run the 20 ps cap set the number of points (10,867 points for the 214 ns of settle_out),
+so the runs took a point every 20 ps through the nine cycles before the measured phase as well. We raised the cap
+to 50 ps where the judged figures moved by much less than their distance to the limits. measure.py now places the
+band edge of a settle or kick figure between the time points by interpolation, so the figure no longer moves in
+steps of the time step. On the schematic settle_out at tt this alone moved settle_ns from 5.249 to 5.231 ns, one
+step of 20 ps.
+
+Each pair below ran on the cells of commit 2e04084. The 20 ps run is `signoff sim signoff/funnelfilter.toml BENCH
+--corner C --samples 0` (with `--schematic` where the netlist says so; settle_out_alone is in
+signoff/integrator_out.toml). The other runs are a copy of its run folder in build/ with only the `tran` lines
+changed, run with `ngspice -b run.sp` and measured with `python3 benches/measure.py BENCH --dir FOLDER`. Every
+figure in the table is read by the interpolating measure.py, the 20 ps runs included. The CPU is
+`/usr/bin/time -f %U` while up to two other simulations of ours and other developers' jobs ran, so runs made at
+different times differ by up to about 30%. The two extracted settle_out runs marked "pair" ran side by side.
+
+| Bench | Netlist | Corner | Cap | CPU | Judged figures | Taken |
+|---|---|---|---|---|---|---|
+| settle_out | extracted | tt | 20 ps | 167 s (pair), 140 s | settle_ns 20 (not settled), residual_abs_mv 0.2646 | |
+| settle_out | extracted | tt | 50 ps | 90 s (pair), 62 s | settle_ns 20 (not settled), residual_abs_mv 0.2665 | yes |
+| settle_out | extracted | slow | 20 ps | 143 s | settle_ns 20 (not settled), residual_abs_mv 1.600 | |
+| settle_out | extracted | slow | 50 ps | 64 s | settle_ns 20 (not settled), residual_abs_mv 1.561 | yes |
+| settle_out | schematic | tt | 20 ps | 120 s | settle_ns 5.2305, residual_abs_mv 0.08337 | |
+| settle_out | schematic | tt | 50 ps | 62 s | settle_ns 5.2365, residual_abs_mv 0.08334 | yes |
+| settle_out | schematic | tt | 0.1 ns | 49 s | settle_ns 5.2784, residual_abs_mv 0.08320 | no |
+| settle_out | schematic | slow | 20 ps | 97 s | settle_ns 20 (not settled), residual_abs_mv 1.806 | |
+| settle_out | schematic | slow | 50 ps | 50 s | settle_ns 20.007 (not settled), residual_abs_mv 1.764 | yes |
+| settle_out_alone | extracted | tt | 20 ps | 49 s | settle_ns 20 (not settled), residual_abs_mv 0.2779 | |
+| settle_out_alone | extracted | tt | 50 ps | 21 s | settle_ns 20 (not settled), residual_abs_mv 0.2776 | yes |
+| settle_mid | schematic | tt | 20 ps | 94 s | settle_ns 20 (not settled), residual_abs_mv 0.3210 | |
+| settle_mid | schematic | tt | 50 ps | 55 s | settle_ns 20 (not settled), residual_abs_mv 0.3222 | yes |
+| settle_in | schematic | tt | 10 ps | 210 s | settle_ns 20 (not settled), residual_abs_mv 0.01075 | |
+| settle_in | schematic | tt | 20 ps | 88 s | settle_ns 20 (not settled), residual_abs_mv 0.01090 | kept |
+| settle_in | schematic | tt | 50 ps | 42 s | settle_ns 20 (not settled), residual_abs_mv 0.01794 | no |
+| cmfb | schematic | tt | 20 ps | 290 s | cm_ratio_min/max_running 0.5064 / 0.6885, stopped 0.5139 / 0.5190, cmc_v 0.7927 | kept |
+| cmfb | schematic | tt | 30 ps | 289 s | cm_ratio_min/max_running 0.5060 / 0.6871, stopped 0.5140 / 0.5190, cmc_v 0.7927 | no |
+| cmfb | schematic | tt | 50 ps | 137 s | cm_ratio_min/max_running 0.5055 / 0.6889, stopped 0.5139 / 0.5190, cmc_v 0.7927 | no |
+| cmfb | schematic | slow | 10 ps | 679 s | cm_ratio_min/max_running 0.3400 / 1.530, stopped 0.4465 / 0.5340, cmc_v 0.6616 | |
+| cmfb | schematic | slow | 20 ps | 283 s | cm_ratio_min/max_running 0.3403 / 1.530, stopped 0.4463 / 0.5339, cmc_v 0.6616 | kept |
+| cmfb | schematic | slow | 30 ps | 274 s | cm_ratio_min/max_running 0.3451 / 1.519, stopped 0.4465 / 0.5339, cmc_v 0.6616 | no |
+| cmfb | schematic | slow | 50 ps | 168 s | cm_ratio_min/max_running 0.3472 / 1.502, stopped 0.4468 / 0.5343, cmc_v 0.6616 | no |
+
+settle_in keeps its 20 ps cap: its integrator does not settle at tt with these cells, and at 50 ps its residual
+moved by 7 uV, a tenth of its distance to the 0.08 mV limit, while 10 ps and 20 ps agree within 0.2 uV. An
+unsettled settle_ns reads the time from the measured pa rise to the next one, so it moves only with those edges.
+
+cmfb keeps its 20 ps cap for the same reason. At slow the smallest ratio with the clocks running sits 0.04 above its
+limit of 0.3, and a 30 ps or 50 ps cap moved it by 0.005 and 0.007, while 10 ps and 20 ps agree within 0.0003. Its
+errors are read against the last sample, and the last errors lie near the 1 mV floor, where a small change of the
+static error moves a ratio. Every sign change count stayed at 0. The 30 ps runs took as much CPU as the 20 ps ones
+although they hold two thirds of the points. They ran side by side, and we did not look further.
+
+The settle rows now cost, at tt on the extracted integrator_out, about 90 s in place of 167 s for each of the 23
+runs of settle_out (settle at three corners and settle_mismatch), and about 24 s in place of 140 to 167 s for each
+of the three runs of the settle row of integrator_out.toml, which now runs settle_out_alone (section "Extracted
+settling" of the layout notes).
+
+A copy of the wakeup deck with a 0.4 ns cap in place of 0.2 ns, run side by side with the deck at tt, took 601 s
+against 664 s, because the clock edges and not the cap set most of its 18,984 points (15,480 with 0.4 ns). It moved
+ready_margin_ns from 229.15 to 249.15 ns, one clock cycle, so the cap stays. response takes 32,219 points in
+3.63 us, about one every 0.11 ns, against its cap of 0.2 ns, and was left as it is.
 
 ## Whole run
 
