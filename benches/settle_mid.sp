@@ -64,7 +64,7 @@ xshort2o b2olp b2oln p1 p1b vddpin 0 tgate
 .control
 set num_threads=1
 * Steps are capped at 50 ps. measure.py places the band edge between time points, and a 20 ps cap took 1.7
-* times the CPU and moved the residual by 0.4% at tt.
+* to 2.1 times the CPU and moved the residual by 1.7% or less at tt and slow.
 save outp outn xdut.sump xdut.sumn p2 p2e
 tran 50p 224n
 let sump = v(xdut.sump)

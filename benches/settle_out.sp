@@ -54,8 +54,8 @@ xadcn outn loadn p1e vcmpin vddpin 0 adc_sampler
 
 .control
 set num_threads=1
-* Steps are capped at 50 ps. measure.py places the band edge between time points, and a 20 ps cap took twice
-* the CPU and moved settle_ns by 6 ps and the residual by 2.4% or less at tt and slow.
+* Steps are capped at 50 ps. measure.py places the band edge between time points, and a 20 ps cap took 1.5
+* to 2.2 times the CPU and moved settle_ns by 6 ps and the residual by 2.4% or less at tt, slow and fast.
 save outp outn xdut.sump xdut.sumn p1 p1e
 tran 50p 214n
 let sump = v(xdut.sump)

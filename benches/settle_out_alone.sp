@@ -95,8 +95,8 @@ xloadn loadn 0 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 
 .control
 set num_threads=1
-* Steps are capped at 50 ps. measure.py places the band edge between time points, and a 20 ps cap took twice
-* the CPU and moved the residual of the extracted cell by 0.1% at tt.
+* Steps are capped at 50 ps. measure.py places the band edge between time points, and a 20 ps cap took 2.3
+* times the CPU and moved the residual of the extracted cell by 0.1% at tt.
 save outp outn xdut.sump xdut.sumn pa pae
 tran 50p 214n
 let sump = v(xdut.sump)

@@ -72,6 +72,8 @@ different times differ by up to about 30%. The two extracted settle_out runs mar
 | settle_out | extracted | tt | 50 ps | 90 s (pair), 62 s | settle_ns 20 (not settled), residual_abs_mv 0.2665 | yes |
 | settle_out | extracted | slow | 20 ps | 143 s | settle_ns 20 (not settled), residual_abs_mv 1.600 | |
 | settle_out | extracted | slow | 50 ps | 64 s | settle_ns 20 (not settled), residual_abs_mv 1.561 | yes |
+| settle_out | extracted | fast | 20 ps | 134 s | settle_ns 20 (not settled), residual_abs_mv 0.1412 | |
+| settle_out | extracted | fast | 50 ps | 89 s | settle_ns 20 (not settled), residual_abs_mv 0.1417 | yes |
 | settle_out | schematic | tt | 20 ps | 120 s | settle_ns 5.2305, residual_abs_mv 0.08337 | |
 | settle_out | schematic | tt | 50 ps | 62 s | settle_ns 5.2365, residual_abs_mv 0.08334 | yes |
 | settle_out | schematic | tt | 0.1 ns | 49 s | settle_ns 5.2784, residual_abs_mv 0.08320 | no |
@@ -81,6 +83,8 @@ different times differ by up to about 30%. The two extracted settle_out runs mar
 | settle_out_alone | extracted | tt | 50 ps | 21 s | settle_ns 20 (not settled), residual_abs_mv 0.2776 | yes |
 | settle_mid | schematic | tt | 20 ps | 94 s | settle_ns 20 (not settled), residual_abs_mv 0.3210 | |
 | settle_mid | schematic | tt | 50 ps | 55 s | settle_ns 20 (not settled), residual_abs_mv 0.3222 | yes |
+| settle_mid | schematic | slow | 20 ps | 127 s | settle_ns 20 (not settled), residual_abs_mv 2.218 | |
+| settle_mid | schematic | slow | 50 ps | 61 s | settle_ns 20 (not settled), residual_abs_mv 2.180 | yes |
 | settle_in | schematic | tt | 10 ps | 210 s | settle_ns 20 (not settled), residual_abs_mv 0.01075 | |
 | settle_in | schematic | tt | 20 ps | 88 s | settle_ns 20 (not settled), residual_abs_mv 0.01090 | kept |
 | settle_in | schematic | tt | 50 ps | 42 s | settle_ns 20 (not settled), residual_abs_mv 0.01794 | no |
