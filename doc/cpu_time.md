@@ -88,6 +88,10 @@ different times differ by up to about 30%. The two extracted settle_out runs mar
 | settle_in | schematic | tt | 10 ps | 210 s | settle_ns 20 (not settled), residual_abs_mv 0.01075 | |
 | settle_in | schematic | tt | 20 ps | 88 s | settle_ns 20 (not settled), residual_abs_mv 0.01090 | kept |
 | settle_in | schematic | tt | 50 ps | 42 s | settle_ns 20 (not settled), residual_abs_mv 0.01794 | no |
+| startup | extracted | tt | 20 ps | 136 s | cf_mv 8.164, startup_ns 250.66 | kept |
+| startup | extracted | tt | 50 ps | 72 s | cf_mv 7.896, startup_ns 250.67 | no |
+| startup | extracted | slow | 20 ps | 155 s | cf_mv 3.715, startup_ns 304.3 (not settled) | kept |
+| startup | extracted | slow | 50 ps | 70 s | cf_mv 3.699, startup_ns 304.3 (not settled) | no |
 | cmfb | schematic | tt | 20 ps | 290 s | cm_ratio_min/max_running 0.5064 / 0.6885, stopped 0.5139 / 0.5190, cmc_v 0.7927 | kept |
 | cmfb | schematic | tt | 30 ps | 289 s | cm_ratio_min/max_running 0.5060 / 0.6871, stopped 0.5140 / 0.5190, cmc_v 0.7927 | no |
 | cmfb | schematic | tt | 50 ps | 137 s | cm_ratio_min/max_running 0.5055 / 0.6889, stopped 0.5139 / 0.5190, cmc_v 0.7927 | no |
@@ -100,7 +104,10 @@ settle_in keeps its 20 ps cap: its integrator does not settle at tt with these c
 moved by 7 uV, a tenth of its distance to the 0.08 mV limit, while 10 ps and 20 ps agree within 0.2 uV. An
 unsettled settle_ns reads the time from the measured pa rise to the next one, so it moves only with those edges.
 
-cmfb keeps its 20 ps cap for the same reason. At slow the smallest ratio with the clocks running sits 0.04 above its
+startup keeps its 20 ps cap as well. At 50 ps cf_mv moved by 0.27 mV at tt, where it stands 3.2 mV above its
+limit of 5 mV, and by 0.016 mV at slow.
+
+cmfb keeps its 20 ps cap for the same reason as settle_in. At slow the smallest ratio with the clocks running sits 0.04 above its
 limit of 0.3, and a 30 ps or 50 ps cap moved it by 0.005 and 0.007, while 10 ps and 20 ps agree within 0.0003. Its
 errors are read against the last sample, and the last errors lie near the 1 mV floor, where a small change of the
 static error moves a ratio. Every sign change count stayed at 0. The 30 ps runs took as much CPU as the 20 ps ones
