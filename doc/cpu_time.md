@@ -107,11 +107,12 @@ unsettled settle_ns reads the time from the measured pa rise to the next one, so
 startup keeps its 20 ps cap as well. At 50 ps cf_mv moved by 0.27 mV at tt, where it stands 3.2 mV above its
 limit of 5 mV, and by 0.016 mV at slow.
 
-cmfb keeps its 20 ps cap for the same reason as settle_in. At slow the smallest ratio with the clocks running sits 0.04 above its
-limit of 0.3, and a 30 ps or 50 ps cap moved it by 0.005 and 0.007, while 10 ps and 20 ps agree within 0.0003. Its
-errors are read against the last sample, and the last errors lie near the 1 mV floor, where a small change of the
-static error moves a ratio. Every sign change count stayed at 0. The 30 ps runs took as much CPU as the 20 ps ones
-although they hold two thirds of the points. They ran side by side, and we did not look further.
+cmfb keeps its 20 ps cap for the same reason as settle_in. At slow the smallest ratio with the clocks running sits
+0.04 above its limit of 0.3, and a 30 ps or 50 ps cap moved it by 0.005 and 0.007, while 10 ps and 20 ps agree
+within 0.0003. Its errors are read against the last sample, and the last errors lie near the 1 mV floor, where a
+small change of the static error moves a ratio. Every sign change count stayed at 0. The 30 ps runs took as much
+CPU as the 20 ps ones although they hold two thirds of the points. They ran side by side, and we did not look
+further.
 
 The settle rows now cost, at tt on the extracted integrator_out, about 90 s in place of 167 s for each of the 23
 runs of settle_out (settle at three corners and settle_mismatch), and about 24 s in place of 140 to 167 s for each
