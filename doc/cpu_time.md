@@ -119,6 +119,12 @@ runs of settle_out (settle at three corners and settle_mismatch), and about 24 s
 of the three runs of the settle row of integrator_out.toml, which now runs settle_out_alone (section "Extracted
 settling" of the layout notes).
 
+The settle runs keep their length. In the schematic settle_out run at tt the differential output at the sampling
+edges of the nine cycles before the measured phase reads -65.6, -116.8, -157.0, -188.3, -212.9, -232.1, -247.1,
+-258.8 and -268.0 mV, so it still closes about a fifth of its distance to the final level every cycle, and a
+shorter run would start the measured phase from another output and take another step. The reference run must
+repeat the same cycles, because its stretched phase has to start from the state of the measured one.
+
 A copy of the wakeup deck with a 0.4 ns cap in place of 0.2 ns, run side by side with the deck at tt, took 601 s
 against 664 s, because the clock edges and not the cap set most of its 18,984 points (15,480 with 0.4 ns). It moved
 ready_margin_ns from 229.15 to 249.15 ns, one clock cycle, so the cap stays. response takes 32,219 points in
