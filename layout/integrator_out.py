@@ -70,19 +70,19 @@ INTEGRATOR_OUT = (["v2p", "v2n", "outp", "outn", "vcm", "pa", "pab", "pae", "pae
     ("xrecentp", "pfet_01v8", "recent", "psb", "vdd", "vdd", 0.42, 0.2),
     ("xrecentn1", "nfet_01v8", "recent", "vdd", "leak", "vss", 0.42, 10),
     ("xrecentn2", "nfet_01v8", "leak", "vdd", "vss", "vss", 0.42, 10),
-    ("xrecentc", "cap_mim_m3_1", "recent", "vss", 12.10, 12.10, 1),
+    ("xrecentc", "nfet_01v8", "vss", "recent", "vss", "vss", 5, 7),
     ("xstoppedp", "pfet_01v8", "stopped", "recent", "vdd", "vdd", 0.42, 0.2),
     ("xstoppedn", "nfet_01v8", "stopped", "recent", "vss", "vss", 0.42, 0.15),
-    ("xidlep1", "pfet_01v8", "idlemid", "pae", "vdd", "vdd", 0.84, 0.2),
-    ("xidlep2", "pfet_01v8", "idle", "stopped", "idlemid", "vdd", 0.84, 0.2),
+    ("xidlep1", "pfet_01v8", "idlemid", "pae", "vdd", "vdd", 3, 0.2),
+    ("xidlep2", "pfet_01v8", "idle", "stopped", "idlemid", "vdd", 3, 0.2),
     ("xidlen1", "nfet_01v8", "idle", "pae", "vss", "vss", 0.42, 0.15),
     ("xidlen2", "nfet_01v8", "idle", "stopped", "vss", "vss", 0.42, 0.15),
-    ("xfreezep1", "pfet_01v8", "freezemid", "idle", "vdd", "vdd", 1, 0.2),
-    ("xfreezep2", "pfet_01v8", "frozenb", "hold", "freezemid", "vdd", 1, 0.2),
-    ("xfreezen1", "nfet_01v8", "frozenb", "idle", "vss", "vss", 0.42, 0.15),
+    ("xfreezep1", "pfet_01v8", "freezemid", "idle", "vdd", "vdd", 4, 0.2),
+    ("xfreezep2", "pfet_01v8", "frozenb", "hold", "freezemid", "vdd", 4, 0.2),
+    ("xfreezen1", "nfet_01v8", "frozenb", "idle", "vss", "vss", 1, 0.15),
     ("xfreezen2", "nfet_01v8", "frozenb", "hold", "vss", "vss", 0.42, 0.15),
-    ("xfrozenp", "pfet_01v8", "frozen", "frozenb", "vdd", "vdd", 1, 0.2),
-    ("xfrozenn", "nfet_01v8", "frozen", "frozenb", "vss", "vss", 0.42, 0.15),
+    ("xfrozenp", "pfet_01v8", "frozen", "frozenb", "vdd", "vdd", 3, 0.2),
+    ("xfrozenn", "nfet_01v8", "frozen", "frozenb", "vss", "vss", 1.5, 0.15),
     ("xampp", "ringamp", ["sump", "outp", "cmc", "frozen", "frozenb", "vdda", "vdd", "vss"], {}),
     ("xampn", "ringamp", ["sumn", "outn", "cmc", "frozen", "frozenb", "vdda", "vdd", "vss"], {}),
     ("xcmfb", "cmfb", ["outp", "outn", "vcm", "cmc", "ca", "cab", "cs", "csb", "hold", "holdb", "vdda", "vdd",
@@ -155,7 +155,7 @@ ROWS = [
      [("xcmfb.xrefp.xswitch", "xcmfb.xrefn.xswitch"), ("xcmfb.xparkp.xswitch", "xcmfb.xparkn.xswitch")],
      ["xrecentn1", "xstoppedn", "xidlen1", "xidlen2", "xfreezen1", "xfreezen2", "xfrozenn", "xcmfb.xsensep.xn",
       "xcmfb.xlate1n", "xcmfb.xlate2n", "xcmfb.xsensen.xn", "xcmfb.xzero.xn", "xcmfb.xan", "xcmfb.xparkg.xn",
-      "xcmfb.xclose.xn", "xcmfb.xrefresh.xn", "xcmfb.xparkl.xn", "xcmfb.xparkc.xswitch", "xrecentn2"]),
+      "xcmfb.xclose.xn", "xcmfb.xrefresh.xn", "xcmfb.xparkl.xn", "xcmfb.xparkc.xswitch", "xrecentn2", "xrecentc"]),
 ]
 
 # Ring amplifier half xampp, from the axis outward; xampn is its mirror image. Each column holds p devices in the
@@ -184,7 +184,7 @@ ARRAY = [
 
 # Single capacitors beside the transistors: columns from the transistors outward, each stacked up from the bus
 # region, on the left and on the right. The capacitors of SIDE_PAIRS are mirror images, wherever they stand.
-SIDE_LEFT = [["xcxp", "xrecentc"], ["xcoutp"]]
+SIDE_LEFT = [["xcxp"], ["xcoutp"]]
 SIDE_RIGHT = [["xcxn", "xcmfb.xci", "xcmfb.xch"], ["xcoutn"]]
 SIDE_PAIRS = [("xcxp", "xcxn"), ("xcoutp", "xcoutn"), ("xcmfb.xcsp", "xcmfb.xcsn")]
 
@@ -192,6 +192,14 @@ SIDE_PAIRS = [("xcxp", "xcxn"), ("xcoutp", "xcoutn"), ("xcmfb.xcsp", "xcmfb.xcsn
 # and away from the clocks and the outputs. Their bottom plates meet on metal3 strips, vss above them and any
 # other net below them.
 ABOVE = ["xcmfb.xcsp", "xcmfb.xcsn", "xcmfb.xlatec"]
+
+# Nets that hold charge between clock edges, and the edges and ramps kept away from them. Two empty track
+# pitches or one empty riser pitch lie between a quiet net and a noisy one. frozen and frozenb keep one empty track
+# pitch between them, because their coupling doubles on every edge.
+QUIET = {"cmc", "xcmfb.virtual", "xcmfb.plate", "sump", "sumn"}
+NOISY = {"recent", "frozen", "frozenb", "pa", "pab", "pae", "paeb", "ps", "psb", "pse", "pseb", "ca", "cab", "cs", "csb", "idle",
+         "stopped", "idlemid", "freezemid", "xcmfb.paln", "xcmfb.palate", "xcmfb.drive"}
+APART = {frozenset(("frozen", "frozenb"))}
 
 # Nets labelled inside the cell so that benches can probe them.
 PROBED = ["sump", "sumn"]
@@ -920,6 +928,13 @@ def draw_side(drawing, devices, names, inner, y0, straps, sign):
 # one channel, on a capacitor or at a port has a metal4 riser that joins its tracks, its metal3 bus below the
 # transistors and, for a port, the top edge of the cell.
 
+def apart(a, b):
+    """Empty track pitches needed between a and b."""
+    if (a in QUIET and b in NOISY) or (a in NOISY and b in QUIET):
+        return 2
+    return 1 if frozenset((a, b)) in APART else 0
+
+
 def mirror_nets(devices, rows):
     nets = {}
     pairs = [(left[0], right[0]) for row in rows for left, right in zip(row["placed"], row["placed"][1:])
@@ -959,10 +974,11 @@ def choose_risers(pins, bus_nets, mirror, lefts, channels, above=(), reach=()):
     risers = {}
     taken = []
 
-    def free(x, low, high):
+    def free(x, low, high, net=""):
         if low < 0 and not allowed(x, lefts, RISER):
             return False
-        return all(abs(x - other) > RISER_PITCH - 0.01 or high < a or b < low for other, a, b in taken)
+        return all(abs(x - other) > (2 if apart(net, owner) else 1) * RISER_PITCH - 0.01 or high < a or b < low
+                   for other, a, b, owner in taken)
 
     candidates = sorted((0.4 + 0.8 * step) * side for step in range(200) for side in (-1, 1))
     for net in sorted(wanted, key=lambda net: (net not in POWER, net not in above, wanted[net][0] - wanted[net][1],
@@ -986,12 +1002,12 @@ def choose_risers(pins, bus_nets, mirror, lefts, channels, above=(), reach=()):
                     continue
                 mirrored = -x if partner != net else x
                 if all(free(x + dx, high, high) and free(mirrored + dx, high, high) for dx in clear) and \
-                        free(x, low, high) and free(mirrored, low, high):
-                    taken += [(centre + dx, high, high) for dx in clear for centre in {x, mirrored}]
-                    taken.append((x, low, high))
+                        free(x, low, high, net) and free(mirrored, low, high, partner):
+                    taken += [(centre + dx, high, high, "") for dx in clear for centre in {x, mirrored}]
+                    taken.append((x, low, high, net))
                     risers.setdefault(net, []).append((x, low, high))
                     if partner != net:
-                        taken.append((mirrored, low, high))
+                        taken.append((mirrored, low, high, partner))
                         risers.setdefault(partner, []).append((mirrored, low, high))
                     break
             else:
@@ -999,11 +1015,12 @@ def choose_risers(pins, bus_nets, mirror, lefts, channels, above=(), reach=()):
     return risers
 
 
-def assign_tracks(intervals, mirror, slots, outer=(), above=()):
+def assign_tracks(intervals, mirror, slots, outer=(), above=(), separate=True):
     """Greedy tracks for {net: (left, right)}, a mirrored pair on one track. Returns {net: track} and the count.
     Short nets come first and get the tracks nearest the row, which keeps the stubs of local nets short. The
     nets of outer come last, on the far side, where they meet the channel that faces this one. Each (a, b) of
-    above puts net a on a higher track than net b, so that their stubs from above and below do not meet."""
+    above puts net a on a higher track than net b, so that their stubs from above and below do not meet. With
+    separate, nets that must stay apart never take neighbouring tracks where they overlap."""
     tracks, used = {}, []
     floor = None
     below = {}
@@ -1031,13 +1048,17 @@ def assign_tracks(intervals, mirror, slots, outer=(), above=()):
         while True:
             span = range(index, index + slots(net))
             if all(all(intervals[member][1] + 0.3 < a or b + 0.3 < intervals[member][0]
-                       for member in group for a, b in used[slot]) for slot in span if slot < len(used)):
+                       for member in group for a, b, _ in used[slot]) for slot in span if slot < len(used)) and \
+                    all(all(not separate or apart(member, other) < distance or intervals[member][1] + 0.3 < a
+                            or b + 0.3 < intervals[member][0] for member in group for a, b, other in used[slot])
+                        for distance in (1, 2) for slot in (index - distance, index + slots(net) - 1 + distance)
+                        if 0 <= slot < len(used)):
                 break
             index += 1
         for slot in span:
             while len(used) <= slot:
                 used.append([])
-            used[slot] += [intervals[member] for member in group]
+            used[slot] += [intervals[member] + (member,) for member in group]
         for member in group:
             tracks[member] = index
         pending = [other for other in pending if other not in tracks]
@@ -1091,7 +1112,7 @@ def build(path):
             above = {(a[1], b[1]) for a in stubs for b in stubs
                      if a[4] < 0 < b[4] and a[1] != b[1] and abs(a[2] - b[2]) < STUB + 0.15}
             tracks, count = assign_tracks(intervals, mirror, lambda net: 1 if channel == gap else slots(net),
-                                          shared & set(intervals), above)
+                                          shared & set(intervals), above, channel != gap)
             channel_tracks.append((intervals, tracks, count))
 
     # SIDE CAPACITORS, HORIZONTALLY
@@ -1129,7 +1150,7 @@ def build(path):
         if net != "vss":
             spans.setdefault(net, []).append(x)
     buses, bus_count = assign_tracks({net: (min(xs) - 0.4, max(xs) + 0.4) for net, xs in spans.items()}, mirror,
-                                     lambda net: 1)
+                                     lambda net: 1, separate=False)
     bus_base = array_top + 0.8
     shields = [bus_base + 2 * index * BUS_PITCH + BUS / 2 for index in range(bus_count + 1)]
     bus_y = {net: bus_base + (2 * index + 1) * BUS_PITCH + BUS / 2 for net, index in buses.items()}
@@ -1220,12 +1241,16 @@ def build(path):
                 top = strip_low + 0.2
                 strips.setdefault(net, [strip_low]).append(x)
             drawing.box("m4", x - RISER / 2, bottom - 0.2, x + RISER / 2, top + (0 if high == channel_count else 0.2))
-            for channel in range(max(low, 0), min(high, channel_count - 1) + 1):
-                if (channel, net) in centres:
-                    centre = centres[(channel, net)]
-                    drawing.square("via2", x, centre, 0.2)
-                    drawing.box("m3", x - 0.2, centre - 0.325, x + 0.2, centre + 0.325)
-                    drawing.square("via3", x, centre, 0.2)
+            stops = sorted(centres[(channel, net)] for channel in range(max(low, 0), min(high, channel_count - 1) + 1)
+                           if (channel, net) in centres)
+            for centre in stops:
+                drawing.square("via2", x, centre, 0.2)
+                drawing.box("m3", x - 0.2, centre - 0.325, x + 0.2, centre + 0.325)
+                drawing.square("via3", x, centre, 0.2)
+            for lower, upper in zip(stops, stops[1:]):
+                # Pads of neighbouring channels closer than the metal3 spacing are joined.
+                if upper - lower < 0.95:
+                    drawing.box("m3", x - 0.2, lower, x + 0.2, upper)
             if low < 0:
                 drawing.square("via3", x, bottom, 0.2)
             labels.setdefault(net, (x, top))
