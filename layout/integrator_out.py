@@ -147,14 +147,15 @@ ROWS = [
     ("p", "down", None, None),
     ("n", "up", None, None),
     ("p", "up",
-     [("xsampleb2p.xp", "xsampleb2n.xp"), ("xdampop.xp", "xdampon.xp")],
-     ["xrecentp", "xstoppedp", "xidlep1", "xidlep2", "xfreezep1", "xfreezep2", "xfrozenp", "xcmfb.xsensep.xp",
-      "xcmfb.xlate1p", "xcmfb.xlate2p", "xcmfb.xsensen.xp", "xcmfb.xzero.xp", "xcmfb.xap", "xcmfb.xparkg.xp",
+     [("xsampleb2p.xp", "xsampleb2n.xp"), ("xdampop.xp", "xdampon.xp"), ("xcmfb.xsensep.xp", "xcmfb.xsensen.xp")],
+     ["xrecentp", "xstoppedp", "xidlep1", "xidlep2", "xfreezep1", "xfreezep2", "xfrozenp",
+      "xcmfb.xlate1p", "xcmfb.xlate2p", "xcmfb.xzero.xp", "xcmfb.xap", "xcmfb.xparkg.xp",
       "xcmfb.xclose.xp", "xcmfb.xrefresh.xp", "xcmfb.xparkl.xp", "xshortb2.xp"]),
     ("n", "down",
-     [("xcmfb.xrefp.xswitch", "xcmfb.xrefn.xswitch"), ("xcmfb.xparkp.xswitch", "xcmfb.xparkn.xswitch")],
-     ["xrecentn1", "xstoppedn", "xidlen1", "xidlen2", "xfreezen1", "xfreezen2", "xfrozenn", "xcmfb.xsensep.xn",
-      "xcmfb.xlate1n", "xcmfb.xlate2n", "xcmfb.xsensen.xn", "xcmfb.xzero.xn", "xcmfb.xan", "xcmfb.xparkg.xn",
+     [("xcmfb.xrefp.xswitch", "xcmfb.xrefn.xswitch"), ("xcmfb.xparkp.xswitch", "xcmfb.xparkn.xswitch"),
+      ("xcmfb.xsensep.xn", "xcmfb.xsensen.xn")],
+     ["xrecentn1", "xstoppedn", "xidlen1", "xidlen2", "xfreezen1", "xfreezen2", "xfrozenn",
+      "xcmfb.xlate1n", "xcmfb.xlate2n", "xcmfb.xzero.xn", "xcmfb.xan", "xcmfb.xparkg.xn",
       "xcmfb.xclose.xn", "xcmfb.xrefresh.xn", "xcmfb.xparkl.xn", "xcmfb.xparkc.xswitch", "xrecentn2", "xrecentc"]),
 ]
 
@@ -194,12 +195,20 @@ SIDE_PAIRS = [("xcxp", "xcxn"), ("xcoutp", "xcoutn"), ("xcmfb.xcsp", "xcmfb.xcsn
 ABOVE = ["xcmfb.xcsp", "xcmfb.xcsn", "xcmfb.xlatec"]
 
 # Nets that hold charge between clock edges, and the edges and ramps kept away from them. Two empty track
-# pitches or one empty riser pitch lie between a quiet net and a noisy one. frozen and frozenb keep one empty track
-# pitch between them, because their coupling doubles on every edge.
+# pitches or three empty riser pitches lie between a quiet net and a noisy one, as 1.2 um between the risers of
+# virtual and pab still set the output common mode 70 mV high. frozen and frozenb keep one empty pitch between them,
+# because their coupling doubles on every edge.
 QUIET = {"cmc", "xcmfb.virtual", "xcmfb.plate", "sump", "sumn"}
 NOISY = {"recent", "frozen", "frozenb", "pa", "pab", "pae", "paeb", "ps", "psb", "pse", "pseb", "ca", "cab", "cs", "csb", "idle",
          "stopped", "idlemid", "freezemid", "xcmfb.paln", "xcmfb.palate", "xcmfb.drive"}
 APART = {frozenset(("frozen", "frozenb"))}
+
+# The outputs float while the output stages are frozen, so clock risers keep the same distance from theirs.
+HELD = {"outp", "outn"}
+
+# Clock ports whose risers cross the tracks of the summing nodes. Each gets a mirrored pair of risers, so that its
+# edges reach sump and sumn alike; a single riser put a differential kick of 0.25 mV on them at the fall of pse.
+SPLIT = {"pa", "pae", "ps", "pse"}
 
 # Nets labelled inside the cell so that benches can probe them.
 PROBED = ["sump", "sumn"]
@@ -928,9 +937,9 @@ def draw_side(drawing, devices, names, inner, y0, straps, sign):
 # one channel, on a capacitor or at a port has a metal4 riser that joins its tracks, its metal3 bus below the
 # transistors and, for a port, the top edge of the cell.
 
-def apart(a, b):
+def apart(a, b, quiet=QUIET):
     """Empty track pitches needed between a and b."""
-    if (a in QUIET and b in NOISY) or (a in NOISY and b in QUIET):
+    if (a in quiet and b in NOISY) or (a in NOISY and b in quiet):
         return 2
     return 1 if frozenset((a, b)) in APART else 0
 
@@ -977,7 +986,8 @@ def choose_risers(pins, bus_nets, mirror, lefts, channels, above=(), reach=()):
     def free(x, low, high, net=""):
         if low < 0 and not allowed(x, lefts, RISER):
             return False
-        return all(abs(x - other) > (2 if apart(net, owner) else 1) * RISER_PITCH - 0.01 or high < a or b < low
+        return all(abs(x - other) > (2 * apart(net, owner, QUIET | HELD) or 1) * RISER_PITCH - 0.01 or high < a
+                   or b < low
                    for other, a, b, owner in taken)
 
     candidates = sorted((0.4 + 0.8 * step) * side for step in range(200) for side in (-1, 1))
@@ -996,17 +1006,18 @@ def choose_risers(pins, bus_nets, mirror, lefts, channels, above=(), reach=()):
             targets = [target]
         else:
             targets = [0]
+        split = net in SPLIT
         for target in targets:
             for x in sorted(candidates, key=lambda x: (abs(x - target), x)):
-                if partner != net and (x > 0) != (target > 0):
+                if (partner != net and (x > 0) != (target > 0)) or (split and x > 0):
                     continue
-                mirrored = -x if partner != net else x
+                mirrored = -x if partner != net or split else x
                 if all(free(x + dx, high, high) and free(mirrored + dx, high, high) for dx in clear) and \
                         free(x, low, high, net) and free(mirrored, low, high, partner):
                     taken += [(centre + dx, high, high, "") for dx in clear for centre in {x, mirrored}]
                     taken.append((x, low, high, net))
                     risers.setdefault(net, []).append((x, low, high))
-                    if partner != net:
+                    if partner != net or split:
                         taken.append((mirrored, low, high, partner))
                         risers.setdefault(partner, []).append((mirrored, low, high))
                     break
