@@ -13,8 +13,8 @@ xsensep outp sensep palate paln vdd vss tgate wn=1 wp=2
 xsensen outn sensen palate paln vdd vss tgate wn=1 wp=2
 xrefp sensep vcm ps vss nswitch w=1
 xrefn sensen vcm ps vss nswitch w=1
-xcsp sensep virtual sky130_fd_pr__cap_mim_m3_1 w=2.93 l=2.93 $ 18 fF: the pfet-led first stage moves its trip point about 2 V per V of cmc
-xcsn sensen virtual sky130_fd_pr__cap_mim_m3_1 w=2.93 l=2.93 $ 18 fF
+xcsp sensep virtual sky130_fd_pr__cap_mim_m3_1 w=4.17 l=4.17 $ 38 fF: the pfet-led first stage moves its trip point about 2 V per V of cmc; 1 fC of clock coupling onto virtual moves the output CM by 13 mV
+xcsn sensen virtual sky130_fd_pr__cap_mim_m3_1 w=4.17 l=4.17 $ 38 fF
 
 * AMPLIFIER
 * One inverter, auto-zeroed on its own trip point while pa is high, so that its offset does not reach the output CM.
@@ -24,7 +24,7 @@ xzero virtual drive pa pab vdd vss tgate wn=0.42 wp=0.84 $ at the trip point, 0.
 
 * INTEGRATOR
 * CI closes the loop from cmc to the virtual ground on ps; between refreshes its lower plate floats and keeps the charge.
-xci cmc plate sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85 $ 200 fF: 2 Cs/CI = 0.18; with the trip-point gain of about 2 and the output's CM gain of 1.2 to 2.4 this removes about half the CM error per refresh
+xci cmc plate sky130_fd_pr__cap_mim_m3_1 w=13.96 l=13.96 $ 400 fF: 2 Cs/CI = 0.19; with the trip-point gain of about 2 and the output's CM gain of 1.2 to 2.4 this removes about half the CM error per refresh
 xclose plate virtual ps psb vdd vss tgate wn=0.42 wp=0.84 $ at the trip point
 xrefresh drive cmc ps psb vdd vss tgate wn=2 wp=2 $ cmc is 0.66 V at slow: 2 kohm into the 0.45 pF on cmc
 xch cmc vss sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85 $ 200 fF: holds cmc against the kick of the ring amplifiers' first stages

@@ -103,32 +103,32 @@ xparkcmdrn cmdrn vcm hold vss nswitch w=1 $ holds a node at VCM; no signal passe
 * refuses them in the drawn cell.
 cwsump sump vss 140f
 cwsumn sumn vss 140f
-cwoutp outp vss 210f
-cwoutn outn vss 210f
+cwoutp outp vss 200f
+cwoutn outn vss 200f
 cwcfp sump outp 33f
 cwcfn sumn outn 33f
-cwsum sump sumn 23f
-cwout outp outn 31f
-cwcmc cmc vss 58f
+cwsum sump sumn 22f
+cwout outp outn 30f
+cwcmc cmc vss 52f
 cwpa1 xampp.a1 vss 3.3f
-cwptrip xampp.trip vss 2.8f
+cwptrip xampp.trip vss 2.9f
 cwpmid xampp.mid vss 3.1f
 cwpupper xampp.upper vss 3.0f
 cwplower xampp.lower vss 3.1f
 cwppgate xampp.pgate vss 2.2f
 cwpngate xampp.ngate vss 1.9f
 cwna1 xampn.a1 vss 3.3f
-cwntrip xampn.trip vss 2.8f
+cwntrip xampn.trip vss 2.9f
 cwnmid xampn.mid vss 3.1f
 cwnupper xampn.upper vss 3.0f
 cwnlower xampn.lower vss 3.1f
 cwnpgate xampn.pgate vss 2.2f
 cwnngate xampn.ngate vss 1.9f
-cwcpaln xcmfb.paln vss 10.6f
-cwcpalate xcmfb.palate vss 11.6f
-cwcsensep xcmfb.sensep vss 14.3f
-cwcsensen xcmfb.sensen vss 15.4f
-cwcvirtual xcmfb.virtual vss 27.6f
-cwcdrive xcmfb.drive vss 24.0f
-cwcplate xcmfb.plate vss 45.3f
+cwcpaln xcmfb.paln vss 18.4f
+cwcpalate xcmfb.palate vss 18.5f
+cwcsensep xcmfb.sensep vss 8.0f
+cwcsensen xcmfb.sensen vss 7.7f
+cwcvirtual xcmfb.virtual vss 24.1f
+cwcdrive xcmfb.drive vss 21.5f
+cwcplate xcmfb.plate vss 46.5f
 .ends integrator_mid
