@@ -199,8 +199,8 @@ ABOVE = ["xcmfb.xcsp", "xcmfb.xcsn", "xcmfb.xlatec"]
 # virtual and pab still set the output common mode 70 mV high. frozen and frozenb keep one empty pitch between them,
 # because their coupling doubles on every edge.
 QUIET = {"cmc", "xcmfb.virtual", "xcmfb.plate", "sump", "sumn"}
-NOISY = {"recent", "frozen", "frozenb", "pa", "pab", "pae", "paeb", "ps", "psb", "pse", "pseb", "ca", "cab", "cs", "csb", "idle",
-         "stopped", "idlemid", "freezemid", "xcmfb.paln", "xcmfb.palate", "xcmfb.drive"}
+NOISY = {"recent", "frozen", "frozenb", "pa", "pab", "pae", "paeb", "ps", "psb", "pse", "pseb", "ca", "cab", "cs",
+         "csb", "idle", "stopped", "idlemid", "freezemid", "xcmfb.paln", "xcmfb.palate", "xcmfb.drive"}
 APART = {frozenset(("frozen", "frozenb"))}
 
 # The outputs float while the output stages are frozen, so clock risers keep the same distance from theirs.
