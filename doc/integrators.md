@@ -45,6 +45,14 @@ integrator keeps this from happening when the integrator clocks stop: a node cha
 about 100 ns, and once it has decayed the amplifiers stay on and hold their outputs. That is the state between
 release and clk_on.
 
+In integrator_out the freeze logic drives the extracted wiring of frozen and frozenb (29 and 42 fF, 6.4 fF of it
+between the two) as well as the gate switches, so its NOR gates use 3 and 4 um pfets in series and the inverter that
+makes frozen 3 and 1.5 um devices. With the 1 um pfets of the other integrators, the drawn cell released its output
+stages about 2 ns after the amplify phase began. The timeout node ramps by about 10 mV/ns while pa is high, so its
+300 fF capacitor is an nfet gate of 5 by 7 um beside the freeze logic rather than a MIM capacitor at the side of
+the cell, whose wire reached the held outputs and the CMFB (failure note "Extracted integrator_out does not
+settle"). integrator_in and integrator_mid keep the first sizes, as their frozen nets carry no wire-load estimate.
+
 The clocks-stopped hold is stabilised by load: each output has a MIM capacitor to vss (2 pF in integrator_in and
 _mid, 1.5 pF in integrator_out) and each summing node one of 0.6 pF (_in, _out) or 0.3 pF (_mid). The kick bench
 shows that this hold is stable at every corner with the new amplifier (see Results), so these capacitors are kept
@@ -54,11 +62,15 @@ as they were.
 
 The CMFB is a switched-capacitor integrator built on one auto-zeroed inverter, powered from vdda. Its nfet_01v8_lvt
 of 3.2/1 um and pfet of 1.6/0.15 um trip at 0.64, 0.78 and 0.92 V at slow, tt and fast, close to the settled cmc,
-and carry at least 5 uA at slow. While pa is high the inverter is shorted input to output and two 18 fF sense
+and carry at least 5 uA at slow. While pa is high the inverter is shorted input to output and two 38 fF sense
 capacitors sit between the outputs and its input. On ps the sense plates move to VCM and the inverter drives cmc
-through the 200 fF feedback capacitor CI. 2 Cs/CI = 0.18, because the pfet-led first stage moves its trip point
+through the 400 fF feedback capacitor CI. 2 Cs/CI = 0.19, because the pfet-led first stage moves its trip point
 about 2 V per V of cmc and the output common mode follows the trip point 1.2 to 2.4 times within one phase.
 cmc is held on 200 fF between refreshes.
+
+Any charge that reaches the inverter's input between the opening of the auto-zero switch and the end of the refresh
+is integrated like the sensed one and moves the output common mode by that charge over 2 Cs. In the drawn
+integrator_out about 1 fC of clock edges still reaches it, which is why Cs and CI are twice their first values.
 
 While hold is high the inverter is shorted on itself, CI is shorted on itself, and cmc and the sense plates are
 parked at VCM. CI therefore holds no charge at release, and the first refresh starts cmc at the inverter's trip

@@ -10,7 +10,7 @@ and spice/nswitch.sp line by line, so a changed size in a schematic is a changed
 
 ## Floorplan
 
-The cell is 204.3 by 127.1 um, 25,958 um2 (integrator_out.area_um2, printed by
+The cell is 202.4 by 127.9 um, 25,890 um2 (integrator_out.area_um2, printed by
 `signoff run signoff/integrator_out.toml --only drc,lvs`). From the bottom up it holds:
 
 - the capacitor array of CF, CD and the V2 branch, 144 um wide, inside a ring of dummy units;
@@ -20,8 +20,8 @@ The cell is 204.3 by 127.1 um, 25,958 um2 (integrator_out.area_um2, printed by
   of both halves at the axis;
 - the freeze logic and the CMFB in two rows;
 - the CMFB's sense and delay capacitors above the top row;
-- on each side, two columns of single capacitors: CX, recentc, CI and CH next to the transistors, COUT outside
-  them.
+- on each side, two columns of single capacitors: CX on the left and CX, CI and CH on the right next to the
+  transistors, COUT outside them.
 
 Ports are labelled on metal4 pins along the top edge, in the schematic's port order. sump and sumn carry plain
 labels on their risers, so that the settle bench can probe them in the extracted netlist.
@@ -31,8 +31,9 @@ labels on their risers, so that the settle bench can probe them in the extracted
 The cell is mirrored about x = 0. Every device of the p half (ring amplifier xampp, its damping, branch and clamp
 switches, CX and COUT) is the exact mirror of its n partner, and the two nets of a pair share one metal2 track or
 lane and have mirrored risers. The devices that serve both halves (the freeze logic, the CMFB, the branch short
-switch) sit in the middle of their rows. The two sense switches of the CMFB sit side by side next to its delay
-inverters rather than mirrored, and the sense capacitors stand mirrored about the axis above the top row. The
+switch) sit in the middle of their rows. The sense, reference and park switches of the CMFB are mirrored pairs at
+the ends of their rows, next to the output risers, so the output tracks stay out of the CMFB's channels. The sense
+capacitors stand mirrored about the axis above the top row. The
 array is mirrored too, with p and n units exchanged, so that every capacitor half has its centroid on the axis.
 
 ## Transistor rows
@@ -43,10 +44,11 @@ array is mirrored too, with p and n units exchanged, so that every capacitor hal
 | 1 | ring amplifier pfets | ports: a channel below; own nets: the gap above |
 | 2 | ring amplifier nfets, the trip and dead-zone resistors | own nets: the gap below; ports: a channel above |
 | 3 | freeze logic and CMFB pfets, switch pfets | a channel above |
-| 4 | freeze logic and CMFB nfets, switch nfets | a channel below, next to row 3's |
+| 4 | freeze logic and CMFB nfets, switch nfets, the gate capacitor of recent | a channel below, next to row 3's |
 
 Every device of rows 0, 3 and 4 is a single finger with 0.29 um of source and drain, as the schematics' ad and
-as assume. Each terminal leaves on a metal1 stub to a metal2 track of its net. The gate is contacted beyond the
+as assume. recent, the timeout node of the freeze logic, falls by about 10 mV/ns while the clocks run, so its
+capacitor is an nfet gate of 5 by 7 um in row 4 and its wire stays inside the freeze logic. Each terminal leaves on a metal1 stub to a metal2 track of its net. The gate is contacted beyond the
 diffusion and taken out beside the source, so the gate stub never runs along the drain, which would add Miller
 capacitance over its whole length. A source on the row's own supply (vss in an n row, vdd in a p row) is strapped
 to its guard ring instead of going to a track. Within a row every device meets the channel side, so a short device
@@ -56,6 +58,21 @@ metal4 riser.
 Every row sits inside its own guard ring of tap with a contact every 0.5 um: p+ tap on vss around the n rows and
 n+ tap on vdd inside the n-well of the p rows. All n-wells are on vdd, as the schematics put the pfet bodies on vdd
 and not on the gated vdda.
+
+## Quiet nets
+
+cmc, the CMFB's virtual and plate, and the summing nodes hold charge between clock edges, and the outputs float
+while the output stages are frozen. The script (QUIET, NOISY, APART, HELD and SPLIT) places their tracks and risers
+by these rules:
+
+| Between | Tracks | Risers |
+|---|---|---|
+| cmc, virtual, plate, sump, sumn and a clock, the freeze logic's nets, drive, paln, palate or recent | two empty pitches | three empty pitches |
+| outp, outn and the same nets | | three empty pitches |
+| frozen and frozenb | one empty pitch | one empty pitch |
+
+pa, pae, ps and pse cross the summing-node tracks on their way to the top edge, so each has a mirrored pair of
+risers and its edges reach sump and sumn alike.
 
 ## Ring amplifier
 
@@ -141,7 +158,7 @@ plate tied to that plate, so it is a shorted dummy, which LVS drops.
 |---|---|---|
 | DRC, KLayout (sky130A_mr.drc) and Magic (drc(full)) | `signoff run signoff/integrator_out.toml --only drc,lvs` | pass, no marker |
 | LVS | same run | match |
-| Extraction and match | `signoff extract signoff/integrator_out.toml integrator_out` | build/extracted/integrator_out.spice, 332 devices, 910 capacitors |
+| Extraction and match | `signoff extract signoff/integrator_out.toml integrator_out` | build/extracted/integrator_out.spice, 332 devices, 901 capacitors |
 | Planted fault (tests/faults/array_plate_via.patch) | `signoff run signoff/integrator_out.toml --only faults` | caught by Magic's capm.8 - via2.4 at 207 places |
 
 LVS holds every device to its schematic size within 1% (the MIM units by area after the parallel units are
@@ -162,51 +179,79 @@ schematic column gives the wire-load estimates that stood in the schematics befo
 
 | Net | Schematic estimate (fF) | Extracted (fF) | Largest parts (fF) |
 |---|---|---|---|
-| xampp.a1 | 2 | 3.33 | 1.08 to vss, 1.00 to trip, 0.41 to vdd |
-| xampp.trip | none | 2.84 | 1.45 to vss, 1.00 to a1, 0.27 to cmc |
-| xampp.mid | 1 | 3.09 | 2.63 to vss |
+| xampp.a1 | 2 | 3.34 | 1.08 to vss, 1.00 to trip, 0.41 to vdd |
+| xampp.trip | none | 2.86 | 1.45 to vss, 1.00 to a1, 0.27 to cmc |
+| xampp.mid | 1 | 3.10 | 2.68 to vss, 0.12 to cmc, 0.10 to outp |
 | xampp.upper | 2 | 2.98 | 0.76 to lower, 0.75 to vss, 0.60 to pgate |
-| xampp.lower | 2 | 3.10 | 1.15 to vss, 0.76 to upper, 0.56 to ngate |
+| xampp.lower | 2 | 3.09 | 1.15 to vss, 0.76 to upper, 0.56 to ngate |
 | xampp.pgate | none | 2.21 | 0.60 to upper, 0.46 to vdd, 0.32 to ngate |
 | xampp.ngate | none | 1.92 | 0.73 to vss, 0.56 to lower, 0.32 to pgate |
-| xcmfb.paln | none | 10.6 | 2.27 to frozen, 1.86 to vss, 1.51 to vdd |
-| xcmfb.palate | none | 11.6 | 1.85 to vss, 1.61 to cmc, 1.56 to vdda |
-| xcmfb.sensep | none | 14.3 | 3.61 to hold, 2.84 to vss, 1.36 to outp |
-| xcmfb.sensen | none | 15.4 | 3.58 to hold, 3.05 to vss, 1.36 to outn |
-| xcmfb.virtual | 3 | 27.6 | 6.96 to vss, 5.53 to plate, 3.19 to drive |
-| xcmfb.drive | 3 | 24.0 | 4.79 to stopped, 4.65 to plate, 3.19 to virtual |
-| xcmfb.plate | none | 45.3 | 20.2 to vss, 5.53 to virtual, 4.65 to drive |
-| sump | 5 | 197 | 110 to vss, 33.0 to outp, 22.9 to sumn |
-| sumn | 5 | 195 | 109 to vss, 32.9 to outn, 22.9 to sump |
-| outp | 15, and 5 in the ring amplifier | 272 | 160 to vss, 33.0 to sump, 31.0 to outn |
-| outn | 15, and 5 in the ring amplifier | 271 | 158 to vss, 32.9 to sumn, 31.0 to outp |
-| cmc | 5, and 5 in the CMFB | 57.6 | 24.5 to vss, 6.00 to recent, 3.83 to frozenb |
+| xcmfb.paln | none | 18.4 | 4.48 to vss, 3.32 to stopped, 2.67 to palate |
+| xcmfb.palate | none | 18.5 | 4.94 to vss, 4.61 to recent, 2.67 to paln |
+| xcmfb.sensep | none | 7.95 | 3.17 to vss, 1.21 to outp, 0.69 to recent |
+| xcmfb.sensen | none | 7.70 | 3.18 to vss, 1.34 to outn, 0.74 to palate |
+| xcmfb.virtual | 3 | 24.1 | 9.89 to vss, 2.15 to hold, 1.63 to plate |
+| xcmfb.drive | 3 | 21.5 | 4.62 to stopped, 3.73 to vss, 2.53 to pae |
+| xcmfb.plate | none | 46.4 | 23.6 to vss, 5.74 to vdd, 4.64 to b2lp |
+| sump | 5 | 196 | 109 to vss, 33.3 to outp, 22.0 to sumn |
+| sumn | 5 | 196 | 107 to vss, 33.2 to outn, 22.0 to sump |
+| outp | 15, and 5 in the ring amplifier | 261 | 158 to vss, 33.3 to sump, 30.3 to outn |
+| outn | 15, and 5 in the ring amplifier | 260 | 156 to vss, 33.2 to sumn, 30.3 to outp |
+| cmc | 5, and 5 in the CMFB | 52.3 | 27.1 to vss, 5.21 to hold, 5.09 to vcm |
 
-The n half of the ring amplifier has the same values within 0.01 fF. Every inner node of a half carries 1.9 to
+The n half of the ring amplifier has the same values within 0.02 fF. Every inner node of a half carries 1.9 to
 3.3 fF, against 6.5 to 8.6 fF in the layout of tracks that this one replaced. Three stay above 3 fF: a1, whose
 coupling to trip is inside xcn1 (its drain strip between its two source strips), lower, which runs the longest
 lane, and mid, whose bridge over the guard ring is 9 um long. The big nets are set by the array, the bus region and
-the side capacitors, and are almost unchanged. The wiring between sump and outp adds 33 fF to CF (0.89 pF).
+the side capacitors. The wiring between sump and outp adds 33 fF to CF (0.89 pF), and each summing node couples
+13 fF to the opposite output.
+
+Couplings that are small but matter, from the same netlist:
+
+| Between | fF | Why it matters |
+|---|---|---|
+| virtual and pab, palate, cs, paln | 0.80, 0.44, 0.33, 0.24 | integrated by the CMFB, which sets the output common mode about 10 to 16 mV high |
+| plate and b2lp (b2ln) | 4.64 (0.11) | the V2 branch of one side only reaches the CMFB's plate |
+| recent and outp, outn | 0.70, 0.41 | the timeout ramp, about 120 mV in each hold phase, reaches the held outputs |
+| pse and sump, sumn | 0.10, 0.11 | one riser of pse once put 0.25 mV of differential charge on the summing nodes |
 
 ## Extracted settling
 
-The extracted cell does not settle within its phase at any corner with the ring amplifier and the CMFB as they
-stand (see the failure note "Extracted integrator_out does not settle"). Each extracted run is
-`signoff sim signoff/integrator_out.toml settle_out --corner CORNER --samples 0`, which simulates
-build/integrator_out.gds extracted with capacitance and the clock generator, tgate and nswitch as schematics. The
-schematic runs add `--schematic`.
+Each run is `signoff sim signoff/funnelfilter.toml BENCH --corner CORNER --samples 0 --out build/sim/NAME` on the
+layout of the commit "CMFB sense and integrating capacitors doubled in the same ratio; wire-load estimates from the
+new extraction". It simulates build/integrator_out.gds extracted with capacitance (parasitics "c") and every other
+cell as a schematic. The common mode is (outp + outn)/2 at the end of the reference run's amplify and hold phases,
+read from its raw file.
 
-| Corner | settle_ns | amp_settle_ns | hold_settle_ns | residual_mv | step_mv | Netlist |
-|---|---|---|---|---|---|---|
-| tt | 20 (not settled) | 20 | 20 | 0.283 | 89.9 | extracted |
-| slow | 20 (not settled) | 20 | 20 | -1.01 | 99.8 | extracted |
-| fast | 20 (not settled) | 20 | 20 | 0.167 | 89.1 | extracted |
-| tt | 5.23 | 5.23 | 0.22 | 0.083 | 92.4 | schematic |
-| slow | 20 (not settled) | 20 | 20 | 1.87 | 85.9 | schematic |
-| fast | 3.90 | 3.90 | 0.17 | 0.144 | 94.4 | schematic |
+| Bench | Corner | Figure | Result | Limit |
+|---|---|---|---|---|
+| settle_out | tt | settle_ns (amplify, hold) | 4.79 (4.79, 1.27) | at most 8 |
+| settle_out | tt | residual_abs_mv | 0.074 | at most 0.08 |
+| settle_out | tt | output common mode, amplify / hold | 516 / 510 mV | VCM 500 mV |
+| settle_out | fast | settle_ns (amplify, hold) | 4.79 (4.79, 1.57) | at most 8 |
+| settle_out | fast | residual_abs_mv | 0.142 | at most 0.08 |
+| settle_out | fast | output common mode, amplify / hold | 519 / 511 mV | VCM 500 mV |
+| settle_out | slow | settle_ns | 20 (not settled) | at most 8 |
+| settle_out | slow | residual_abs_mv | 0.864 | at most 0.08 |
+| kick | tt | kick_ns (in, mid, out) | 7.88 (4.54, 4.54, 7.88) | at most 100 |
+| kick | fast | kick_ns (in, mid, out) | 5.53 (3.48, 3.38, 5.53) | at most 100 |
+| cmfb | tt | cm_ratio_min / max, stopped | 0.517 / 0.526 | 0.3 / 0.7 |
+| cmfb | tt | cm_ratio_min / max, running | 0.516 / 0.693 | 0.3 / 0.7 |
+| cmfb | tt | sign_changes, stopped / running | 0 / 0 | 0 |
+| cmfb | slow | cmc_v | 0.662 V | at most 0.72 |
+| cmfb | slow | cm_ratio_min / max, stopped | 0.462 / 0.539 | 0.3 / 0.7 |
+| cmfb | slow | cm_ratio_min / max, running | 0.481 / 1.131 | 0.3 / 0.7 |
+| cmfb | slow | sign_changes, stopped / running | 0 / 0 | 0 |
 
-The schematic itself does not settle at slow yet. These figures are reported as they come, because the sizes of
-the ring amplifier and the CMFB are still moving.
+The cmfb bench judges integrator_mid, a schematic with the wire-load estimates taken from this extraction. At
+slow the output integrator still does not settle (failure note "Ring amplifiers do not settle at the slow corner"),
+and the CMFB's largest ratio with the clocks running stays above 0.7. The same cmfb run read 1.29 with Cs and CI
+at their first values (layout of the commit "integrator_out layout: outputs and summing nodes kept off clock
+risers, mirrored sense switches, split clock risers"), and every other cmfb row at slow was met in both runs. The
+residual at fast is the amplifier's finite gain, as in the schematic (failure note "Summing-node residual above
+0.08 mV at fast").
+
+The failure note "Extracted integrator_out does not settle" gives the runs that led here.
 
 ## Redrawing for a new schematic
 
@@ -222,4 +267,6 @@ the ring amplifier and the CMFB are still moving.
   counts the units against the table), and the m of the capacitors in spice/integrator_out.sp.
 - New single capacitors go into SIDE_LEFT and SIDE_RIGHT, and into SIDE_PAIRS if they are mirrored. A small CMFB
   capacitor whose top plate is one of the CMFB's own nets goes into ABOVE.
+- A new net that holds charge between clock edges goes into QUIET, a new clock or ramp into NOISY, and a new clock
+  port whose riser crosses the summing-node tracks into SPLIT.
 - Remake tests/faults/array_plate_via.patch if the lines it changes move.
