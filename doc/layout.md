@@ -220,8 +220,8 @@ Couplings that are small but matter, from the same netlist:
 Each run is `signoff sim signoff/funnelfilter.toml BENCH --corner CORNER --samples 0 --out build/sim/NAME` on the
 layout of the commit "CMFB sense and integrating capacitors doubled in the same ratio; wire-load estimates from the
 new extraction". It simulates build/integrator_out.gds extracted with capacitance (parasitics "c") and every other
-cell as a schematic. The common mode is (outp + outn)/2 at the end of the reference run's amplify and hold phases,
-read from its raw file.
+cell as a schematic; the schematic rows add `--schematic`. The common mode is (outp + outn)/2 at the end of the
+reference run's amplify and hold phases, read from its raw file.
 
 | Bench | Corner | Figure | Result | Limit |
 |---|---|---|---|---|
@@ -233,6 +233,10 @@ read from its raw file.
 | settle_out | fast | output common mode, amplify / hold | 519 / 511 mV | VCM 500 mV |
 | settle_out | slow | settle_ns | 20 (not settled) | at most 8 |
 | settle_out | slow | residual_abs_mv | 0.864 | at most 0.08 |
+| settle_out, schematic | tt | settle_ns (amplify, hold), residual_abs_mv | 5.19 (5.19, 0.22), 0.080 | |
+| settle_out, schematic | fast | settle_ns (amplify, hold), residual_abs_mv | 3.96 (3.96, 0.16), 0.151 | |
+| settle_out, mismatch samples 1, 2, 3 | tt | settle_ns (amplify, hold) | 20 (5.62, 20), 20 (8.56, 20), 5.17 (5.17, 1.83) | at most 8 |
+| settle_out, mismatch samples 1, 2, 3 | tt | residual_abs_mv | 6.35, 31.4, 5.78 | |
 | kick | tt | kick_ns (in, mid, out) | 7.88 (4.54, 4.54, 7.88) | at most 100 |
 | kick | fast | kick_ns (in, mid, out) | 5.53 (3.48, 3.38, 5.53) | at most 100 |
 | cmfb | tt | cm_ratio_min / max, stopped | 0.517 / 0.526 | 0.3 / 0.7 |
@@ -250,6 +254,12 @@ at their first values (layout of the commit "integrator_out layout: outputs and 
 risers, mirrored sense switches, split clock risers"), and every other cmfb row at slow was met in both runs. The
 residual at fast is the amplifier's finite gain, as in the schematic (failure note "Summing-node residual above
 0.08 mV at fast").
+
+The mismatch rows are `signoff sim -j 1 signoff/funnelfilter.toml settle_out --corner tt --samples 3`, the first
+three of the 20 seeds of the settle_mismatch row. In samples 1 and 2 the amplify phase settles, but the held output
+of the normal cycle and that of the reference run's stretched cycle differ by 0.2 and 0.5 mV after the freeze, so
+the hold phase reads the whole cycle. The residual with mismatch is the offset between the two halves' trip points
+(6 to 31 mV at the summing nodes), not a settling error. The cause of the different hold levels is not found.
 
 The failure note "Extracted integrator_out does not settle" gives the runs that led here.
 

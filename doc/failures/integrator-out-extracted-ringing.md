@@ -86,3 +86,7 @@ The output common mode still sits 10 to 16 mV above VCM at tt. virtual keeps 0.8
 0.33 fF to cs and 0.24 fF to paln: pab crosses the stubs of virtual in the CMFB's channel and the strip that joins
 the sense capacitors. Keeping the quiet nets' risers from the branch and damping nets as well moved virtual next
 to paln and pae instead (1.35 and 1.17 fF), so it was not kept. That part stays open.
+
+Also open: under mismatch (`signoff sim -j 1 signoff/funnelfilter.toml settle_out --corner tt --samples 3`) two of
+the first three seeds read 20 ns, because the output held after the freeze differs by 0.2 and 0.5 mV between the
+normal cycle and the stretched reference cycle; the amplify phase settles in 5.2 to 8.6 ns.
