@@ -32,9 +32,9 @@ The cell is mirrored about x = 0. Every device of the p half (ring amplifier xam
 switches, CX and COUT) is the exact mirror of its n partner, and the two nets of a pair share one metal2 track or
 lane and have mirrored risers. The devices that serve both halves (the freeze logic, the CMFB, the branch short
 switch) sit in the middle of their rows. The sense, reference and park switches of the CMFB are mirrored pairs at
-the ends of their rows, next to the output risers, so the output tracks stay out of the CMFB's channels. The sense
-capacitors stand mirrored about the axis above the top row. The
-array is mirrored too, with p and n units exchanged, so that every capacitor half has its centroid on the axis.
+the ends of their rows, so the output tracks pass no clock of the CMFB on one side only. The sense capacitors stand
+mirrored about the axis above the top row. The array is mirrored too, with p and n units exchanged, so that every
+capacitor half has its centroid on the axis.
 
 ## Transistor rows
 
@@ -46,14 +46,14 @@ array is mirrored too, with p and n units exchanged, so that every capacitor hal
 | 3 | freeze logic and CMFB pfets, switch pfets | a channel above |
 | 4 | freeze logic and CMFB nfets, switch nfets, the gate capacitor of recent | a channel below, next to row 3's |
 
-Every device of rows 0, 3 and 4 is a single finger with 0.29 um of source and drain, as the schematics' ad and
-as assume. recent, the timeout node of the freeze logic, falls by about 10 mV/ns while the clocks run, so its
-capacitor is an nfet gate of 5 by 7 um in row 4 and its wire stays inside the freeze logic. Each terminal leaves on a metal1 stub to a metal2 track of its net. The gate is contacted beyond the
-diffusion and taken out beside the source, so the gate stub never runs along the drain, which would add Miller
-capacitance over its whole length. A source on the row's own supply (vss in an n row, vdd in a p row) is strapped
-to its guard ring instead of going to a track. Within a row every device meets the channel side, so a short device
-has short stubs. Tracks may run over these rows. A net in more than one channel, on a capacitor or at a port has a
-metal4 riser.
+Every device of rows 0, 3 and 4 is a single finger with 0.29 um of source and drain, as the schematics' ad and as
+assume. recent, the timeout node of the freeze logic, falls by about 10 mV/ns while the clocks run, so its
+capacitor is an nfet gate of 5 by 7 um in row 4 and its wire stays inside the freeze logic. Each terminal leaves on
+a metal1 stub to a metal2 track of its net. The gate is contacted beyond the diffusion and taken out beside the
+source, so the gate stub never runs along the drain, which would add Miller capacitance over its whole length. A
+source on the row's own supply (vss in an n row, vdd in a p row) is strapped to its guard ring instead of going to
+a track. Within a row every device meets the channel side, so a short device has short stubs. Tracks may run over
+these rows. A net in more than one channel, on a capacitor or at a port has a metal4 riser.
 
 Every row sits inside its own guard ring of tap with a contact every 0.5 um: p+ tap on vss around the n rows and
 n+ tap on vdd inside the n-well of the p rows. All n-wells are on vdd, as the schematics put the pfet bodies on vdd
