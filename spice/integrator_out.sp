@@ -15,12 +15,12 @@ xidlep1 idlemid pae vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.2 ad=0.87 as=0.87 pd
 xidlep2 idle stopped idlemid vdd sky130_fd_pr__pfet_01v8 w=3 l=0.2 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ nor of pae and stopped; 3 um in series drive the 4 um gate of xfreezep1
 xidlen1 idle pae vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ nor of pae and stopped
 xidlen2 idle stopped vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ nor of pae and stopped
-xfreezep1 freezemid idle vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ nor of idle and hold; 4 um in series lifts the 47 fF of frozenb in 0.2 ns
-xfreezep2 frozenb hold freezemid vdd sky130_fd_pr__pfet_01v8 w=4 l=0.2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ nor of idle and hold; 4 um in series lifts the 47 fF of frozenb in 0.2 ns
+xfreezep1 freezemid idle vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ nor of idle and hold; 4 um in series lift the 42 fF of frozenb in about 0.3 ns
+xfreezep2 frozenb hold freezemid vdd sky130_fd_pr__pfet_01v8 w=4 l=0.2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ nor of idle and hold; 4 um in series lift the 42 fF of frozenb in about 0.3 ns
 xfreezen1 frozenb idle vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ nor of idle and hold
 xfreezen2 frozenb hold vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ nor of idle and hold
-xfrozenp frozen frozenb vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.2 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ drives four gate switches, two clamps and 42 fF of wiring
-xfrozenn frozen frozenb vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ drives four gate switches, two clamps and 42 fF of wiring
+xfrozenp frozen frozenb vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.2 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ drives four gate switches, two clamps and 29 fF of wiring
+xfrozenn frozen frozenb vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ drives four gate switches, two clamps and 29 fF of wiring
 
 * AMPLIFIERS
 xampp sump outp cmc frozen frozenb vdda vdd vss ringamp
