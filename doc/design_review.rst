@@ -36,7 +36,7 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - In power-down at ff, 1.98 V, 85 C, the output nfet with VCM on its drain conducts tens to hundreds of uA per half from the vcm pin, which a vdd-only figure never sees.
      - Serious
      - Output-stage gate clamps while hold is high, ring-amplifier n-wells on vdd, and the power-down figure sums the vdd and vcm pin currents.
-     - powerdown at fast (pd_current), printing vdda, both pin currents and every output nfet current, and at every corner (pd_current_corners). At ff, 85 C, 1.62 V outside CI it reads 0.028 uA (`signoff sim signoff/funnelfilter.toml powerdown --corner fast --at vdd=1.62`, schematic).
+     - powerdown at fast (pd_current), printing vdda, both pin currents and every output nfet current, and at every corner (pd_current_corners). At ff, 85 C, 1.62 V outside CI it reads 0.031 uA (`signoff sim benches/records.toml powerdown --corner fast --at vdd=1.62 --samples 0`, integrator_out extracted, doc/crossings.md).
    * - R6
      - A header switched on at en charges CF to about 0.9 V against the clamps in the 60 ns before release, so the filter wakes from a rail.
      - Serious
@@ -81,7 +81,7 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - A fixed ready count can raise ready before the output has settled at the slow corner, or after 2 us, and the wakeup row passes either way.
      - Serious
      - The ready count is stated in the sequencer. wake_us is the later of ready and 1% settling.
-     - wakeup at every corner, with the project row ready_after_settling (ready_margin_ns of at least 0). Ready rises 1.2255 us after en (READY_COUNT = 60), 269 ns after settling at tt and 249 ns at fast. At slow the output has not settled when ready rises (pending, see N1).
+     - wakeup at every corner, with the project row ready_after_settling (ready_margin_ns of at least 0). Ready rises 1.2255 us after en (READY_COUNT = 60), 249 ns after settling at tt, 269 ns at slow and 229 ns at fast (signoff run of 2026-12-21).
    * - C3
      - One set of phases cannot start the CMFB before the integrators.
      - Serious
@@ -111,24 +111,24 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - Proposal B: the trip point now moves about 2.1 V per V of cmc, so the CMFB as first built, at its old gain, swings the output common mode rail to rail with the clocks stopped.
      - Serious
      - Two 18 fF sense capacitors against a CI of 200 fF (2 Cs/CI = 0.18), and a 560 ohm source resistor on the trip device that flattens the trip-point slope to 1.95 to 2.21 V/V over the corners.
-     - cmfb bench at tt, slow and fast in CI (rows cmfb_ratio_*, cmfb_sign_*): S1_RESULT
+     - cmfb bench at tt, slow and fast in CI (rows cmfb_ratio_*, cmfb_sign_*): with the clocks stopped the CMFB removes 46 to 54% of the error per refresh at every corner with no sign change, and with the clocks running 48 to 69% at tt and fast; at slow the largest ratio with the clocks running is 1.13 (pending, with the slow corner's settling), signoff run of 2026-12-21. The sense capacitors are now 38 fF against a CI of 400 fF, the same ratio, so that 1 to 2 fF of layout coupling no longer sets the common mode (failure note "Extracted integrator_out does not settle").
    * - S2
      - Proposal B: one half with integrator_out's capacitors, kicked with 10 fC at slow with the clocks stopped, limit-cycles at 100 to 150 mVpp.
      - Serious
      - Output and summing-node capacitors to vss that stabilise the clocks-stopped hold (1.5 to 2 pF per output, 0.3 to 0.6 pF per summing node), kept on while the clocks run.
-     - kick bench (10 fC on each integrator's summing node, clocks stopped) with the project row kick_recovery, at most 100 ns at tt, slow and fast in CI: S2_RESULT
+     - kick bench (10 fC on each integrator's summing node, clocks stopped) with the project row kick_recovery, at most 100 ns at tt, slow and fast in CI: kick_recovery reads 7.8, 11.5 and 5.5 ns at tt, slow and fast (signoff run of 2026-12-21) and at most 24 ns at the crossings (doc/crossings.md).
    * - S3
      - Proposal B: a 0.15 um pfet leading stage 1 halves the stage-1 gain, and the summing-node residual rises to about 0.21 mV at fast against the 0.08 mV budget of R1.
      - Serious
      - A 250 kohm resistor from stage 1's output to the middle of the dead-zone resistor, an lvt output nfet of 0.25 um and an output pfet of 0.3 um that raise the output stage's own gain (doc/failures/ringamp-residual-finite-gain.md).
-     - residual_mv and residual_abs_mv of settle_out, settle_in and settle_mid at tt, slow and fast in CI, with the project rows residual_out, residual_in and residual_mid: S3_RESULT
+     - residual_mv and residual_abs_mv of settle_out, settle_in and settle_mid at tt, slow and fast in CI, with the project rows residual_out, residual_in and residual_mid: residual_out reads 0.074, 0.91 and 0.142 mV at tt, slow and fast, residual_in 0.011, 3.12 and 0.139 mV and residual_mid 0.32, 2.03 and 0.18 mV (signoff run of 2026-12-21). The budget is met only by integrator_out and integrator_in at tt, so the repair is incomplete and the three rows are pending.
    * - S4
      - Proposal B: the trip-point device adds noise without signal, which takes the ring amplifiers from 120 uVrms to 200 to 290 uVrms at the filter output.
      - Serious
      - The 560 ohm source resistor degenerates the trip device. The amplifiers' share is not met yet (doc/failures/ringamp-noise.md).
-     - noise bench, .noise of the three integrators in the amplify configuration at tt, slow and fast (`make noise`, outside CI because the sparse solver that .noise needs is slow): S4_RESULT
+     - noise bench, .noise of the three integrators in the amplify configuration at tt, slow and fast (`make noise`, outside CI because the sparse solver that .noise needs is slow): the ring amplifiers' estimate at the filter output was 967, 383 and 1670 uVrms at tt, slow and fast with the ring amplifier and CMFB of commit "Pfet-led ring amplifier and rescaled CMFB for VCM of 0.5 V; kick and noise benches" (doc/integrators.md, Results), against their 120 uVrms share. The share is not met (failure note "Ring-amplifier noise far above its share"), and the noise row waits for the model.
    * - S5
      - Proposal B: the CMFB inverter's pfet of 6/0.5 um draws 0.40 uA at slow, so a refresh removes only 15 to 20% of the error in a 9 ns phase.
      - Serious
      - Inverter of nfet_01v8_lvt 3.2/1 um and pfet 1.6/0.15 um, tripping close to the settled cmc.
-     - A DC run of the inverter at its trip point gives 5.6, 37 and 80 uA at slow, tt and fast (doc/integrators.md, Results); the cmfb rows at slow in CI: S5_RESULT
+     - A DC run of the inverter at its trip point gives 5.6, 37 and 80 uA at slow, tt and fast (doc/integrators.md, Results); the cmfb rows at slow in CI: with the clocks stopped a refresh at slow removes 46 to 54% of the error, and cmc settles at 0.662 V (signoff run of 2026-12-21).

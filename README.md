@@ -17,34 +17,6 @@ conversions and a small sequencer wakes it and raises ready within 2 us of enabl
  en --------> wake_sequencer (sky130_fd_sc_hd) ------------------------------------------> ready
 ```
 
-## Results
-
-Schematic figures of the whole circuit and its blocks, from the CI run of `signoff run signoff/funnelfilter.toml`
-on 2026-12-20 (commit "CPU time of every bench; settle_mid met at tt"). tt is tt, 1.8 V, 27 C; slow is ss, 1.62 V,
--40 C; fast is ff, 1.98 V, 85 C. No block is drawn yet, so no figure is extracted, and the model is not built.
-
-| Row | Limit | tt | slow | fast | Status |
-|---|---|---|---|---|---|
-| gain_2m (dB) | -3.5 to -2.5 | -3.17 | -19.5 | -3.16 | pending at slow |
-| function, 8 MHz (dB) | at most -30 | -35.6 | -44.8 | -35.6 | met |
-| function_tt, response error (dB) | at most 1.0 | 0.34 | | | met |
-| active_power (mW) | at most 3.0 | 1.84 | | | met |
-| settle, integrator_out (ns) | at most 8 | 4.87 | not settled | 3.16 | pending at slow |
-| settle_mismatch, 20 seeds (ns) | at most 8 | 6.75 (worst) | | | met |
-| settle_in (ns) | at most 8 | 5.75 | not settled | 3.93 | pending at slow |
-| settle_mid (ns) | at most 8 | 7.58 | not settled | 4.46 | pending at slow |
-| startup (ns) | at most 200 | 176 | not settled | 196 | pending at slow |
-| wakeup (us) | at most 2.0 | 1.23 | 1.92 | 1.23 | met (see below) |
-| cm_settled (mV) | at most 25 | 2.3 | 95.1 | 3.8 | pending at slow |
-| pd_current (uA) | at most 1.0 | 0.013 | 0.012 | 0.037 | met (judged at fast) |
-
-The slow corner is open. At ss, 1.62 V, -40 C the plain switches do not conduct near VCM and the ring amplifiers'
-first stages run at a few uA, so no integrator settles and the filter loses its gain. The wakeup row reads 1.92 us
-at slow only because that output comes to rest at its own, wrong, final value (121 mV against 295 mV at tt), and
-ready rises 691 ns before it does. The project's own rows (clock timing, CMFB decay, ready after settling, CMFB phases
-first, charge on CF at release) and every open item with its figure are in signoff/pending and
-doc/design_review.rst. The whole run took 24 minutes on eight cores.
-
 ## Commands
 
 ```
@@ -53,7 +25,73 @@ make test     # pytest, then signoff run on each configuration in signoff/
 ```
 
 CI runs .ci/run, which installs the Python packages of requirements.txt, checks the generated coefficients, runs
-`make test` and prints signoff/pending.
+`make test` and prints signoff/pending. `make layout` draws the output integrator into build/ and `make
+layout-png` redraws its picture. Runs outside CI have their own targets: `make crossings` (every block's shortest
+bench at the crossings), `make noise`, `make sequencer-netlist` and `make clock-retiming`.
+
+## Results
+
+Figures of the signoff run of 2026-12-21 (`signoff run signoff/funnelfilter.toml` and `signoff run
+signoff/integrator_out.toml` at commit "Phase timing of the integrator_out bench measured again on the drawn cell
+with mirrored clock risers"). tt is tt, 1.8 V, 27 C; slow is ss, 1.62 V, -40 C, res and cap high; fast is ff,
+1.98 V, 85 C, res and cap low. "Extracted" rows simulate the drawn integrator_out extracted with capacitance and
+every other cell as a schematic; "schematic" rows hold no drawn cell. The model is not built yet.
+
+| Row | Limit | tt | slow | fast | Netlist | Status |
+|---|---|---|---|---|---|---|
+| gain_2m (dB) | -3.5 to -2.5 | -3.23 | -2.92 | -3.36 | extracted | met |
+| function, 8 MHz (dB) | at most -30 | -35.7 | -38.5 | -36.1 | extracted | met |
+| function_tt, response error (dB) | at most 1.0 | 0.53 | | | extracted | met |
+| active_power (mW) | at most 3.0 | 2.45 | | | extracted | met |
+| settle, integrator_out (ns) | at most 8 | 4.81 | not settled | 4.78 | extracted | pending at slow |
+| settle_mismatch, 20 seeds (ns) | at most 8 | 5.16 to not settled, 13 of 20 over | | | extracted | pending |
+| settle_in (ns) | at most 8 | not settled | not settled | 8.23 | schematic | pending |
+| settle_mid (ns) | at most 8 | not settled | not settled | not settled | schematic | pending |
+| startup (ns) | at most 200 | 191 | 231 | 230 | extracted | pending at slow and fast |
+| wakeup (us) | at most 2.0 | 1.23 | 1.23 | 1.23 | extracted | met |
+| wakeup_final (%) | at most 3 | 1.10 | 3.95 | 1.37 | extracted | pending at slow |
+| cm_settled (mV) | at most 25 | 4.5 | 5.3 | 4.6 | extracted | met |
+| pd_current (uA) | at most 1.0 | 0.013 | 0.012 | 0.042 | extracted | met (judged at fast) |
+| kick_recovery (ns) | at most 100 | 7.8 | 11.5 | 5.5 | extracted | met |
+| residual_out (mV) | at most 0.08 | 0.074 | 0.91 | 0.142 | extracted | pending at slow and fast |
+| residual_in (mV) | at most 0.08 | 0.011 | 3.12 | 0.139 | schematic | pending at slow and fast |
+| residual_mid (mV) | at most 0.08 | 0.32 | 2.03 | 0.18 | schematic | pending |
+| cf_at_release (mV) | at most 5 | 4.36 | 0.28 | 7.27 | extracted | pending at fast |
+| cmfb_ratio_max_running | at most 0.7 | 0.69 | 1.13 | 0.68 | schematic | pending at slow |
+| cmc_at_slow (V) | at most 0.72 | | 0.662 | | schematic | met |
+| clock_window (ns) | at least 8.3 | 8.93 | 8.50 | 9.21 | extracted | met |
+| integrator_out settle, own bench (ns) | at most 8 | 4.81 | not settled | 4.78 | extracted | pending at slow |
+
+"Not settled" means the output is still outside the 0.1% band at the sampling edge or during the hold phase, and
+the bench reads the whole cycle (20 ns). The other project rows (clock high time and gaps, the CMFB's other ratios
+and sign changes, ready after settling, CMFB phases first) are met at every corner. The thd, noise and
+model_agreement rows wait for the model, and the sequencer's bench, reset test and flow rows for the logic flow.
+Every open row, with its figure and reason, is in signoff/pending, and the design notes and failure notes in doc/
+give the runs behind them. The drawn output integrator is clean in KLayout and Magic DRC and matches its schematic
+in LVS (25,890 um2, doc/layout.md). The crossings of the specification's ranges are in doc/crossings.md.
+
+The slow corner is still the open part of the design. The pfet-led ring amplifier brings the filter's gain and
+wake-up back at slow, but its stage currents fall 5 to 10 times from tt to slow, so no integrator settles to 0.1%
+in its phase there. integrator_in and integrator_mid, which carry wire loads estimated from the drawn
+integrator_out, do not settle at tt either.
+
+![integrator_out layout](doc/integrator_out_layout.png)
+
+## Interface
+
+| Pin | Function |
+|---|---|
+| vinp, vinn | differential input, common mode at VCM |
+| voutp, voutn | differential output into the ADC's 2 pF sampler, valid on p1 |
+| valid | p1e, high while the output may be sampled |
+| vcm | common-mode reference from the ADC side, 0.5 V at every corner; the crossings cover 0.45 to 0.55 V |
+| clk | 50 MHz clock |
+| en | enable; low gates the macro off |
+| ready | raised by the sequencer 1.23 us after en, after the output has settled within 1% (row ready_after_settling) |
+| vdd, vss | 1.62 to 1.98 V supply, ground |
+
+The whole filter runs at a common mode of 0.5 V, because at ss, 1.62 V, -40 C no plain switch conducts near
+mid-rail. Every switch sees 0.66 V or less at the slow corner.
 
 ## Tools
 

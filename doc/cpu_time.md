@@ -132,12 +132,17 @@ ready_margin_ns from 229.15 to 249.15 ns, one clock cycle, so the cap stays. res
 
 ## Whole run
 
-A CI run holds each bench at its corners, 20 more runs of settle_out for the settle_mismatch row, and a rerun of a
-row at every corner for each planted fault. The sum of the runs above is an estimate, not a CI measurement: with
-fast taken as the mean of tt and slow, the benches at three corners come to about 116 minutes of CPU, and the
-20 mismatch runs of settle_out to about 39 more. With wakeup and response started first, eight cores finish that in
-about 20 minutes if nothing else runs on them. The extracted integrator_out, the kick bench at three corners and the fault reruns must fit in the
-rest of the 30 minutes.
+A CI run holds each bench at its corners, 20 more runs of settle_out for the settle_mismatch row, the settle row of
+integrator_out.toml on its own bench, and a rerun of a row at every corner for each planted fault.
 
-The last CI run (2026-12-20, commit "CPU time of every bench; settle_mid met at tt") took 24 minutes on eight cores,
-with 163 minutes of user CPU in all.
+| Run | Configuration and cores | Time | Runs and their time |
+|---|---|---|---|
+| CI of 2026-12-20, commit "CPU time of every bench; settle_mid met at tt" | .ci/run, eight cores | 24 minutes | 163 minutes of user CPU in all |
+| CI of 2026-12-21, commit "Power-down bench probes only the schematic integrators' output nfets; integrator_out runs extracted" | .ci/run, eight cores | 1819 s, spec of funnelfilter.toml 1604 s | settle_out extracted with a 20 ps cap, about 195 s a run |
+| signoff run of 2026-12-21, commit "Phase timing of the integrator_out bench measured again on the drawn cell with mirrored clock risers" | `signoff run signoff/funnelfilter.toml -j 4`, beside `make -j 4` of the crossings | spec 2591 s, faults 94 s | 47 runs, 168 minutes from each deck's start to its measurement |
+
+The last row's run times are wall times of single-thread runs on a machine with nine of them at once, so they
+overstate the CPU a little. By bench: response 41 minutes and wakeup 39 minutes for three runs each, settle_out
+31 minutes for 23 runs, cmfb 17.5, kick 8.8, powerdown 8.5, settle_in 7.2, startup 6.7, clockgen 4.1 and settle_mid
+3.6 minutes for three runs each. signoff started the wakeup runs 21 minutes into that run, and each took about 13
+minutes there.

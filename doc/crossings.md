@@ -43,7 +43,14 @@ crossing too. The sequencer netlist has no vcm pin and skips the four VCM crossi
 
 ## Results
 
-Schematic runs of 2026-12-21, with the integrator cells that were designed for a VCM near mid-rail.
+The clock generator and the sequencer were run on 2026-12-21 with the integrator cells that were designed for a VCM
+near mid-rail. The clock generator's tables take their phase-line loads from those cells. With the present cells, clockgen in the
+signoff run of 2026-12-21 reads windows at most 8 ps lower at the three corners (8.498 against 8.506 ns at slow),
+and the clock generator was not run at the crossings again. Every other table below is a run of `make crossings-BENCH` of
+2026-12-21 on the cells of commit "Phase timing of the integrator_out bench measured again on the drawn cell with
+mirrored clock risers", with integrator_out extracted and every other cell as a schematic. The figures are copied
+from the logs in build/records/crossings/. "Rows missed" lists the rows that the run judges at every corner and
+misses at that crossing.
 
 ### Clock generator
 
@@ -81,44 +88,112 @@ with en low.
 
 ### Power-down
 
-| Command | idd_ua | idd_vdd_ua | idd_vcm_ua | vdda_v |
-|---|---|---|---|---|
-| `signoff sim benches/records.toml powerdown --corner fast --at vdd=1.62 --samples 0` | 0.0281 | 0.0276 | 0.00044 | 0.52 |
-| `signoff sim benches/records.toml powerdown --corner slow --at vdd=1.98 --samples 0` | 0.0121 | 0.0121 | 0.00002 | 0.94 |
-| `signoff sim benches/records.toml powerdown --corner fast --at temp=-40 --samples 0` | 0.0130 | 0.0130 | 0.00002 | 0.79 |
-| `signoff sim benches/records.toml powerdown --corner slow_passives_low --samples 0` | 0.0121 | 0.0121 | 0.00005 | 0.90 |
-| `signoff sim benches/records.toml powerdown --corner fast_passives_high --samples 0` | 0.0382 | 0.0378 | 0.00041 | 0.56 |
-| `signoff sim benches/records.toml powerdown --corner slow --at vcm=0.45 --samples 0` | 0.0121 | 0.0121 | 0.00003 | 0.86 |
-| `signoff sim benches/records.toml powerdown --corner slow --at vcm=0.55 --samples 0` | 0.0122 | 0.0121 | 0.00007 | 0.94 |
-| `signoff sim benches/records.toml powerdown --corner fast --at vcm=0.45 --samples 0` | 0.0383 | 0.0379 | 0.00038 | 0.52 |
-| `signoff sim benches/records.toml powerdown --corner fast --at vcm=0.55 --samples 0` | 0.0381 | 0.0377 | 0.00044 | 0.60 |
+| Command | idd_ua | idd_vdd_ua | idd_vcm_ua | vdda_v | Rows missed |
+|---|---|---|---|---|---|
+| `signoff sim benches/records.toml powerdown --corner fast --at vdd=1.62 --samples 0` | 0.03082 | 0.03012 | 0.0006992 | 0.1831 | none |
+| `signoff sim benches/records.toml powerdown --corner slow --at vdd=1.98 --samples 0` | 0.01213 | 0.01212 | 1.493e-05 | 0.5621 | none |
+| `signoff sim benches/records.toml powerdown --corner fast --at temp=-40 --samples 0` | 0.01306 | 0.01304 | 1.371e-05 | 0.4259 | none |
+| `signoff sim benches/records.toml powerdown --corner slow_passives_low --samples 0` | 0.01216 | 0.01212 | 4.301e-05 | 0.5278 | none |
+| `signoff sim benches/records.toml powerdown --corner fast_passives_high --samples 0` | 0.04213 | 0.04148 | 0.0006488 | 0.2138 | none |
+| `signoff sim benches/records.toml powerdown --corner slow --at vcm=0.45 --samples 0` | 0.01215 | 0.01212 | 2.579e-05 | 0.5278 | none |
+| `signoff sim benches/records.toml powerdown --corner slow --at vcm=0.55 --samples 0` | 0.01217 | 0.01211 | 6.001e-05 | 0.5278 | none |
+| `signoff sim benches/records.toml powerdown --corner fast --at vcm=0.45 --samples 0` | 0.0421 | 0.0415 | 0.0006068 | 0.2137 | none |
+| `signoff sim benches/records.toml powerdown --corner fast --at vcm=0.55 --samples 0` | 0.04218 | 0.04149 | 0.0006917 | 0.2138 | none |
 
-The largest current, 0.038 uA with the fast transistors at 85 C, is the same with the high passives and at either
-end of the VCM range, and stays far below the 1 uA limit. The vcm pin carries at most 0.0004 uA.
+The largest current, 0.042 uA with the fast transistors at 85 C, is the same with the high passives and at either
+end of the VCM range, far below the 1 uA limit. The vcm pin carries at most 0.0007 uA.
 
 ### Start-up of integrator_out
 
-| Command | cf_release_mv | cf_clk_on_mv | startup_ns |
-|---|---|---|---|
-| `signoff sim benches/records.toml startup --corner fast --at vdd=1.62 --samples 0` | 0.30 | 61.3 | 304.3 (end of run) |
-| `signoff sim benches/records.toml startup --corner slow --at vdd=1.98 --samples 0` | 0.30 | 58.8 | 304.3 (end of run) |
-| `signoff sim benches/records.toml startup --corner fast --at temp=-40 --samples 0` | 0.46 | 68.2 | 304.3 (end of run) |
-| `signoff sim benches/records.toml startup --corner slow_passives_low --samples 0` | 0.23 | 76.5 | 304.3 (end of run) |
-| `signoff sim benches/records.toml startup --corner fast_passives_high --samples 0` | 0.37 | 173.9 | 304.3 (end of run) |
-| `signoff sim benches/records.toml startup --corner slow --at vcm=0.45 --samples 0` | 0.19 | 73.3 | 304.3 (end of run) |
-| `signoff sim benches/records.toml startup --corner slow --at vcm=0.55 --samples 0` | 0.17 | 37.6 | 304.3 (end of run) |
-| `signoff sim benches/records.toml startup --corner fast --at vcm=0.45 --samples 0` | 0.49 | 208.3 | 304.3 (end of run) |
-| `signoff sim benches/records.toml startup --corner fast --at vcm=0.55 --samples 0` | 0.45 | 140.3 | 304.3 (end of run) |
+| Command | cf_release_mv | cf_clk_on_mv | startup_ns | Rows missed |
+|---|---|---|---|---|
+| `signoff sim benches/records.toml startup --corner fast --at vdd=1.62 --samples 0` | 0.4595 | 6.56 | 190.6 | cf_at_release |
+| `signoff sim benches/records.toml startup --corner slow --at vdd=1.98 --samples 0` | 0.4318 | 2.438 | 210.7 | startup |
+| `signoff sim benches/records.toml startup --corner fast --at temp=-40 --samples 0` | 0.6526 | 4.937 | 210.2 | startup |
+| `signoff sim benches/records.toml startup --corner slow_passives_low --samples 0` | 0.3761 | 0.8454 | 231.1 | startup |
+| `signoff sim benches/records.toml startup --corner fast_passives_high --samples 0` | 0.5044 | 3.161 | 190.5 | none |
+| `signoff sim benches/records.toml startup --corner slow --at vcm=0.45 --samples 0` | 0.2958 | 1.718 | 231.4 | startup |
+| `signoff sim benches/records.toml startup --corner slow --at vcm=0.55 --samples 0` | 0.2683 | 2.603 | 211.4 | startup |
+| `signoff sim benches/records.toml startup --corner fast --at vcm=0.45 --samples 0` | 0.6932 | 5.477 | 230.3 | startup, cf_at_release |
+| `signoff sim benches/records.toml startup --corner fast --at vcm=0.55 --samples 0` | 0.6459 | 9.062 | 230.3 | startup, cf_at_release |
 
-With the cells as they are, start-up fails at every crossing as it does at tt and slow (failure note "Charge on CF
-read while the clamps still conduct"). CF holds well under 1 mV once the clamps are off, but by clk_on it holds 38
-to 208 mV, most at fast with VCM at 0.45 V, and the output is still moving 304 ns after release, the end of the
-run. These figures show the bench and its measurement at the crossings. The start-up of the redesigned cells has
-yet to be run there.
+Start-up misses 200 ns at every crossing but two, as it does at slow and fast (failure note "Start-up slower than
+200 ns, and common-mode charge on CF at clk_on"). The charge on CF once the clamps are off stays under 0.7 mV
+everywhere. At clk_on it reaches 9.1 mV with the fast transistors and VCM at 0.55 V.
 
-### Not run yet
+### Output integrator
 
-The integrator benches (settle_out, settle_in, settle_mid), the cmfb bench and the kick bench have their targets,
-but the integrators and the CMFB are being redesigned for VCM = 0.5 V, and the kick bench is not in the project
-yet (its target fails with "there is no bench kick" until it is). These crossings run once the new cells work at
-slow.
+| Command | settle_ns | amp_settle_ns | hold_settle_ns | residual_abs_mv | Rows missed |
+|---|---|---|---|---|---|
+| `signoff sim benches/records.toml settle_out --corner fast --at vdd=1.62 --samples 0` | 20 | 5.81 | 20 | 0.1178 | settle, residual_out |
+| `signoff sim benches/records.toml settle_out --corner slow --at vdd=1.98 --samples 0` | 20 | 8.25 | 20 | 0.04393 | settle |
+| `signoff sim benches/records.toml settle_out --corner fast --at temp=-40 --samples 0` | 4.81 | 4.81 | 1.127 | 0.1 | residual_out |
+| `signoff sim benches/records.toml settle_out --corner slow_passives_low --samples 0` | 20 | 20 | 20 | 1.943 | settle, residual_out |
+| `signoff sim benches/records.toml settle_out --corner fast_passives_high --samples 0` | 5.748 | 5.748 | 1.714 | 0.127 | residual_out |
+| `signoff sim benches/records.toml settle_out --corner slow --at vcm=0.45 --samples 0` | 20 | 20 | 20 | 0.8378 | settle, residual_out |
+| `signoff sim benches/records.toml settle_out --corner slow --at vcm=0.55 --samples 0` | 20 | 20 | 20 | 1.855 | settle, residual_out |
+| `signoff sim benches/records.toml settle_out --corner fast --at vcm=0.45 --samples 0` | 4.888 | 4.888 | 1.68 | 0.1431 | residual_out |
+| `signoff sim benches/records.toml settle_out --corner fast --at vcm=0.55 --samples 0` | 4.543 | 4.543 | 1.572 | 0.1357 | residual_out |
+
+With the fast transistors the extracted integrator_out settles in 4.5 to 5.8 ns, except at 1.62 V, where the
+amplify phase settles in 5.8 ns and the held level then differs from the stretched reference's (failure note
+"integrator_in misses 8 ns at tt with its wire loads"). With the slow transistors it does not settle, as at the
+slow corner. The residual exceeds 0.08 mV at every crossing but the slow transistors at 1.98 V (0.10 to 0.14 mV
+with the fast transistors, 0.84 to 1.94 mV with the slow ones at 1.62 V).
+
+### Input integrator
+
+| Command | settle_ns | amp_settle_ns | hold_settle_ns | residual_abs_mv | Rows missed |
+|---|---|---|---|---|---|
+| `signoff sim benches/records.toml settle_in --corner fast --at vdd=1.62 --samples 0` | 20 | 20 | 0.9904 | 0.129 | settle_in, residual_in |
+| `signoff sim benches/records.toml settle_in --corner slow --at vdd=1.98 --samples 0` | 20 | 20 | 20 | 0.008945 | settle_in |
+| `signoff sim benches/records.toml settle_in --corner fast --at temp=-40 --samples 0` | 6.51 | 6.51 | 0.1596 | 0.08644 | residual_in |
+| `signoff sim benches/records.toml settle_in --corner slow_passives_low --samples 0` | 20 | 20 | 20 | 0.4938 | settle_in, residual_in |
+| `signoff sim benches/records.toml settle_in --corner fast_passives_high --samples 0` | 20 | 20 | 20 | 5.45 | settle_in, residual_in |
+| `signoff sim benches/records.toml settle_in --corner slow --at vcm=0.45 --samples 0` | 20 | 20 | 20 | 3.474 | settle_in, residual_in |
+| `signoff sim benches/records.toml settle_in --corner slow --at vcm=0.55 --samples 0` | 20 | 20 | 20 | 2.343 | settle_in, residual_in |
+| `signoff sim benches/records.toml settle_in --corner fast --at vcm=0.45 --samples 0` | 8.534 | 8.534 | 0.1747 | 0.1299 | settle_in, residual_in |
+| `signoff sim benches/records.toml settle_in --corner fast --at vcm=0.55 --samples 0` | 7.993 | 7.993 | 0.1847 | 0.142 | residual_in |
+
+### Middle integrator
+
+| Command | settle_ns | amp_settle_ns | hold_settle_ns | residual_abs_mv | Rows missed |
+|---|---|---|---|---|---|
+| `signoff sim benches/records.toml settle_mid --corner fast --at vdd=1.62 --samples 0` | 20 | 7.669 | 20 | 0.05057 | settle_mid |
+| `signoff sim benches/records.toml settle_mid --corner slow --at vdd=1.98 --samples 0` | 20 | 20 | 20 | 2.328 | settle_mid, residual_mid |
+| `signoff sim benches/records.toml settle_mid --corner fast --at temp=-40 --samples 0` | 20 | 20 | 20 | 0.03506 | settle_mid |
+| `signoff sim benches/records.toml settle_mid --corner slow_passives_low --samples 0` | 20 | 20 | 20 | 2.621 | settle_mid, residual_mid |
+| `signoff sim benches/records.toml settle_mid --corner fast_passives_high --samples 0` | 20 | 20 | 20 | 7.952 | settle_mid, residual_mid |
+| `signoff sim benches/records.toml settle_mid --corner slow --at vcm=0.45 --samples 0` | 20 | 20 | 20 | 0.9591 | settle_mid, residual_mid |
+| `signoff sim benches/records.toml settle_mid --corner slow --at vcm=0.55 --samples 0` | 20 | 20 | 20 | 4.843 | settle_mid, residual_mid |
+| `signoff sim benches/records.toml settle_mid --corner fast --at vcm=0.45 --samples 0` | 20 | 20 | 20 | 0.2621 | settle_mid, residual_mid |
+| `signoff sim benches/records.toml settle_mid --corner fast --at vcm=0.55 --samples 0` | 20 | 20 | 0.4111 | 0.1459 | settle_mid, residual_mid |
+
+integrator_in and integrator_mid miss at nearly every crossing, as they do at tt and slow (failure notes
+"integrator_in misses 8 ns at tt with its wire loads" and "integrator_mid misses 8 ns at tt or at fast").
+
+### CMFB of integrator_mid
+
+CMFB_TABLE
+With the slow transistors at 1.62 V cmc settles at 0.64 to 0.69 V, below the 0.72 V at which its switches are
+sized. At 1.98 V it rises to 0.86 V, where the larger gate drive still passes it. Every CMFB row is met with the
+clocks stopped, and no run changes sign. With the clocks running the largest ratio misses 0.7 at every crossing
+with the slow transistors: by 0.007 and 0.012 at 1.98 V and with the low passives, and by about 0.4 with VCM at
+0.45 and 0.55 V, as at the slow corner (1.13).
+
+### Clocks-stopped hold
+
+| Command | kick_ns | kick_ns_in | kick_ns_mid | kick_ns_out | Rows missed |
+|---|---|---|---|---|---|
+| `signoff sim benches/records.toml kick --corner fast --at vdd=1.62 --samples 0` | 4.846 | 4.529 | 2.919 | 4.846 | none |
+| `signoff sim benches/records.toml kick --corner slow --at vdd=1.98 --samples 0` | 23.79 | 10.14 | 6.022 | 23.79 | none |
+| `signoff sim benches/records.toml kick --corner fast --at temp=-40 --samples 0` | 4.419 | 3.441 | 1.777 | 4.419 | none |
+| `signoff sim benches/records.toml kick --corner slow_passives_low --samples 0` | 15.06 | 15.06 | 8.131 | 9.288 | none |
+| `signoff sim benches/records.toml kick --corner fast_passives_high --samples 0` | 5.784 | 5.09 | 5.784 | 5.427 | none |
+| `signoff sim benches/records.toml kick --corner slow --at vcm=0.45 --samples 0` | 12.01 | 6.263 | 12.01 | 8.811 | none |
+| `signoff sim benches/records.toml kick --corner slow --at vcm=0.55 --samples 0` | 17.42 | 17.42 | 11.59 | 4.592 | none |
+| `signoff sim benches/records.toml kick --corner fast --at vcm=0.45 --samples 0` | 4.607 | 3.487 | 3.316 | 4.607 | none |
+| `signoff sim benches/records.toml kick --corner fast --at vcm=0.55 --samples 0` | 5.646 | 3.426 | 2.085 | 5.646 | none |
+
+Every integrator brings its output back within 1 mV of its final value within 24 ns of a 10 fC kick at every
+crossing, against 100 ns.

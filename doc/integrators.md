@@ -133,58 +133,56 @@ the model adds.
 
 ## Results
 
-Schematic figures, each from `signoff sim signoff/funnelfilter.toml BENCH --corner CORNER --samples 0` at the
-corner named. tt is tt, 1.8 V, 27 C; slow is ss, 1.62 V, -40 C; fast is ff, 1.98 V, 85 C.
+Figures of the signoff run of 2026-12-21 (`signoff run signoff/funnelfilter.toml` at commit "Phase timing of the
+integrator_out bench measured again on the drawn cell with mirrored clock risers"). settle_out, kick and startup
+simulate the drawn integrator_out extracted; settle_in, settle_mid and cmfb hold only schematics, with the wire-load
+estimates taken from that extraction. tt is tt, 1.8 V, 27 C; slow is ss, 1.62 V, -40 C; fast is ff, 1.98 V, 85 C.
 
 | Bench | Figure | tt | slow | fast | Limit |
 |---|---|---|---|---|---|
-| settle_out | settle_ns | 6.97 | 20 (not settled) | 5.38 | at most 8 |
-| settle_out | residual_abs_mv | 0.085 | 1.79 | 0.148 | at most 0.08 |
-| settle_out | window_ns | 8.72 | 8.31 | 9.00 | |
-| settle_out, 20 seeds | settle_ns | 5.30 to 8.43 | | | at most 8 |
-| settle_in | settle_ns | 6.15 | 20 (not settled) | 7.38 | at most 8 |
-| settle_in | residual_abs_mv | 0.052 | 0.94 | 0.143 | at most 0.08 |
-| settle_mid | settle_ns | 8.00 | 20 (not settled) | 8.50 | at most 8 |
-| settle_mid | residual_abs_mv | 0.007 | 0.64 | 0.086 | at most 0.08 |
-| cmfb | cmc_v | 0.792 | 0.662 | 0.905 | at most 0.72 at slow |
-| cmfb | cm_ratio_min / max, stopped | 0.53 / 0.55 | 0.46 / 0.61 | 0.51 / 0.52 | 0.3 / 0.7 |
-| cmfb | cm_ratio_min / max, running | 0.52 / 0.68 | 0.53 / 0.72 | 0.49 / 0.69 | 0.3 / 0.7 |
+| settle_out | settle_ns | 4.81 | 20 (not settled) | 4.78 | at most 8 |
+| settle_out | residual_abs_mv | 0.074 | 0.91 | 0.142 | at most 0.08 |
+| settle_out | window_ns | 8.94 | 8.55 | 9.21 | |
+| settle_out, 20 seeds | settle_ns | 5.16 to 20, 13 of 20 above 8 | | | at most 8 |
+| settle_in | settle_ns | 20 (not settled) | 20 (not settled) | 8.23 | at most 8 |
+| settle_in | residual_abs_mv | 0.011 | 3.12 | 0.139 | at most 0.08 |
+| settle_mid | settle_ns | 20 (not settled) | 20 (not settled) | 20 (not settled) | at most 8 |
+| settle_mid | residual_abs_mv | 0.32 | 2.03 | 0.18 | at most 0.08 |
+| cmfb | cmc_v | | 0.662 | | at most 0.72 at slow |
+| cmfb | cm_ratio_min / max, stopped | 0.52 / 0.53 | 0.46 / 0.54 | 0.49 / 0.50 | 0.3 / 0.7 |
+| cmfb | cm_ratio_min / max, running | 0.52 / 0.69 | 0.48 / 1.13 | 0.49 / 0.68 | 0.3 / 0.7 |
 | cmfb | sign_changes, stopped / running | 0 / 0 | 0 / 0 | 0 / 0 | 0 |
-| cmfb | static error (mV), stopped / running | 7.5 / 18.0 | 6.5 / -0.6 | 4.7 / 8.5 | |
-| kick | kick_ns, worst (in, mid, out) | 13.0 (3.7, 5.1, 13.0) | 29.7 (11.4, 29.7, 20.0) | 8.6 (3.0, 3.2, 8.6) | at most 100 |
-| startup | startup_ns | 236 | 177 | 236 | at most 200 |
-| startup | cf_mv | 0.24 | 0.13 | 0.38 | at most 5 |
-| noise | noise_filter_uv, total (in, mid, out) | 967 (408, 636, 604) | 383 (171, 292, 180) | 1670 (688, 993, 1152) | share of 120 |
+| cmfb | static error (mV), stopped / running | 6.1 / 15.3 | 5.5 / -1.8 | 3.1 / 5.0 | |
+| kick | kick_ns | 7.8 | 11.5 | 5.5 | at most 100 |
+| startup | startup_ns | 191 | 231 | 230 | at most 200 |
+| startup | cf_mv | 4.36 | 0.28 | 7.27 | at most 5 |
 
 The settle benches flip their input in the sample phase before the measured amplify phase, so that the phase
-takes a real step; integrator_out's 2 pF ADC load is reset to VCM every cycle. The settle figure at slow reads the
-whole cycle because the output is still outside the 0.1% band at the sampling edge. The noise figures are an
-estimate (`make noise`). The kick bench shifts each differential output by Q/CF (7 to 12 mV), which it prints as
-kick_shift_mv.
+takes a real step; integrator_out's 2 pF ADC load is reset to VCM every cycle. A settle figure of 20 ns reads the
+whole cycle, because the output is still outside the 0.1% band at the sampling edge or in the hold phase. The kick
+bench shifts each differential output by Q/CF (7 to 12 mV), which it prints as kick_shift_mv.
 
-The powerdown bench fails to run with these cells, because its deck probes the output nfet by the model name of
-nfet_01v8 and that device is now an nfet_01v8_lvt. A copy of its run folder with the six probe names changed to
-nfet_01v8_lvt read 0.042 uA into the vdd and vcm pins at fast (ff, 1.98 V, 85 C), each output nfet carrying
-0.06 nA.
+The noise estimate (`make noise`) was last run on the ring amplifier and CMFB of commit "Pfet-led ring amplifier
+and rescaled CMFB for VCM of 0.5 V; kick and noise benches", before the wire loads and the larger CMFB capacitors:
+noise_filter_uv 967 (in 408, mid 636, out 604), 383 (171, 292, 180) and 1670 (688, 993, 1152) uVrms at tt, slow
+and fast, against the amplifiers' share of 120 uVrms.
 
 At the rest point of one half (a DC run of the amplifier in unity feedback at the cmc that puts its trip point on
-VCM), a half draws 29, 164 and 335 uA at slow, tt and fast; the six halves draw 1.77 mW at tt. The CMFB inverter
-draws 5.6, 37 and 80 uA at slow, tt and fast (a DC run of the inverter at its trip point).
+VCM, same commit), a half draws 29, 164 and 335 uA at slow, tt and fast; the six halves draw 1.77 mW at tt. The
+CMFB inverter draws 5.6, 37 and 80 uA at slow, tt and fast (a DC run of the inverter at its trip point). The whole
+filter draws 2.45 mW at tt in the response bench.
 
 ## Open items
 
 - No integrator settles at the slow corner (doc/failures/ringamp-slow-corner-settling.md). The rows settle,
-  settle_in and settle_mid are missed there, and with them the residual rows and, at slow, the largest CMFB ratio
-  with the clocks running (0.72).
-- integrator_mid settles in 8.00 ns at tt and 8.50 ns at fast against 8 ns. Its dead-zone resistor cannot serve
-  both corners: 6 um rang at tt and 7 um left a slow tail at fast.
-- The residual is above 0.08 mV at fast on every integrator and at tt on integrator_out; it is the amplifier's
-  finite gain (doc/failures/ringamp-residual-finite-gain.md).
-- The noise estimate is 967 uVrms at tt against the ring amplifiers' 120 uVrms share
-  (doc/failures/ringamp-noise.md).
-- startup reads 236 ns at tt and fast against 200 ns. The output common mode moves by the difference between the
-  CMFB's static error with the clocks stopped and running (7.5 and 18 mV at tt) after clk_on, and the loop takes
-  about five refreshes to bring it within 2 mV.
-- Under mismatch, settle_out at tt reads 5.30 to 8.43 ns over 20 fixed-seed samples, two of them above 8 ns
-  (`signoff sim -j 3 signoff/funnelfilter.toml settle_out --corner tt --samples 20`, schematic, 17.5 minutes on three
-  cores). The residual there holds each sample's untrimmed input offset as well, 1.5 to 42 mV in size.
+  settle_in and settle_mid are missed there, and with them the residual rows, wakeup_final (3.95%) and, at slow,
+  the largest CMFB ratio with the clocks running (1.13).
+- With their wire loads, integrator_in and integrator_mid do not settle at tt, and integrator_mid not at fast
+  either (doc/failures/integrator-in-hold-level.md, doc/failures/integrator-mid-dead-zone-corners.md).
+- The freezing edge leaves a held level that depends on the amplifier's state at that instant. It fails the hold
+  part of settle_mismatch in 13 of 20 seeds and of settle_in at tt.
+- The residual is above 0.08 mV at fast on every integrator and at tt on integrator_mid; at fast it is the
+  amplifier's finite gain (doc/failures/ringamp-residual-finite-gain.md).
+- The noise estimate is far above the ring amplifiers' 120 uVrms share (doc/failures/ringamp-noise.md).
+- startup reads 231 and 230 ns at slow and fast against 200 ns, and CF holds 7.27 mV at clk_on at fast
+  (doc/failures/startup-cm-after-clk-on.md).

@@ -15,3 +15,13 @@ running is 0.716 against 0.7 (15 fF gave 0.816 there, and 0.707 at tt).
 
 **Status.** cmfb_ratio_max_running is missed at slow by 0.016, where integrator_mid's amplifier does not settle
 within its phase (see ringamp-slow-corner-settling.md).
+
+**With wire loads.** Since integrator_mid carries the wire-load estimates of the drawn integrator_out, the largest
+ratio with the clocks running reads 1.29 at slow with 18 fF against 200 fF, and 1.13 with 38 fF against 400 fF, the
+same gain with capacitors large enough for the layout's couplings (`signoff sim signoff/funnelfilter.toml cmfb
+--corner slow --samples 0`, layout notes, section "Extracted settling"; the second figure is also the signoff run of
+2026-12-21). The sampled output common-mode errors of that run are 93.0, 60.3, 34.1, 16.5, 7.0, 8.2, 3.6, 3.0, 0.8,
+0.2, -0.9, -1.3 and -1.8 mV. The loop removes about half the error per refresh until the sixth refresh, which adds
+1.2 mV, and the common mode is still drifting by about 0.5 mV per refresh when the run ends. Both come from
+integrator_mid's differential output, which does not settle at slow; the bump alone gives the 1.13. The row stays
+pending with the slow corner's settling.
