@@ -22,6 +22,6 @@ same gain with capacitors large enough for the layout's couplings (`signoff sim 
 --corner slow --samples 0`, layout notes, section "Extracted settling"; the second figure is also the signoff run of
 2026-12-21). The sampled output common-mode errors of that run are 93.0, 60.3, 34.1, 16.5, 7.0, 8.2, 3.6, 3.0, 0.8,
 0.2, -0.9, -1.3 and -1.8 mV. The loop removes about half the error per refresh until the sixth refresh, which adds
-1.2 mV, and the common mode is still drifting by about 0.5 mV per refresh when the run ends. Both come from
-integrator_mid's differential output, which does not settle at slow; the bump alone gives the 1.13. The row stays
-pending with the slow corner's settling.
+1.2 mV, and the common mode is still drifting by about 0.5 mV per refresh when the run ends. The bump alone
+gives the 1.13. Its source is not traced; integrator_mid's differential output, which does not settle at slow, is
+the first suspect. The row stays pending with the slow corner's settling.
