@@ -60,7 +60,7 @@ every other cell as a schematic; "schematic" rows hold no drawn cell. The model 
 | cmfb_ratio_max_running | at most 0.7 | 0.69 | 1.13 | 0.68 | schematic | pending at slow |
 | cmc_at_slow (V) | at most 0.72 | | 0.662 | | schematic | met |
 | clock_window (ns) | at least 8.3 | 8.93 | 8.50 | 9.21 | extracted | met |
-| integrator_out settle, own bench (ns) | at most 8 | 4.81 | not settled | 4.78 | extracted | pending at slow |
+| integrator_out settle, own bench (ns) | at most 8 | 6.13 | not settled | 4.81 | extracted | pending at slow |
 
 "Not settled" means the output is still outside the 0.1% band at the sampling edge or during the hold phase, and
 the bench reads the whole cycle (20 ns). The other project rows (clock high time and gaps, the CMFB's other ratios
@@ -91,7 +91,8 @@ integrator_out, do not settle at tt either.
 | vdd, vss | 1.62 to 1.98 V supply, ground |
 
 The whole filter runs at a common mode of 0.5 V, because at ss, 1.62 V, -40 C no plain switch conducts near
-mid-rail. Every switch sees 0.66 V or less at the slow corner.
+mid-rail. Every switch is sized for the node voltage that it sees at the slow corner, which is written beside its
+size in spice/ (at most about 0.74 V, on the output and source tgates at the largest signal).
 
 ## Tools
 

@@ -174,7 +174,17 @@ integrator_in and integrator_mid miss at nearly every crossing, as they do at tt
 
 ### CMFB of integrator_mid
 
-CMFB_TABLE
+| Command | cmc_v | cm_ratio_min_stopped | cm_ratio_max_stopped | cm_ratio_min_running | cm_ratio_max_running | sign_changes_stopped | sign_changes_running | Rows missed |
+|---|---|---|---|---|---|---|---|---|
+| `signoff sim benches/records.toml cmfb --corner fast --at vdd=1.62 --samples 0` | 0.7222 | 0.4854 | 0.4883 | 0.4801 | 0.6854 | 0 | 0 | none |
+| `signoff sim benches/records.toml cmfb --corner slow --at vdd=1.98 --samples 0` | 0.8578 | 0.5117 | 0.541 | 0.543 | 0.7073 | 0 | 0 | cmfb_ratio_max_running |
+| `signoff sim benches/records.toml cmfb --corner fast --at temp=-40 --samples 0` | 0.86 | 0.4691 | 0.4763 | 0.4722 | 0.6818 | 0 | 0 | none |
+| `signoff sim benches/records.toml cmfb --corner slow_passives_low --samples 0` | 0.6574 | 0.4825 | 0.521 | 0.5436 | 0.7116 | 0 | 0 | cmfb_ratio_max_running |
+| `signoff sim benches/records.toml cmfb --corner fast_passives_high --samples 0` | 0.9441 | 0.5224 | 0.5371 | 0.5571 | 0.6832 | 0 | 0 | none |
+| `signoff sim benches/records.toml cmfb --corner slow --at vcm=0.45 --samples 0` | 0.6869 | 0.4143 | 0.533 | 0.5007 | 1.092 | 0 | 0 | cmfb_ratio_max_running |
+| `signoff sim benches/records.toml cmfb --corner slow --at vcm=0.55 --samples 0` | 0.636 | 0.4892 | 0.5491 | 0.4985 | 1.065 | 0 | 0 | cmfb_ratio_max_running |
+| `signoff sim benches/records.toml cmfb --corner fast --at vcm=0.45 --samples 0` | 0.9274 | 0.4834 | 0.4916 | 0.4851 | 0.6819 | 0 | 0 | none |
+| `signoff sim benches/records.toml cmfb --corner fast --at vcm=0.55 --samples 0` | 0.8834 | 0.4919 | 0.4981 | 0.4872 | 0.6854 | 0 | 0 | none |
 With the slow transistors at 1.62 V cmc settles at 0.64 to 0.69 V, below the 0.72 V at which its switches are
 sized. At 1.98 V it rises to 0.86 V, where the larger gate drive still passes it. Every CMFB row is met with the
 clocks stopped, and no run changes sign. With the clocks running the largest ratio misses 0.7 at every crossing

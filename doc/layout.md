@@ -237,7 +237,10 @@ sampler starts to load the output, and the edges there are not exactly those of 
 | settle_out.sp | `signoff sim signoff/funnelfilter.toml settle_out --corner tt --samples 0 --schematic` | 5.237 | 0.0833 | 93.3 | -144.07 | 72 s |
 | settle_out_alone.sp | `signoff sim signoff/integrator_out.toml settle_out --corner tt --samples 0 --schematic` | 5.264 | 0.0837 | 86.6 | -143.98 | 17 s |
 
-The two decks above ran on the cells of commit 2e04084.
+The two decks above ran on the cells of commit 2e04084. On the drawn cell as committed, the settle row of
+integrator_out.toml reads 6.13, 20 (not settled) and 4.81 ns at tt, slow and fast (`signoff run
+signoff/integrator_out.toml` of 2026-12-21), where settle_out in the whole clock path reads 4.81, 20 and 4.78 ns.
+The difference at tt between the two benches is not looked into yet.
 
 Each run is `signoff sim signoff/funnelfilter.toml BENCH --corner CORNER --samples 0 --out build/sim/NAME` on the
 layout of the commit "CMFB sense and integrating capacitors doubled in the same ratio; wire-load estimates from the
