@@ -126,7 +126,7 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - Proposal B: the trip-point device adds noise without signal, which takes the ring amplifiers from 120 uVrms to 200 to 290 uVrms at the filter output.
      - Serious
      - The 560 ohm source resistor degenerates the trip device. The amplifiers' share is not met yet (doc/failures/ringamp-noise.md).
-     - noise bench, .noise of the three integrators in the amplify configuration at tt, slow and fast (`make noise`, outside CI because the sparse solver that .noise needs is slow): the ring amplifiers' estimate at the filter output was 967, 383 and 1670 uVrms at tt, slow and fast with the ring amplifier and CMFB of commit "Pfet-led ring amplifier and rescaled CMFB for VCM of 0.5 V; kick and noise benches" (doc/integrators.md, Results), against their 120 uVrms share. The share is not met (failure note "Ring-amplifier noise far above its share"), and the noise row waits for the model.
+     - noise bench, .noise of the three integrators in the amplify configuration at tt, slow and fast (`make noise`, outside CI because the sparse solver that .noise needs is slow): the ring amplifiers' estimate at the filter output is 951, 376 and 1665 uVrms at tt, slow and fast (`signoff sim signoff/funnelfilter.toml noise --corner C --samples 0` of 2026-12-21 at commit "CPU of the clean-clone CI run", integrator_out extracted), against their 120 uVrms share. The share is not met (failure note "Ring-amplifier noise far above its share"), and the noise row waits for the model.
    * - S5
      - Proposal B: the CMFB inverter's pfet of 6/0.5 um draws 0.40 uA at slow, so a refresh removes only 15 to 20% of the error in a 9 ns phase.
      - Serious

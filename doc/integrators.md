@@ -162,10 +162,10 @@ takes a real step; integrator_out's 2 pF ADC load is reset to VCM every cycle. A
 whole cycle, because the output is still outside the 0.1% band at the sampling edge or in the hold phase. The kick
 bench shifts each differential output by Q/CF (7 to 12 mV), which it prints as kick_shift_mv.
 
-The noise estimate (`make noise`) was last run on the ring amplifier and CMFB of commit "Pfet-led ring amplifier
-and rescaled CMFB for VCM of 0.5 V; kick and noise benches", before the wire loads and the larger CMFB capacitors:
-noise_filter_uv 967 (in 408, mid 636, out 604), 383 (171, 292, 180) and 1670 (688, 993, 1152) uVrms at tt, slow
-and fast, against the amplifiers' share of 120 uVrms.
+The noise estimate (`make noise`, which runs `signoff sim signoff/funnelfilter.toml noise --corner C --samples 0`
+at each corner) on the committed cells, integrator_out extracted, of 2026-12-21 gives noise_filter_uv 951 (in 398,
+mid 618, out 604), 376 (167, 284, 180) and 1665 (670, 961, 1183) uVrms at tt, slow and fast, against the
+amplifiers' share of 120 uVrms. The first pfet-led cut read 967, 383 and 1670 uVrms.
 
 At the rest point of one half (a DC run of the amplifier in unity feedback at the cmc that puts its trip point on
 VCM, same commit), a half draws 29, 164 and 335 uA at slow, tt and fast; the six halves draw 1.77 mW at tt. The

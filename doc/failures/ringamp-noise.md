@@ -9,5 +9,8 @@ so its whole-band variance is 450 to 770 uVrms. The 250 kohm feedback resistor t
 stage 1's gain, so the noise of stage 2 and the output stage is hardly divided down, and the loop bandwidth of 100
 to 300 MHz lets all of it through.
 
+With the cells committed on 2026-12-21 (wire loads, the CMFB's capacitors doubled, integrator_out extracted) the
+same estimate reads 951, 376 and 1665 uVrms at tt, slow and fast (doc/integrators.md, Results).
+
 **Status.** Open, not yet worked on. The fix pulls the other way from the slow-corner settling: more stage-1 gain
 and a narrower noise bandwidth. Both rows belong to the same architecture question (ringamp-slow-corner-settling.md).
