@@ -12,7 +12,8 @@ rref ref vcmpin 200
 * delay from the clock edge, and 10-90% edge times, which a linear ramp meets at 1.25 times the edge time. The first
 * amplify phase starts clk_delay after the clock edge at 5.1 ns of settle_out, and the sample phase is high from the
 * start as there. stretch = 1 holds the tenth amplify phase 32 ns longer and moves every later edge by as much,
-* which gives the reference amplify phase. The CMFB phases follow the integrator phases.
+* which gives the reference amplify phase. The CMFB phases, which follow the integrator phases within 30 ps in
+* the clockgen run, are taken from the same sources.
 .param stretch=0
 .param longer={stretch*32n}
 .param phase_high={clk_high*1n}
@@ -39,14 +40,6 @@ xpse pse phaseline swing={vdd} first={sample_start - clk_early*1n} width={early_
 + leading={ramp_rise} trailing={ramp_fall}
 xpseb pseb phaseline base={vdd} swing={-vdd} first={sample_start - clk_early*1n} width={early_high} count=10
 + delay={longer} leading={ramp_fall_b} trailing={ramp_rise_b}
-xca ca phaseline swing={vdd} first={amplify_start} width={phase_high} count=9 widen={longer}
-+ leading={ramp_rise} trailing={ramp_fall}
-xcab cab phaseline base={vdd} swing={-vdd} first={amplify_start} width={phase_high} count=9 widen={longer}
-+ leading={ramp_fall_b} trailing={ramp_rise_b}
-xcs cs phaseline swing={vdd} first={sample_start} width={phase_high} count=10 delay={longer}
-+ leading={ramp_rise} trailing={ramp_fall}
-xcsb csb phaseline base={vdd} swing={-vdd} first={sample_start} width={phase_high} count=10 delay={longer}
-+ leading={ramp_fall_b} trailing={ramp_rise_b}
 
 * POWER-DOWN CONTROLS
 * The clamps hold every node at VCM for the operating point and open at 2 ns, before the first clock edge.
@@ -62,7 +55,7 @@ rsourcep srcp v2p 50
 rsourcen srcn v2n 50
 
 * INTEGRATOR
-xdut v2p v2n outp outn vcmpin pa pab pae paeb ps psb pse pseb ca cab cs csb hold holdb vddpin vddpin 0 integrator_out
+xdut v2p v2n outp outn vcmpin pa pab pae paeb ps psb pse pseb pa pab ps psb hold holdb vddpin vddpin 0 integrator_out
 
 * NEXT STAGE
 * V3 branch of integrator_mid, its switches written out at the sizes of the tgate and nswitch cells: samples on pa,
