@@ -23,6 +23,12 @@ def write_raw(path, vectors, binary=True):
     return path
 
 
+def read_plain(path):
+    """A raw file's vectors under the names that write_raw takes, so a test can edit and write them back."""
+    import measure
+    return {key.removeprefix("v(").removesuffix(")"): values for key, values in measure.read_raw(path).items()}
+
+
 def truncate(path, keep=0.6):
     data = path.read_bytes()
     path.write_bytes(data[: int(len(data) * keep)])

@@ -9,7 +9,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import measure  # noqa: E402
-from rawfiles import phase, truncate, write_raw  # noqa: E402
+from rawfiles import phase, read_plain, truncate, write_raw  # noqa: E402
 
 PERIOD = 20e-9
 STEP = 10e-12
@@ -198,8 +198,8 @@ def test_settle_of_an_exponential(tmp_path):
 def test_settle_between_coarse_time_points(tmp_path):
     case = settle_case(tmp_path, amplify_tau=1e-9, hold_amplitude=0.0, hold_tau=1e-9)
     for name in ("run", "ref"):
-        vectors = measure.read_raw(case / f"settle_{name}.raw")
-        coarse = {key.removeprefix("v(").removesuffix(")"): values[::10] for key, values in vectors.items()}
+        plain = read_plain(case / f"settle_{name}.raw")
+        coarse = {key: values[::10] for key, values in plain.items()}
         write_raw(case / f"settle_{name}.raw", coarse)
     figures = measure.settle(case)
     assert figures["amp_settle_ns"] == pytest.approx(math.log(1000), abs=5e-3)
@@ -225,8 +225,7 @@ def test_settle_band_follows_the_final_value_after_a_load_kick(tmp_path):
     # output held at 300 mV, kicked 100 mV toward zero at the phase start and recovering with 1 ns
     case = settle_case(tmp_path, amplify_tau=1e-9, hold_amplitude=0.0, hold_tau=1e-9, step=-0.1)
     for name in ("run", "ref"):
-        vectors = measure.read_raw(case / f"settle_{name}.raw")
-        plain = {key.removeprefix("v(").removesuffix(")"): values for key, values in vectors.items()}
+        plain = read_plain(case / f"settle_{name}.raw")
         plain["outp"], plain["outn"] = plain["outp"] + 0.15 + 0.05, plain["outn"] - 0.15 - 0.05
         write_raw(case / f"settle_{name}.raw", plain)
     figures = measure.settle(case)
@@ -386,8 +385,7 @@ def test_wakeup_ready_before_settling(tmp_path):
 
 def test_wakeup_that_never_settles_reads_the_end_of_the_run(tmp_path):
     case = wakeup_case(tmp_path, ready_at=1.2e-6)
-    vectors = measure.read_raw(case / "wakeup.raw")
-    plain = {key.removeprefix("v(").removesuffix(")"): values for key, values in vectors.items()}
+    plain = read_plain(case / "wakeup.raw")
     # a 20 mV jump 40 ns before the end: only two samples follow it
     jump = np.where(plain["time"] > 2.36e-6, 0.01, 0.0)
     plain["loadp"], plain["loadn"] = plain["loadp"] + jump, plain["loadn"] - jump

@@ -9,7 +9,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import measure  # noqa: E402
-from rawfiles import truncate, write_raw  # noqa: E402
+from rawfiles import read_plain, truncate, write_raw  # noqa: E402
 from test_measure import settle_case  # noqa: E402
 
 KICK_AT = 100e-9
@@ -95,8 +95,7 @@ def test_residual_magnitude_keeps_its_size_for_either_sign(tmp_path, sign):
     case = settle_case(tmp_path, amplify_tau=1e-9, hold_amplitude=0.0, hold_tau=1e-9)
     if sign < 0:
         for name in ("run", "ref"):
-            vectors = measure.read_raw(case / f"settle_{name}.raw")
-            plain = {key.removeprefix("v(").removesuffix(")"): values for key, values in vectors.items()}
+            plain = read_plain(case / f"settle_{name}.raw")
             plain["sump"], plain["sumn"] = plain["sumn"], plain["sump"]
             write_raw(case / f"settle_{name}.raw", plain)
     figures = measure.settle(case)
