@@ -29,6 +29,7 @@ risers", with the change named. Figures are settle_ns (amplify, hold) and residu
 | deadl 1.44 um, as integrator_out | 20 (20, 20), 0.42 mV | not run |
 | deadl 1.44 um and output capacitors of 1.5 pF, as integrator_out | 20 (20, 20), 0.044 mV | not run |
 
-**Status.** Open. The next step is a freeze whose charge does not depend on the amplifier's state at the edge (the
-gate switches opened with their own gates' charge balanced, or the output gates parked at fixed levels before the
-output stage is cut), then the dead-zone resistor again.
+**Status.** Open. The held-level difference is traced in the failure note "Held level of the normal cycle differs
+from the stretched reference". It comes from the CMFB's sense switches, which still touch the outputs when ps
+rises, and from the freeze reaching the output stages 0.3 ns after the sampling edge, not from the charge of the
+clamped gates. With both addressed the hold part passes at 3.5 um, and the amplify phase (8.55 ns) is what is left.
