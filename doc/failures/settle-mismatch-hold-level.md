@@ -64,8 +64,9 @@ of a redrawn cell are not the same draws as those of the committed one, because 
 On the schematic the 20 seeds pass with A4 as they did with the committed cells (4.81 to 6.36 ns, hold parts 0.17 to
 0.30 ns, against 4.88 to 6.14 ns and 0.16 to 0.51 ns; `signoff sim signoff/funnelfilter.toml settle_out --corner tt
 --samples 20 --schematic -j 4`). The schematic has no wiring on paln and palate, so its sense switches never reached
-the rise of ps. The residual of the nominal run is 0.080 mV with A4 and 0.084 mV with A1 against 0.080 mV committed,
-at the 0.08 mV limit of residual_out in each case.
+the rise of ps. The residual of the nominal schematic run rises from 0.0795 mV (committed) to 0.0837 mV with A1 and
+0.0802 mV with A4, over the 0.08 mV of residual_out. Extracted it stays below (0.062 and 0.068 mV, committed 0.074
+mV).
 
 The layout script had to raise a riser for every capacitor drawn above the top row. With the nfet sense switches
 both ends of sensep and sensen lie in one channel, no riser was chosen, and xcsp and xcsn were left out of the
