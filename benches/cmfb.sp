@@ -58,16 +58,18 @@ xshort2o b2olp b2oln p1 p1b vddpin 0 tgate
 .control
 set num_threads=1
 save outp outn vcmpin c2 xdut.cmc
-tran 20p 560n 299n
+tran 20p 640n 299n
 * cmc just before the VCM step, settled with VCM at its nominal level
 meas tran cmc_v find v(xdut.cmc) at=299.8n
 let vcm = v(vcmpin)
 let ca = v(c2)
 write cmfb_stopped.raw outp outn vcm ca
+* With the clocks running the common mode carries the charge on CF as a second, slower state (about 0.74 per
+* refresh), so this half runs 30 refreshes to settle.
 alterparam running=1
 reset
 save outp outn vcmpin c2
-tran 20p 560n 299n
+tran 20p 900n 299n
 let vcm = v(vcmpin)
 let ca = v(c2)
 write cmfb_running.raw outp outn vcm ca

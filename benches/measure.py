@@ -27,6 +27,7 @@ RETIMING_RUNS = 20
 RETIMING_LINES = ("p1", "p1b", "p1e", "p1eb", "p2", "p2b", "p2e", "p2eb", "c1", "c1b", "c2", "c2b")
 WHOLE = 0.1  # a pulse more than 10% of the supply from its idle level must come within 10% of the other rail
 CM_FLOOR = 1e-3
+CM_LAST_STEP = 10e-6  # 1% of the floor: a larger last refresh means the run ended before the common mode settled
 CONFIRMING_SAMPLES = 3
 BEFORE_EDGE = 0.2e-9
 KICK_BAND = 1e-3
@@ -475,9 +476,16 @@ def common_mode_ratios(times, errors):
     """Largest and smallest ratio of successive CM errors while above the floor, and the sign changes among them.
 
     The errors are taken from the settled value (the last sample), so a CMFB of finite gain is judged on what its
-    loop removes per refresh; the static error that stays is printed apart.
+    loop removes per refresh; the static error that stays is printed apart. A last sample that still moves would
+    read the later ratios low, so the run must end settled.
     """
-    errors = np.asarray(errors) - errors[-1]
+    errors = np.asarray(errors, dtype=float)
+    if len(errors) < 2:
+        raise MeasureError("fewer than two CMFB refreshes in the run")
+    if abs(errors[-1] - errors[-2]) > CM_LAST_STEP:
+        raise MeasureError(f"the common mode still moves {abs(errors[-1] - errors[-2]) * 1e6:.1f} uV in the last refresh;"
+                           " the run ends before it settles")
+    errors = errors - errors[-1]
     large = np.abs(errors) > CM_FLOOR
     ratios = [errors[index + 1] / errors[index] for index in range(len(errors) - 1) if large[index] and large[index + 1]]
     if not ratios:

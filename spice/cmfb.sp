@@ -2,8 +2,11 @@
 
 * SENSE
 * The sense plates follow the outputs while pa is high and move to vcm on ps, which puts
-* 2 Cs (outcm - vcm) onto the virtual ground of the integrator below. Their switches open about 0.4 ns after the
-* auto-zero switch, so the charge that they inject lands on a floating plate and is not sampled.
+* 2 Cs (outcm - vcm) onto the virtual ground of the integrator below. Their switches open after the auto-zero
+* switch, so the charge that they inject lands on a floating plate and is not sampled. The delay was meant as
+* 0.4 ns, but with the wiring of paln and palate they open about 1 ns after pa falls and overlap the rise of ps,
+* which drains the held outputs a little (failure note "Held level of the normal cycle differs from the stretched
+* reference").
 xlate1p paln pa vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ delay of pa for the sense switches; 0.2 um pfets leak little in power-down
 xlate1n paln pa vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ delay of pa for the sense switches
 xlatec paln vss sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09 $ 10 fF sets most of the delay

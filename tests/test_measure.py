@@ -610,21 +610,31 @@ def test_common_mode_ratios_of_a_geometric_decay_to_a_static_error():
     assert measure.common_mode_ratios(np.arange(20), errors) == pytest.approx((0.5, 0.5, 0), abs=1e-3)
 
 
-@pytest.mark.parametrize("errors, smallest", [([0.1, 0.06, 0.03, 0.024, 0.0], 0.5), ([0.1, 0.08, 0.032, 0.016, 0.0], 0.4)])
+@pytest.mark.parametrize("errors, smallest", [([0.1, 0.06, 0.03, 0.024, 0.0, 0.0], 0.5),
+                                              ([0.1, 0.08, 0.032, 0.016, 0.0, 0.0], 0.4)])
 def test_common_mode_ratios_in_both_orders(errors, smallest):
-    assert measure.common_mode_ratios(np.arange(5), errors)[:2] == pytest.approx((0.8, smallest))
+    assert measure.common_mode_ratios(np.arange(6), errors)[:2] == pytest.approx((0.8, smallest))
 
 
 def test_common_mode_ratios_count_sign_changes():
-    errors = [0.1, -0.05, 0.025, -0.0125, 0.0]
+    errors = [0.1, -0.05, 0.025, -0.0125, 0.0, 0.0]
     largest, smallest, changes = measure.common_mode_ratios(np.arange(5), errors)
     assert changes == 3
     assert smallest == pytest.approx(-0.5)
 
 
+def test_common_mode_still_moving_at_the_end_fails():
+    # 0.74 per refresh, cut after 13 refreshes as a 560 ns run does: the last refresh still moves 0.5 mV
+    errors = 0.1 * 0.74 ** np.arange(13)
+    with pytest.raises(measure.MeasureError, match="ends before it settles"):
+        measure.common_mode_ratios(np.arange(13), errors)
+    settled = 0.1 * 0.74 ** np.arange(30)
+    assert measure.common_mode_ratios(np.arange(30), settled)[0] == pytest.approx(0.74, abs=2e-3)
+
+
 def test_common_mode_below_the_floor_fails():
     with pytest.raises(measure.MeasureError, match="floor"):
-        measure.common_mode_ratios(np.arange(3), [0.0005, 0.0002, 0.0001])
+        measure.common_mode_ratios(np.arange(3), [0.0005, 0.0002, 0.0002])
 
 
 def test_average_weights_uneven_steps():
