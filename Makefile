@@ -5,7 +5,7 @@ CORNER ?= tt
 
 .PHONY: all sequencer coefficients layout layout-png test pytest signoff noise clean crossings
 
-all: sequencer
+all: sequencer layout
 	signoff sim signoff/funnelfilter.toml response --corner $(CORNER)
 
 # SEQUENCER NETLIST
@@ -37,7 +37,7 @@ model/coefficients.txt: model/coefficients.py
 # RING-AMPLIFIER NOISE
 # An estimate from .noise in the amplify configuration, carried to the filter output; doc/integrators.md keeps
 # the figures. It runs outside CI because the sparse solver that .noise needs makes it slow.
-noise:
+noise: layout
 	@for corner in slow tt fast; do signoff sim signoff/funnelfilter.toml noise --corner $$corner --samples 0 || exit 1; done
 
 # TESTS AND SIGN-OFF
@@ -77,7 +77,7 @@ CROSSING_BENCHES := clockgen sequencer_netlist powerdown startup settle_out sett
 
 crossings: $(CROSSING_BENCHES:%=crossings-%)
 
-$(CROSSING_BENCHES:%=crossings-%): crossings-%: sequencer
+$(CROSSING_BENCHES:%=crossings-%): crossings-%: sequencer layout
 	@mkdir -p build/records/crossings/$*
 	@status=0; for crossing in $(CROSSINGS) $(if $(filter $*,$(WITHOUT_VCM)),,$(VCM_CROSSINGS)); do \
 	    corner=$${crossing%%@*}; at=$${crossing#$$corner}; at=$${at#@}; label=$$(echo $$crossing | tr '@=' '__'); \
