@@ -111,7 +111,7 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - Proposal B: the trip point now moves about 2.1 V per V of cmc, so the CMFB as first built, at its old gain, swings the output common mode rail to rail with the clocks stopped.
      - Serious
      - Two 18 fF sense capacitors against a CI of 200 fF (2 Cs/CI = 0.18), and a 560 ohm source resistor on the trip device that flattens the trip-point slope to 1.95 to 2.21 V/V over the corners.
-     - cmfb bench at tt, slow and fast in CI (rows cmfb_ratio_*, cmfb_sign_*): with the clocks stopped the CMFB removes 46 to 54% of the error per refresh at every corner with no sign change, and with the clocks running 48 to 69% at tt and fast; at slow the largest ratio with the clocks running is 1.13 (pending, with the slow corner's settling), signoff run of 2026-12-21. The sense capacitors are now 38 fF against a CI of 400 fF, the same ratio, so that 1 to 2 fF of layout coupling no longer sets the common mode (failure note "Extracted integrator_out does not settle").
+     - cmfb bench at tt, slow and fast in CI (rows cmfb_ratio_*, cmfb_sign_*): with the clocks stopped the CMFB removes 46 to 54% of the error per refresh at every corner with no sign change, signoff run of 2026-12-21. With the clocks running the largest ratio is 0.740, 1.115 and 0.732 at tt, slow and fast (pending), from the cmfb bench lengthened to 900 ns for that half (`signoff sim signoff/funnelfilter.toml cmfb --corner C --samples 0`, commit "cmfb bench runs the clocks-running half to 900 ns and measure.py refuses a common mode that still moves in the last refresh; the 560 ns run read the running ratio low at tt and fast"). The charge on CF is a second common-mode state that holds the running loop near 0.74 per refresh (failure note "Common-mode loop gain with the pfet-led first stage"). The sense capacitors are now 38 fF against a CI of 400 fF, the same ratio, so that 1 to 2 fF of layout coupling no longer sets the common mode (failure note "Extracted integrator_out does not settle").
    * - S2
      - Proposal B: one half with integrator_out's capacitors, kicked with 10 fC at slow with the clocks stopped, limit-cycles at 100 to 150 mVpp.
      - Serious

@@ -58,10 +58,15 @@ every other cell as a schematic; "schematic" rows hold no drawn cell. The model 
 | residual_in (mV) | at most 0.08 | 0.011 | 3.12 | 0.139 | schematic | pending at slow and fast |
 | residual_mid (mV) | at most 0.08 | 0.32 | 2.03 | 0.18 | schematic | pending |
 | cf_at_release (mV) | at most 5 | 4.36 | 0.28 | 7.27 | extracted | pending at fast |
-| cmfb_ratio_max_running | at most 0.7 | 0.69 | 1.13 | 0.68 | schematic | pending at slow |
+| cmfb_ratio_max_running | at most 0.7 | 0.740 | 1.115 | 0.732 | schematic | pending (cmfb runs, below) |
 | cmc_at_slow (V) | at most 0.72 | | 0.662 | | schematic | met |
 | clock_window (ns) | at least 8.3 | 8.93 | 8.50 | 9.21 | extracted | met |
 | integrator_out settle, own bench (ns) | at most 8 | 6.13 | not settled | 4.81 | extracted | pending at slow |
+
+The cmfb_ratio_max_running figures are from `signoff sim signoff/funnelfilter.toml cmfb --corner C --samples 0` at
+commit "cmfb bench runs the clocks-running half to 900 ns and measure.py refuses a common mode that still moves in
+the last refresh; the 560 ns run read the running ratio low at tt and fast", on the same cells. The signoff run
+above read 0.69 and 0.68 at tt and fast because its bench ended before the common mode settled.
 
 "Not settled" means the output is still outside the 0.1% band at the sampling edge or during the hold phase, and
 the bench reads the whole cycle (20 ns). The other project rows (clock high time and gaps, the CMFB's other ratios

@@ -11,7 +11,7 @@ then takes the smaller of the step and a fiftieth of the run as its maximum.
 |---|---|---|---|---|
 | wakeup | 2.15 us | 0.2 ns | 686 s | 674 s |
 | response | 3.63 us | 0.2 ns | 625 s | 640 s |
-| cmfb | 2 x 560 ns | 20 ps | 416 s | 327 s |
+| cmfb | 2 x 560 ns (now 640 + 900 ns) | 20 ps | 416 s | 327 s |
 | powerdown | 0.6 us | 0.1 ns | 147 s | 148 s |
 | settle_mid | 224 + 256 ns | 20 ps | 135 s | 103 s |
 | settle_out | 214 + 246 ns | 20 ps | 116 s | 109 s |
@@ -21,6 +21,10 @@ then takes the smaller of the step and a fiftieth of the run as its maximum.
 
 The settle_out and settle_mid rows of the table were measured with a 20 ps cap, which is now 50 ps (section "Step
 caps of 50 ps").
+
+The cmfb run was lengthened to 640 ns with the clocks stopped and 900 ns with them running, because the running
+half had not settled at 560 ns. Its CPU was not measured again; three runs of it at tt, slow and fast side by side
+with five other simulations took 8.0 minutes of wall time each.
 
 wakeup took 644 s at fast. Outside CI, `make sequencer-netlist` (sequencer_netlist at tt, slow and fast, 1.7 us
 each) took 141 s in all, `make clock-retiming` (20 runs of 140 ns at each of the three corners) 940 s, and each

@@ -137,6 +137,10 @@ Figures of the signoff run of 2026-12-21 (`signoff run signoff/funnelfilter.toml
 integrator_out bench measured again on the drawn cell with mirrored clock risers"). settle_out, kick and startup
 simulate the drawn integrator_out extracted; settle_in, settle_mid and cmfb hold only schematics, with the wire-load
 estimates taken from that extraction. tt is tt, 1.8 V, 27 C; slow is ss, 1.62 V, -40 C; fast is ff, 1.98 V, 85 C.
+The cmfb rows with the clocks running are from `signoff sim signoff/funnelfilter.toml cmfb --corner C --samples 0`
+on the same cells after that half of the bench was lengthened to 900 ns (commit "cmfb bench runs the
+clocks-running half to 900 ns and measure.py refuses a common mode that still moves in the last refresh; the 560 ns
+run read the running ratio low at tt and fast"), because the 560 ns run ended before the common mode settled.
 
 | Bench | Figure | tt | slow | fast | Limit |
 |---|---|---|---|---|---|
@@ -150,9 +154,9 @@ estimates taken from that extraction. tt is tt, 1.8 V, 27 C; slow is ss, 1.62 V,
 | settle_mid | residual_abs_mv | 0.32 | 2.03 | 0.18 | at most 0.08 |
 | cmfb | cmc_v | | 0.662 | | at most 0.72 at slow |
 | cmfb | cm_ratio_min / max, stopped | 0.52 / 0.53 | 0.46 / 0.54 | 0.49 / 0.50 | 0.3 / 0.7 |
-| cmfb | cm_ratio_min / max, running | 0.52 / 0.69 | 0.48 / 1.13 | 0.49 / 0.68 | 0.3 / 0.7 |
+| cmfb | cm_ratio_min / max, running | 0.52 / 0.74 | 0.51 / 1.12 | 0.49 / 0.73 | 0.3 / 0.7 |
 | cmfb | sign_changes, stopped / running | 0 / 0 | 0 / 0 | 0 / 0 | 0 |
-| cmfb | static error (mV), stopped / running | 6.1 / 15.3 | 5.5 / -1.8 | 3.1 / 5.0 | |
+| cmfb | static error (mV), stopped / running | 6.1 / 13.9 | 5.5 / -3.1 | 3.1 / 4.0 | |
 | kick | kick_ns | 7.8 | 11.5 | 5.5 | at most 100 |
 | startup | startup_ns | 191 | 231 | 230 | at most 200 |
 | startup | cf_mv | 4.36 | 0.28 | 7.27 | at most 5 |
@@ -176,11 +180,16 @@ filter draws 2.45 mW at tt in the response bench.
 
 - No integrator settles at the slow corner (doc/failures/ringamp-slow-corner-settling.md). The rows settle,
   settle_in and settle_mid are missed there, and with them the residual rows, wakeup_final (3.95%) and, at slow,
-  the largest CMFB ratio with the clocks running (1.13).
+  the largest CMFB ratio with the clocks running (1.12).
 - With their wire loads, integrator_in and integrator_mid do not settle at tt, and integrator_mid not at fast
   either (doc/failures/integrator-in-hold-level.md, doc/failures/integrator-mid-dead-zone-corners.md).
-- The freezing edge leaves a held level that depends on the amplifier's state at that instant. It fails the hold
-  part of settle_mismatch in 13 of 20 seeds and of settle_in at tt.
+- The held level after the sampling edge differs between a normal and a stretched cycle. The CMFB's sense switches
+  open about 1 ns after pa with their wiring and overlap the rise of ps, and the freeze reaches the output stages
+  0.3 ns after the sampling edge. It fails the hold part of settle_mismatch in 10 of 20 seeds and of settle_in at tt
+  (doc/failures/settle-mismatch-hold-level.md).
+- With the clocks running the CMFB's largest error ratio is about 0.74 at every corner and 1.12 at slow. The
+  charge on CF is a second common-mode state that Cd empties by 43% per cycle, and at slow integrator_mid's dead
+  zone adds stick-slip (doc/failures/cmfb-loop-gain-pfet-stage.md).
 - The residual is above 0.08 mV at fast on every integrator and at tt on integrator_mid; at fast it is the
   amplifier's finite gain (doc/failures/ringamp-residual-finite-gain.md).
 - The noise estimate is far above the ring amplifiers' 120 uVrms share (doc/failures/ringamp-noise.md).

@@ -272,7 +272,9 @@ reference run's amplify and hold phases, read from its raw file.
 | cmfb | slow | cm_ratio_min / max, running | 0.481 / 1.131 | 0.3 / 0.7 |
 | cmfb | slow | sign_changes, stopped / running | 0 / 0 | 0 |
 
-The cmfb bench judges integrator_mid, a schematic with the wire-load estimates taken from this extraction. At
+The cmfb bench judges integrator_mid, a schematic with the wire-load estimates taken from this extraction. Its
+running half then ended at 560 ns, before the common mode settled, which reads the running ratios low at tt and
+fast (failure note "Common-mode loop gain with the pfet-led first stage", section "Bench length"). At
 slow the output integrator still does not settle (failure note "Ring amplifiers do not settle at the slow corner"),
 and the CMFB's largest ratio with the clocks running stays above 0.7. The same cmfb run read 1.29 with Cs and CI
 at their first values (layout of the commit "integrator_out layout: outputs and summing nodes kept off clock

@@ -13,7 +13,7 @@ corners, and the sense capacitors are 18 fF (2 Cs/CI = 0.18). The cmfb bench (in
 of 0.53 to 0.68 at tt and 0.49 to 0.69 at fast with no sign change. At slow the largest ratio with the clocks
 running is 0.716 against 0.7 (15 fF gave 0.816 there, and 0.707 at tt).
 
-**Status.** cmfb_ratio_max_running is missed at slow by 0.016, where integrator_mid's amplifier does not settle
+**Status before the wire loads.** cmfb_ratio_max_running was missed at slow by 0.016, where integrator_mid's amplifier does not settle
 within its phase (see ringamp-slow-corner-settling.md).
 
 **With wire loads.** Since integrator_mid carries the wire-load estimates of the drawn integrator_out, the largest
@@ -80,9 +80,12 @@ With the clocks running the 560 ns run ends before the common mode settles at an
 the last sample as the settled value. In the 900 ns runs the last sample of the bench is still 1.36, 1.24 and
 1.00 mV from the final value at tt, slow and fast. The later ratios are then read low, and with the final value
 as reference the largest ratio above the 1 mV floor is 0.740 at tt and 0.730 at fast, not the bench's 0.693 and
-0.684. The row passes at tt and fast only because the run is short. The running half should run to 900 ns (about
-1.5 min more per corner), and measure.py should refuse a run whose last two samples differ by more than 0.1 mV.
-With the cells as they are, that fails the row at every corner.
+0.684. The row passed at tt and fast only because the run was short. The running half now runs to 900 ns and the
+stopped half to 640 ns, and measure.py refuses a run whose last refresh still moves the common mode by more than
+10 uV (1% of the floor). The bench then reads 0.740, 1.115 and 0.732 at tt, slow and fast, with the stopped ratios
+unchanged (`signoff sim signoff/funnelfilter.toml cmfb --corner C --samples 0`, commit "cmfb bench runs the
+clocks-running half to 900 ns and measure.py refuses a common mode that still moves in the last refresh; the 560 ns
+run read the running ratio low at tt and fast"). The row is missed at every corner.
 
 ## Attempts
 
