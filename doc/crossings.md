@@ -43,12 +43,12 @@ crossing too. The sequencer netlist has no vcm pin and skips the four VCM crossi
 
 ## Results
 
-The clock generator and the sequencer were run on 2026-12-21 with the integrator cells that were designed for a VCM
-near mid-rail. The clock generator's tables take their phase-line loads from those cells. With the present cells, clockgen in the
-signoff run of 2026-12-21 reads windows at most 8 ps lower at the three corners (8.498 against 8.506 ns at slow),
-and the clock generator was not run at the crossings again. Every other table below is a run of `make crossings-BENCH` of
-2026-12-21 on the cells of commit "Phase timing of the integrator_out bench measured again on the drawn cell with
-mirrored clock risers", with integrator_out extracted and every other cell as a schematic. The figures are copied
+The sequencer was run on 2026-12-21 with the integrator cells that were designed for a VCM near mid-rail; its
+netlist holds no analog cell. Every other table below is a run of `make crossings-BENCH` of 2026-12-21 on the cells
+of commit "Phase timing of the integrator_out bench measured again on the drawn cell with mirrored clock risers",
+with integrator_out extracted and every other cell as a schematic. The clock generator and the CMFB were run again
+at commit "make, make noise and the crossing targets draw the output integrator first, because their benches
+simulate it extracted" on the same cells, the CMFB with the bench that runs its clocks-running half to 900 ns. The figures are copied
 from the logs in build/records/crossings/. "Rows missed" lists the rows that the run judges at every corner and
 misses at that crossing.
 
@@ -56,19 +56,19 @@ misses at that crossing.
 
 | Command | high_ns | gap_ns | lead_ns | window_ns | cmfb_gap_ns |
 |---|---|---|---|---|---|
-| `signoff sim benches/records.toml clockgen --corner fast --at vdd=1.62 --samples 0` | 9.324 | 0.646 | 0.193 | 9.131 | 0.669 |
-| `signoff sim benches/records.toml clockgen --corner slow --at vdd=1.98 --samples 0` | 9.022 | 0.966 | 0.214 | 8.782 | 0.988 |
-| `signoff sim benches/records.toml clockgen --corner fast --at temp=-40 --samples 0` | 9.392 | 0.603 | 0.135 | 9.224 | 0.620 |
-| `signoff sim benches/records.toml clockgen --corner slow_passives_low --samples 0` | 9.358 | 0.632 | 0.262 | 9.060 | 0.649 |
-| `signoff sim benches/records.toml clockgen --corner fast_passives_high --samples 0` | 9.124 | 0.850 | 0.187 | 8.933 | 0.872 |
-| `signoff sim benches/records.toml clockgen --corner slow --at vcm=0.45 --samples 0` | 8.870 | 1.118 | 0.330 | 8.507 | 1.136 |
-| `signoff sim benches/records.toml clockgen --corner slow --at vcm=0.55 --samples 0` | 8.869 | 1.120 | 0.332 | 8.505 | 1.137 |
-| `signoff sim benches/records.toml clockgen --corner fast --at vcm=0.45 --samples 0` | 9.358 | 0.618 | 0.139 | 9.214 | 0.641 |
-| `signoff sim benches/records.toml clockgen --corner fast --at vcm=0.55 --samples 0` | 9.358 | 0.618 | 0.140 | 9.213 | 0.641 |
+| `signoff sim benches/records.toml clockgen --corner fast --at vdd=1.62 --samples 0` | 9.3306 | 0.63334 | 0.18645 | 9.1319 | 0.66386 |
+| `signoff sim benches/records.toml clockgen --corner slow --at vdd=1.98 --samples 0` | 9.0274 | 0.9561 | 0.21105 | 8.7794 | 0.98053 |
+| `signoff sim benches/records.toml clockgen --corner fast --at temp=-40 --samples 0` | 9.3958 | 0.59574 | 0.13223 | 9.2224 | 0.61461 |
+| `signoff sim benches/records.toml clockgen --corner slow_passives_low --samples 0` | 9.3613 | 0.62193 | 0.25503 | 9.0525 | 0.64572 |
+| `signoff sim benches/records.toml clockgen --corner fast_passives_high --samples 0` | 9.1307 | 0.83868 | 0.18245 | 8.9353 | 0.86633 |
+| `signoff sim benches/records.toml clockgen --corner slow --at vcm=0.45 --samples 0` | 8.8754 | 1.1073 | 0.32485 | 8.499 | 1.1317 |
+| `signoff sim benches/records.toml clockgen --corner slow --at vcm=0.55 --samples 0` | 8.8745 | 1.1093 | 0.32719 | 8.4964 | 1.1321 |
+| `signoff sim benches/records.toml clockgen --corner fast --at vcm=0.45 --samples 0` | 9.3634 | 0.60714 | 0.13357 | 9.2142 | 0.63518 |
+| `signoff sim benches/records.toml clockgen --corner fast --at vcm=0.55 --samples 0` | 9.3634 | 0.60743 | 0.13436 | 9.2139 | 0.63529 |
 
-Every window is at least 8.3 ns and every gap at least 0.25 ns. The lowest window, 8.505 ns with VCM at 0.55 V at
-slow, is 1 ps below the slow corner's own. The smallest gap is 0.603 ns at ff, -40 C. The high time is limited at
-tt only, and runs from 8.87 to 9.39 ns over the crossings.
+Every window is at least 8.3 ns and every gap at least 0.25 ns. The lowest window is 8.496 ns with VCM at 0.55 V at
+slow, against 8.498 ns at the slow corner in the signoff run. The smallest gap is 0.596 ns at ff, -40 C. The high
+time is limited at tt only, and runs from 8.87 to 9.40 ns over the crossings.
 
 ### Wake-up sequencer
 
@@ -176,20 +176,21 @@ integrator_in and integrator_mid miss at nearly every crossing, as they do at tt
 
 | Command | cmc_v | cm_ratio_min_stopped | cm_ratio_max_stopped | cm_ratio_min_running | cm_ratio_max_running | sign_changes_stopped | sign_changes_running | Rows missed |
 |---|---|---|---|---|---|---|---|---|
-| `signoff sim benches/records.toml cmfb --corner fast --at vdd=1.62 --samples 0` | 0.7222 | 0.4854 | 0.4883 | 0.4801 | 0.6854 | 0 | 0 | none |
-| `signoff sim benches/records.toml cmfb --corner slow --at vdd=1.98 --samples 0` | 0.8578 | 0.5117 | 0.541 | 0.543 | 0.7073 | 0 | 0 | cmfb_ratio_max_running |
-| `signoff sim benches/records.toml cmfb --corner fast --at temp=-40 --samples 0` | 0.86 | 0.4691 | 0.4763 | 0.4722 | 0.6818 | 0 | 0 | none |
-| `signoff sim benches/records.toml cmfb --corner slow_passives_low --samples 0` | 0.6574 | 0.4825 | 0.521 | 0.5436 | 0.7116 | 0 | 0 | cmfb_ratio_max_running |
-| `signoff sim benches/records.toml cmfb --corner fast_passives_high --samples 0` | 0.9441 | 0.5224 | 0.5371 | 0.5571 | 0.6832 | 0 | 0 | none |
-| `signoff sim benches/records.toml cmfb --corner slow --at vcm=0.45 --samples 0` | 0.6869 | 0.4143 | 0.533 | 0.5007 | 1.092 | 0 | 0 | cmfb_ratio_max_running |
-| `signoff sim benches/records.toml cmfb --corner slow --at vcm=0.55 --samples 0` | 0.636 | 0.4892 | 0.5491 | 0.4985 | 1.065 | 0 | 0 | cmfb_ratio_max_running |
-| `signoff sim benches/records.toml cmfb --corner fast --at vcm=0.45 --samples 0` | 0.9274 | 0.4834 | 0.4916 | 0.4851 | 0.6819 | 0 | 0 | none |
-| `signoff sim benches/records.toml cmfb --corner fast --at vcm=0.55 --samples 0` | 0.8834 | 0.4919 | 0.4981 | 0.4872 | 0.6854 | 0 | 0 | none |
+| `signoff sim benches/records.toml cmfb --corner fast --at vdd=1.62 --samples 0` | 0.72216 | 0.48548 | 0.48909 | 0.48597 | 0.73364 | 0 | 0 | cmfb_ratio_max_running |
+| `signoff sim benches/records.toml cmfb --corner slow --at vdd=1.98 --samples 0` | 0.85783 | 0.51796 | 0.54167 | 0.54989 | 0.74115 | 0 | 0 | cmfb_ratio_max_running |
+| `signoff sim benches/records.toml cmfb --corner fast --at temp=-40 --samples 0` | 0.85997 | 0.47176 | 0.47641 | 0.47777 | 0.73011 | 0 | 0 | cmfb_ratio_max_running |
+| `signoff sim benches/records.toml cmfb --corner slow_passives_low --samples 0` | 0.65744 | 0.4857 | 0.52107 | 0.55377 | 0.73655 | 0 | 0 | cmfb_ratio_max_running |
+| `signoff sim benches/records.toml cmfb --corner fast_passives_high --samples 0` | 0.94406 | 0.52797 | 0.53787 | 0.60733 | 0.73218 | 0 | 0 | cmfb_ratio_max_running |
+| `signoff sim benches/records.toml cmfb --corner slow --at vcm=0.45 --samples 0` | 0.68693 | 0.41566 | 0.53307 | 0.51688 | 1.0814 | 0 | 0 | cmfb_ratio_max_running |
+| `signoff sim benches/records.toml cmfb --corner slow --at vcm=0.55 --samples 0` | 0.636 | 0.49288 | 0.54938 | 0.52965 | 1.0577 | 0 | 0 | cmfb_ratio_max_running |
+| `signoff sim benches/records.toml cmfb --corner fast --at vcm=0.45 --samples 0` | 0.92741 | 0.4866 | 0.49167 | 0.49075 | 0.73039 | 0 | 0 | cmfb_ratio_max_running |
+| `signoff sim benches/records.toml cmfb --corner fast --at vcm=0.55 --samples 0` | 0.88343 | 0.49539 | 0.49822 | 0.49323 | 0.73337 | 0 | 0 | cmfb_ratio_max_running |
 With the slow transistors at 1.62 V cmc settles at 0.64 to 0.69 V, below the 0.72 V at which its switches are
 sized. At 1.98 V it rises to 0.86 V, where the larger gate drive still passes it. Every CMFB row is met with the
-clocks stopped, and no run changes sign. With the clocks running the largest ratio misses 0.7 at every crossing
-with the slow transistors: by 0.007 and 0.012 at 1.98 V and with the low passives, and by about 0.4 with VCM at
-0.45 and 0.55 V, as at the slow corner (1.13).
+clocks stopped, and no run changes sign. With the clocks running the largest ratio misses 0.7 at every crossing,
+as at the three corners: 0.730 to 0.741 where the running loop's slow mode sets it, and 1.06 and 1.08 with VCM at
+0.45 and 0.55 V at slow, where integrator_mid's dead zone adds stick-slip as at the slow corner (1.115). cmc_at_slow
+is judged at slow only and is left out of the missed rows.
 
 ### Clocks-stopped hold
 
