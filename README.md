@@ -25,7 +25,7 @@ make test     # pytest, then signoff run on each configuration in signoff/
 ```
 
 CI runs .ci/run, which installs the Python packages of requirements.txt, checks the generated coefficients, runs `make
-test` and prints signoff/pending. On a clean clone it took 28 minutes on eight cores (doc/cpu_time.md). `make layout`
+test` and prints signoff/pending. On a clean clone it took 27 minutes on eight cores (doc/cpu_time.md). `make layout`
 draws the output integrator into build/ and `make layout-png` redraws its picture. Runs outside CI have their own
 targets: `make crossings` (every block's shortest bench at the crossings), `make noise`, `make sequencer-netlist` and
 `make clock-retiming`.
