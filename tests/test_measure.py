@@ -618,7 +618,7 @@ def test_common_mode_ratios_in_both_orders(errors, smallest):
 
 def test_common_mode_ratios_count_sign_changes():
     errors = [0.1, -0.05, 0.025, -0.0125, 0.0, 0.0]
-    largest, smallest, changes = measure.common_mode_ratios(np.arange(5), errors)
+    largest, smallest, changes = measure.common_mode_ratios(np.arange(6), errors)
     assert changes == 3
     assert smallest == pytest.approx(-0.5)
 
