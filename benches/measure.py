@@ -14,6 +14,8 @@ CORNER = 2e6
 RESPONSE_START = 1.1e-6
 RESPONSE_SAMPLES = 125
 SETTLE_BAND = 1e-3
+STEP_CASES = ("rise", "fall", "mid")  # the cases of benches/settle_steps.sp
+STEP_FIGURES = ("amp_settle_ns", "hold_settle_ns", "step_mv", "final_mv")
 STARTUP_BAND = 2e-3
 STARTUP_RUN = 300e-9  # half as long again as the start-up time that the specification allows
 CLAMPS_OFF = 0.1  # share of the supply below which hold leaves every clamp off
@@ -285,7 +287,22 @@ def _stretched_phase(time, amplify):
 
 
 def settle(folder):
-    run, ref = read_raw(folder / "settle_run.raw"), read_raw(folder / "settle_ref.raw")
+    return settle_case(read_raw(folder / "settle_run.raw"), read_raw(folder / "settle_ref.raw"))
+
+
+def settle_steps(folder, cases=STEP_CASES):
+    """settle_case of every case of the settle_steps bench, and the worst amplify phase among them."""
+    figures, amplify = {}, {}
+    for case in cases:
+        found = settle_case(read_raw(folder / f"settle_run_{case}.raw"), read_raw(folder / f"settle_ref_{case}.raw"))
+        amplify[case] = found["amp_settle_ns"]
+        figures |= {f"{name}_{case}": found[name] for name in STEP_FIGURES}
+    return {"amp_settle_ns": worst_high(amplify)[1]} | figures
+
+
+def settle_case(run, ref):
+    """Settling of one measured amplify phase and the hold phase after it, against the final values of the run
+    whose amplify phase is stretched."""
     start = _stretched_phase(vector(ref, "time"), vector(ref, "pa"))
 
     def phase(vectors):
@@ -665,9 +682,9 @@ def noise(folder):
     return figures
 
 
-BENCHES = {"response": response, "settle": settle, "startup": startup, "wakeup": wakeup, "powerdown": powerdown,
-           "clockgen": clockgen, "cmfb": cmfb, "kick": kick, "noise": noise, "sequencer_netlist": sequencer_netlist,
-           "clock_retiming": clock_retiming}
+BENCHES = {"response": response, "settle": settle, "settle_steps": settle_steps, "startup": startup, "wakeup": wakeup,
+           "powerdown": powerdown, "clockgen": clockgen, "cmfb": cmfb, "kick": kick, "noise": noise,
+           "sequencer_netlist": sequencer_netlist, "clock_retiming": clock_retiming}
 
 
 def main(argv=None):

@@ -159,8 +159,9 @@ def test_response_needs_all_samples(tmp_path):
 
 # SETTLE
 
-def settle_case(tmp_path, amplify_tau, hold_amplitude, hold_tau, step=0.2):
-    """integrator output settling exponentially in the amplify phase of the fifth cycle, then ringing down in hold."""
+def settle_case(tmp_path, amplify_tau, hold_amplitude, hold_tau, step=0.2, case=""):
+    """integrator output settling exponentially in the amplify phase of the fifth cycle, then ringing down in hold;
+    case names the files as settle_steps reads them."""
     measured = 5
     files = {}
     for name, stretch in (("run", 0.0), ("ref", 40e-9)):
@@ -182,7 +183,7 @@ def settle_case(tmp_path, amplify_tau, hold_amplitude, hold_tau, step=0.2):
         summing = np.where(time < sample, 0.0, 0.0) + 50e-6 * (time >= start)
         files[name] = {"time": time, "outp": 0.9 + output / 2, "outn": 0.9 - output / 2, "sump": 0.9 + summing / 2,
                        "sumn": 0.9 - summing / 2, "pa": amplify, "pae": early}
-        write_raw(tmp_path / f"settle_{name}.raw", files[name])
+        write_raw(tmp_path / f"settle_{name}{'_' + case if case else ''}.raw", files[name])
     return tmp_path
 
 
@@ -239,6 +240,38 @@ def test_settle_without_a_stretched_phase_fails(tmp_path):
     (case / "settle_ref.raw").write_bytes((case / "settle_run.raw").read_bytes())
     with pytest.raises(measure.MeasureError, match="stretched"):
         measure.settle(case)
+
+
+def settle_steps_case(tmp_path, taus):
+    for case, tau in taus.items():
+        settle_case(tmp_path, amplify_tau=tau, hold_amplitude=1e-3, hold_tau=1e-9, case=case)
+    return tmp_path
+
+
+@pytest.mark.parametrize("taus", [{"rise": 0.3e-9, "fall": 0.5e-9, "mid": 0.7e-9},
+                                  {"rise": 0.7e-9, "fall": 0.5e-9, "mid": 0.3e-9}])
+def test_settle_steps_takes_the_slowest_amplify_phase(tmp_path, taus):
+    figures = measure.settle_steps(settle_steps_case(tmp_path, taus))
+    assert figures["amp_settle_ns"] == pytest.approx(0.7 * math.log(1000), abs=0.02)
+    for case, tau in taus.items():
+        assert figures[f"amp_settle_ns_{case}"] == pytest.approx(tau * 1e9 * math.log(1000), abs=0.02)
+        assert figures[f"hold_settle_ns_{case}"] == pytest.approx(math.log(1e-3 / 0.2e-3), abs=0.02)
+        assert figures[f"step_mv_{case}"] == pytest.approx(200, rel=1e-3)
+
+
+def test_settle_steps_with_a_case_missing_fails(tmp_path):
+    case = settle_steps_case(tmp_path, {"rise": 1e-9, "fall": 1e-9, "mid": 1e-9})
+    (case / "settle_ref_mid.raw").unlink()
+    with pytest.raises(measure.MeasureError, match="settle_ref_mid.raw: no such raw file"):
+        measure.settle_steps(case)
+    assert measure.main(["settle_steps", "--dir", str(case)]) == 1
+
+
+def test_settle_steps_with_a_truncated_case_fails(tmp_path):
+    case = settle_steps_case(tmp_path, {"rise": 1e-9, "fall": 1e-9, "mid": 1e-9})
+    truncate(case / "settle_run_fall.raw")
+    with pytest.raises(measure.MeasureError, match="truncated"):
+        measure.settle_steps(case)
 
 
 # STARTUP
