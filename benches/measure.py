@@ -290,10 +290,10 @@ def settle(folder):
     return settle_case(read_raw(folder / "settle_run.raw"), read_raw(folder / "settle_ref.raw"))
 
 
-def settle_steps(folder, cases=STEP_CASES):
+def settle_steps(folder):
     """settle_case of every case of the settle_steps bench, and the worst amplify phase among them."""
     figures, amplify = {}, {}
-    for case in cases:
+    for case in STEP_CASES:
         found = settle_case(read_raw(folder / f"settle_run_{case}.raw"), read_raw(folder / f"settle_ref_{case}.raw"))
         amplify[case] = found["amp_settle_ns"]
         figures |= {f"{name}_{case}": found[name] for name in STEP_FIGURES}

@@ -1,5 +1,3 @@
-* FunnelFilter integrator_out in the clock path of the filter, with the next stage's V3 branch and the ADC sampler
-* on each output. The settle_out and settle_steps benches include it and set the V2 levels v2from and v2to.
 .include adc_sampler.sp
 
 * SUPPLY AND VCM

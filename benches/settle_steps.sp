@@ -1,25 +1,23 @@
 FunnelFilter integrator_out settling after steps of both signs and from a mid-level output, ADC load reset every cycle
-* Each case brings the output near its level for v2from, then changes the differential V2 to v2to in the sample
-* phase before the measured amplify phase, as settle_out does:
-*   rise  -0.258 to +0.258 V, the settle_out step: from the largest negative output (about -270 mV) up by 125 mV
-*   fall  +0.258 to -0.258 V, its mirror image: from the largest positive output down by 125 mV
-*   mid   +0.050 to +0.168 V: from about +50 mV up by about 30 mV, a step of the size that normal operation takes
-* Every case is run twice, as settle_out is: once as it is (run) and once with the tenth amplify phase stretched
-* by 32 ns (ref), which gives the final value.
 .param v2from=-0.258 v2to=0.258
 .include settle_out_circuit.sp
 
 .control
 set num_threads=1
+
+* CASES
+* Differential V2 before and after the step (V): the settle_out step up from the largest negative output, its
+* mirror image, and a step of about 30 mV from an output near +50 mV, the size that normal operation takes.
 set froms = ( -0.258 0.258 0.05 )
 set tos = ( 0.258 -0.258 0.168 )
+
 foreach case rise fall mid
   alterparam v2from=$froms[1]
   alterparam v2to=$tos[1]
+  * run as it is, then with the tenth amplify phase stretched by 32 ns for the final values
   foreach stretch 0 1
     alterparam stretch=$stretch
     reset
-    * the run ends just after the amplify phase that follows the measured one, 32 ns later when stretched
     let stop = 214e-9 + $stretch * 32e-9
     save outp outn xdut.sump xdut.sumn p1 p1e
     tran 50p $&stop

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it. They worked concrete cases through the plan and reported only faults they could show. A second reading of the plan and the specification found three more cases (C1 to C3), which were then run on the circuit. Design work found one more at the slow corner (N1), an architecture change. Its two proposed fixes were reviewed the same way before either was built, and that review's findings are A1 to A3 for the dropped proposal and S1 to S5 for the adopted one. The table keeps each finding with its failing case, its severity, the fix and the test or run that covers it. Where a test is not built yet, the table says so, and the item is on the pending list (signoff/pending).
+The plan was reviewed before design work by reviewers who had no part in it. They worked concrete cases through the plan and reported only faults they could show. A second reading of the plan and the specification found three more cases (C1 to C3), which were then run on the circuit. Design work found one more at the slow corner (N1), an architecture change, and one at tt (N2). Its two proposed fixes were reviewed the same way before either was built, and that review's findings are A1 to A3 for the dropped proposal and S1 to S5 for the adopted one. The table keeps each finding with its failing case, its severity, the fix and the test or run that covers it. Where a test is not built yet, the table says so, and the item is on the pending list (signoff/pending).
 
 .. list-table::
    :header-rows: 1
@@ -92,6 +92,11 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - Serious
      - Two architecture changes were reviewed (below). Proposal A was dropped for A1 to A3. Proposal B was adopted: the filter runs at VCM = 0.5 V at every corner, every switch sees 0.66 V or less at slow, and stage 1 of the ring amplifier is led by its pfet with an nfet_01v8_lvt on cmc setting the trip point.
      - Every bench takes the corner's vcm, and every switch's node voltage at slow is written beside its size (doc/integrators.md, Switches). The settle, startup, cmfb, response and wakeup benches at slow run in CI. What is still missed at slow is in signoff/pending.
+   * - N2
+     - Extracted integrator_out at tt: a 30 mV step from +50 mV takes 8.21 ns, settle_out's step 4.81 ns.
+     - Moderate
+     - None adopted. Each of five attempts left a step unsettled or broke startup or residual_out.
+     - settle_steps bench, project row settle_steps (pending).
    * - A1
      - Proposal A (summing nodes at each stage 1's trip point, signal nodes at 0.5 V): every capacitor on a summing node holds the trip point minus VCM, which power-down resets, so the CMFB must supply and hold about 1 pC per summing node, with bottom-plate drive of 2.0 to 3.8 V.
      - Serious

@@ -44,7 +44,7 @@ every other cell as a schematic; "schematic" rows hold no drawn cell. The model 
 | function, 8 MHz (dB) | at most -30 | -35.7 | -38.5 | -36.1 | extracted | met |
 | function_tt, response error (dB) | at most 1.0 | 0.53 | | | extracted | met |
 | active_power (mW) | at most 3.0 | 2.45 | | | extracted | met |
-| settle, integrator_out (ns) | at most 8 | 4.81 | not settled | 4.78 | extracted | pending at slow |
+| settle, integrator_out, worst of three steps (ns) | at most 8 | 8.21 | not settled | 6.39 | extracted | pending at tt and slow |
 | settle_mismatch, 20 seeds (ns) | at most 8 | 5.16 to not settled, 13 of 20 over | | | extracted | pending |
 | settle_in (ns) | at most 8 | not settled | not settled | 8.23 | schematic | pending |
 | settle_mid (ns) | at most 8 | not settled | not settled | not settled | schematic | pending |
@@ -62,6 +62,12 @@ every other cell as a schematic; "schematic" rows hold no drawn cell. The model 
 | cmc_at_slow (V) | at most 0.72 | | 0.662 | | schematic | met |
 | clock_window (ns) | at least 8.3 | 8.93 | 8.50 | 9.21 | extracted | met |
 | integrator_out settle, own bench (ns) | at most 8 | 6.13 | not settled | 4.81 | extracted | pending at slow |
+
+The settle row gives the worst of the three steps of the settle_steps bench (`signoff sim
+signoff/funnelfilter.toml settle_steps --corner C --samples 0` of 2026-12-22, same cells). At tt a step of 30 mV
+from an output of +50 mV takes 8.21 ns, so the settle row is not met at tt for that step. The step of settle_out,
+which the specification's row in signoff judges, settles in 4.81 and 4.78 ns at tt and fast (failure note "Output
+integrator rings past 8 ns after most steps at tt").
 
 The cmfb_ratio_max_running figures are from `signoff sim signoff/funnelfilter.toml cmfb --corner C --samples 0` at
 commit "cmfb bench runs the clocks-running half to 900 ns and measure.py refuses a common mode that still moves in

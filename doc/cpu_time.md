@@ -26,6 +26,10 @@ The cmfb run was lengthened to 640 ns with the clocks stopped and 900 ns with th
 half had not settled at 560 ns. Its CPU was not measured again; three runs of it at tt, slow and fast side by side
 with five other simulations took 8.0 minutes of wall time each.
 
+settle_steps, three cases of settle_out's two runs each with a 50 ps cap, took 89 s at tt and 86 s at slow
+(`/usr/bin/time -f %U signoff sim signoff/funnelfilter.toml settle_steps --corner C --samples 0` of 2026-12-22,
+the two corners side by side).
+
 wakeup took 644 s at fast. Outside CI, `make sequencer-netlist` (sequencer_netlist at tt, slow and fast, 1.7 us
 each) took 141 s in all, `make clock-retiming` (20 runs of 140 ns at each of the three corners) 940 s, and each
 crossing run costs about as much as the bench at the nearest corner.

@@ -30,7 +30,7 @@ per integrator at tt and fast:
 
 | Integrator | deadl | Why |
 |---|---|---|
-| integrator_out | 1.44 um | settles at tt and fast with the 2 pF ADC load |
+| integrator_out | 1.44 um | settles the settle_out step at tt and fast with the 2 pF ADC load, not a 30 mV step at tt |
 | integrator_in | 5.5 um | 3 um rang at tt (not settled in the phase), 7 um settled in 8.2 ns at tt |
 | integrator_mid | 6.5 um | 6 um rang at tt, 7 um settled in 8.4 ns at tt and not in the phase at fast |
 
@@ -141,10 +141,13 @@ The cmfb rows with the clocks running are from `signoff sim signoff/funnelfilter
 on the same cells after that half of the bench was lengthened to 900 ns (commit "cmfb bench runs the
 clocks-running half to 900 ns and measure.py refuses a common mode that still moves in the last refresh; the 560 ns
 run read the running ratio low at tt and fast"), because the 560 ns run ended before the common mode settled.
+The settle_steps row is from `signoff sim signoff/funnelfilter.toml settle_steps --corner C --samples 0` of
+2026-12-22 on the same cells. It takes the settle_out step, its mirror image and a 30 mV step from an output of
++50 mV, which is the worst case at tt and fast. The settle_out step alone settles in 4.81 and 4.78 ns there.
 
 | Bench | Figure | tt | slow | fast | Limit |
 |---|---|---|---|---|---|
-| settle_out | settle_ns | 4.81 | 20 (not settled) | 4.78 | at most 8 |
+| settle_steps, worst of three steps | amp_settle_ns | 8.21 | 20 (not settled) | 6.39 | at most 8 |
 | settle_out | residual_abs_mv | 0.074 | 0.91 | 0.142 | at most 0.08 |
 | settle_out | window_ns | 8.94 | 8.55 | 9.21 | |
 | settle_out, 20 seeds | settle_ns | 5.16 to 20, 13 of 20 above 8 | | | at most 8 |
@@ -190,6 +193,9 @@ filter draws 2.45 mW at tt in the response bench.
 - With the clocks running the CMFB's largest error ratio is about 0.74 at every corner and 1.12 at slow. The
   charge on CF is a second common-mode state that Cd empties by 43% per cycle, and at slow integrator_mid's dead
   zone adds stick-slip (doc/failures/cmfb-loop-gain-pfet-stage.md).
+- At tt the extracted integrator_out takes 8.21 ns to settle a 30 mV step from an output of +50 mV. The output
+  stage's rest current leaves the loop with a slow second pole, and the attempts that settle it moved startup at
+  tt past 200 ns or raised residual_out (doc/failures/integrator-out-steps-ringing.md).
 - The residual is above 0.08 mV at fast on every integrator and at tt on integrator_mid; at fast it is the
   amplifier's finite gain (doc/failures/ringamp-residual-finite-gain.md).
 - The noise estimate is far above the ring amplifiers' 120 uVrms share (doc/failures/ringamp-noise.md).

@@ -240,7 +240,11 @@ sampler starts to load the output, and the edges there are not exactly those of 
 The two decks above ran on the cells of commit 2e04084. On the drawn cell as committed, the settle row of
 integrator_out.toml reads 6.13, 20 (not settled) and 4.81 ns at tt, slow and fast (`signoff run
 signoff/integrator_out.toml` of 2026-12-21), where settle_out in the whole clock path reads 4.81, 20 and 4.78 ns.
-The difference at tt between the two benches is not looked into yet.
+The difference at tt between the two benches is not looked into yet. Over the three steps of the settle_steps
+bench, the worst amplify phase in the whole clock path is 8.21, 20 and 6.39 ns at tt, slow and fast (`signoff sim
+signoff/funnelfilter.toml settle_steps --corner C --samples 0` of 2026-12-22), a 30 mV step from an output of
++50 mV at tt and fast. The settle row is therefore not met at tt for that step (failure note "Output integrator
+rings past 8 ns after most steps at tt").
 
 Each run is `signoff sim signoff/funnelfilter.toml BENCH --corner CORNER --samples 0 --out build/sim/NAME` on the
 layout of the commit "CMFB sense and integrating capacitors doubled in the same ratio; wire-load estimates from the
