@@ -95,7 +95,7 @@ The plan was reviewed before design work by reviewers who had no part in it. The
    * - N2
      - Extracted integrator_out at tt: a 30 mV step from +50 mV takes 8.21 ns, settle_out's step 4.81 ns.
      - Moderate
-     - None adopted. Each of five attempts left a step unsettled or broke startup or residual_out.
+     - None adopted. Six attempts each left a step unsettled or broke another row.
      - settle_steps bench, project row settle_steps (pending).
    * - A1
      - Proposal A (summing nodes at each stage 1's trip point, signal nodes at 0.5 V): every capacitor on a summing node holds the trip point minus VCM, which power-down resets, so the CMFB must supply and hold about 1 pC per summing node, with bottom-plate drive of 2.0 to 3.8 V.

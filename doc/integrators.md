@@ -194,8 +194,8 @@ filter draws 2.45 mW at tt in the response bench.
   charge on CF is a second common-mode state that Cd empties by 43% per cycle, and at slow integrator_mid's dead
   zone adds stick-slip (doc/failures/cmfb-loop-gain-pfet-stage.md).
 - At tt the extracted integrator_out takes 8.21 ns to settle a 30 mV step from an output of +50 mV. The output
-  stage's rest current leaves the loop with a slow second pole, and the attempts that settle it moved startup at
-  tt past 200 ns or raised residual_out (doc/failures/integrator-out-steps-ringing.md).
+  stage's rest current leaves the loop with a slow second pole. The attempts that settle it broke startup or the
+  settle row's hold at tt, or raised residual_out (doc/failures/integrator-out-steps-ringing.md).
 - The residual is above 0.08 mV at fast on every integrator and at tt on integrator_mid; at fast it is the
   amplifier's finite gain (doc/failures/ringamp-residual-finite-gain.md).
 - The noise estimate is far above the ring amplifiers' 120 uVrms share (doc/failures/ringamp-noise.md).

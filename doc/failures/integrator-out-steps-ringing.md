@@ -22,7 +22,7 @@ output by about 29 mV in the mid case) the summing node overshoots by 3 mV at 3.
 a mode with a period of about 6.5 ns, and 7 ns into the phase the output is still 0.7 mV from its final value
 against a band of 82 uV. Of the three cases the settle_out step is the best damped.
 
-**Attempts.** Rows 2 to 5 are runs of settle_steps (and of startup or settle_out where named) from copies of
+**Attempts.** Rows 2 to 6 are runs of settle_steps (and of startup or settle_out where named) from copies of
 signoff/funnelfilter.toml whose integrator_out is the committed extracted netlist with the named device sizes
 edited in it, so the wiring is that of the committed layout. Row 1 was drawn, passed `signoff run
 signoff/integrator_out.toml --only drc,lvs` and ran extracted from the project's configuration. Figures are the
@@ -35,16 +35,22 @@ amplify phases of rise, fall and mid and the rise case's residual (residual_out'
 | 3. Stage-1 feedback resistor 150 to 235 kohm in place of 250 | 180 kohm: 4.84, 6.20, 5.54; 94 uV; 235 kohm: 4.85, 7.66, 8.21; 80 uV | not run | residual_out at tt 89 to 109 uV wherever all three cases settle within 8 ns (150 to 200 kohm), startup at tt 210.7 ns at 220 kohm | no |
 | 4. Output capacitor 0.49 to 2 times its area, summing-node capacitor 0.66 to 1.5 times | every size leaves one case outside the band at the sampling edge (20 ns); 1.5 times the output capacitor 7.02, 6.16, 20 | not run | | no |
 | 5. Further sizes of attempt 1 (0.5 to 0.95 times, each device alone, deadl 1.0 to 2.0 um, with the stage-2 and feedback changes) | 0.67 times: 5.78, 7.32, 7.23; 64 uV; 0.6 and 0.8 times: 8.51 and 8.29 ns worst | 0.67 times: 5.86, 4.75, 6.96; 143 uV | startup at tt 210.7 ns for every size from 0.67 to 0.9 times and for either device alone at 0.6 and 0.7 times; 0.95 times keeps 190.7 ns | no |
+| 6. Attempt 1 with the summing-node capacitor at 0.81 times its area (15.5 um square) | 4.66, 6.79, 6.13; 69 uV | not run | startup at tt 190.7 ns, but the rise case's held output ends 139 uV from the reference's against a band of 138 uV, so settle_out's hold reads 20 ns at tt; with 16.3 um the hold passes and startup reads 210.7 ns | no |
 
-The wider dead zone alone (deadl 2.4 and 3.2 um) leaves the mid case outside the band at the sampling edge, as the
-dead-zone rows of the failure note "Extracted integrator_out does not settle" already showed for the rise case.
+A wider dead zone alone does not mend it either. With deadl 2.4 and 3.2 um in place of 1.44 um (the dead-zone
+resistors of the committed extraction edited as above) the mid case is still outside the band at the sampling edge
+at tt, and the mirrored step takes 7.97 and 8.22 ns.
 
-Every change that settles the three cases at tt also moves the first output sample after clk_on in the startup
-bench, whose common mode rises by 1.1 mV with attempt 1. At tt the committed cell's first sample lies 1.76 mV from
-the final value against the 2 mV band of the startup row, so the row slips by one clock cycle, from 190.7 to
-210.7 ns, against its 200 ns limit. In these attempts the second pole moved up only with more stage-2 current,
-which slows the slow corner, or with smaller output devices, which move that common mode and, drawn, the held
-level of the hold phase.
+The startup row is close at tt. The committed cell's first output sample after clk_on lies 1.76 mV from the final
+value against the 2 mV band, and attempts 1, 2 and 5 and the 220 kohm resistor of attempt 3 move that sample's
+common mode up by 0.4 to 1.3 mV, so the row slips by one clock cycle, from 190.7 to 210.7 ns, against its 200 ns
+limit. The hold part of the settle row is as close. In the committed cell the rise case's held output ends 131 uV
+from the reference's held output against a band of 145 uV, a difference that the failure note "Held level of the
+normal cycle differs from the stretched reference" traces to the CMFB's sense switches and the late freeze.
+Attempts 1 and 6 cross that band.
+
+In these attempts the second pole moved up only with more stage-2 current, which slows the slow corner, or with
+smaller output devices, which move the start-up common mode and the held level.
 
 **Status.** Open, and the cells are unchanged. The settle_steps row stays pending with 8.21 ns at tt, so the
 settle row of the specification is not met at tt for a 30 mV step from a mid-level output. The mirrored step
