@@ -24,8 +24,9 @@ make          # builds the sequencer netlist and runs the response bench at tt t
 make test     # pytest, then signoff run on each configuration in signoff/
 ```
 
-CI runs .ci/run, which installs the Python packages of requirements.txt, checks the generated coefficients, runs `make
-test` and prints signoff/pending. On a clean clone it took 27 minutes on eight cores (doc/cpu_time.md). `make layout`
+CI runs .ci/run, which installs the Python packages of requirements.txt, checks the generated coefficients, runs
+`make test` and prints signoff/pending. On a clean clone it took 10.4 minutes on eight cores on 2026-12-22, against
+26 to 28 minutes in the clean-clone runs of 2026-12-21, for a reason not looked into (doc/cpu_time.md). `make layout`
 draws the output integrator into build/ and `make layout-png` redraws its picture. Runs outside CI have their own
 targets: `make crossings` (every block's shortest bench at the crossings), `make noise`, `make sequencer-netlist` and
 `make clock-retiming`.

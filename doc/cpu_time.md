@@ -149,6 +149,7 @@ integrator_out.toml on its own bench, and a rerun of a row at every corner for e
 | CI of 2026-12-21, commit "Power-down bench probes only the schematic integrators' output nfets; integrator_out runs extracted" | .ci/run, eight cores | 1819 s, spec of funnelfilter.toml 1604 s | settle_out extracted with a 20 ps cap, about 195 s a run |
 | CI of 2026-12-21 on a clean clone, commit "Crossings: the CMFB table; README and pending give the own bench's figures of integrator_out" | `HOME=$(mktemp -d) bash .ci/run` under `/usr/bin/time`, eight cores, nothing else running | 1684 s (28.1 minutes), spec of funnelfilter.toml 1537 s, its faults 89 s, integrator_out.toml about 1 minute | 186 minutes of user CPU in all |
 | CI of 2026-12-21 on a clean clone, commit "Crossings of the clock generator and the CMFB run again on the present cells" (cmfb at 640 + 900 ns) | `HOME=$(mktemp -d) bash .ci/run` under `/usr/bin/time`, eight cores, nothing else running | 1607 s (26.8 minutes), spec of funnelfilter.toml 1469 s, its faults 80 s, integrator_out.toml about 1 minute | 184 minutes of user CPU in all |
+| CI of 2026-12-22 on a clean clone, commit "Failure note of the settle_steps ringing: a sixth attempt (smaller summing-node capacitor with attempt 1), the dead-zone runs of the project, the startup and hold margins at tt" (settle_steps added) | `HOME=$(mktemp -d) bash .ci/run`, eight cores, nothing else running | 626 s (10.4 minutes), spec of funnelfilter.toml 566 s, its faults 32 s | not measured |
 | signoff run of 2026-12-21, commit "Phase timing of the integrator_out bench measured again on the drawn cell with mirrored clock risers" | `signoff run signoff/funnelfilter.toml -j 4`, beside `make -j 4` of the crossings | spec 2591 s, faults 94 s | 47 runs, 168 minutes from each deck's start to its measurement |
 
 The last row's run times are wall times of single-thread runs on a machine with nine of them at once, so they
