@@ -159,9 +159,8 @@ def test_response_needs_all_samples(tmp_path):
 
 # SETTLE
 
-def settle_case(tmp_path, amplify_tau, hold_amplitude, hold_tau, step=0.2, case=""):
-    """integrator output settling exponentially in the amplify phase of the fifth cycle, then ringing down in hold;
-    case names the files as settle_steps reads them."""
+def settle_case(tmp_path, amplify_tau, hold_amplitude, hold_tau, step=0.2, suffix=""):
+    """integrator output settling exponentially in the amplify phase of the fifth cycle, then ringing down in hold."""
     measured = 5
     files = {}
     for name, stretch in (("run", 0.0), ("ref", 40e-9)):
@@ -183,7 +182,7 @@ def settle_case(tmp_path, amplify_tau, hold_amplitude, hold_tau, step=0.2, case=
         summing = np.where(time < sample, 0.0, 0.0) + 50e-6 * (time >= start)
         files[name] = {"time": time, "outp": 0.9 + output / 2, "outn": 0.9 - output / 2, "sump": 0.9 + summing / 2,
                        "sumn": 0.9 - summing / 2, "pa": amplify, "pae": early}
-        write_raw(tmp_path / f"settle_{name}{'_' + case if case else ''}.raw", files[name])
+        write_raw(tmp_path / f"settle_{name}{suffix}.raw", files[name])
     return tmp_path
 
 
@@ -244,7 +243,7 @@ def test_settle_without_a_stretched_phase_fails(tmp_path):
 
 def settle_steps_case(tmp_path, taus):
     for case, tau in taus.items():
-        settle_case(tmp_path, amplify_tau=tau, hold_amplitude=1e-3, hold_tau=1e-9, case=case)
+        settle_case(tmp_path, amplify_tau=tau, hold_amplitude=1e-3, hold_tau=1e-9, suffix=f"_{case}")
     return tmp_path
 
 
