@@ -77,8 +77,11 @@ above read 0.69 and 0.68 at tt and fast because its bench ended before the commo
 
 "Not settled" means the output is still outside the 0.1% band at the sampling edge or during the hold phase, and
 the bench reads the whole cycle (20 ns). The other project rows (clock high time and gaps, the CMFB's other ratios
-and sign changes, ready after settling, CMFB phases first) are met at every corner. The thd, noise and
-model_agreement rows wait for the model, and the sequencer's bench, reset test and flow rows for the logic flow.
+and sign changes, ready after settling, CMFB phases first) are met at every corner. The thd row is not
+built; on transistors the filter already fails it at the slow corner, where no integrator settles (residual rows).
+For the noise row, the amplifiers' own estimate (951, 376 and 1665 uVrms at tt, slow and fast, make noise) already
+exceeds the 250 uVrms row; kT/C waits for the model. The model_agreement row waits for the model, and the
+sequencer's bench, reset test and flow rows for the logic flow.
 Every open row, with its figure and reason, is in signoff/pending, and the design notes and failure notes in doc/
 give the runs behind them. The drawn output integrator is clean in KLayout and Magic DRC and matches its schematic
 in LVS (25,890 um2, doc/layout.md). The crossings of the specification's ranges are in doc/crossings.md.
@@ -99,7 +102,7 @@ integrator_out, do not settle at tt either.
 | valid | p1e, high while the output may be sampled |
 | vcm | common-mode reference from the ADC side, 0.5 V at every corner; the crossings cover 0.45 to 0.55 V |
 | clk | 50 MHz clock |
-| en | enable; low gates the macro off |
+| en | enable; low gates the macro off. en must be held low while vdd comes up: the sequencer has no power-on reset, so with en high from power-up it can raise ready with the integrator clocks stopped |
 | ready | raised by the sequencer 1.23 us after en, after the output has settled within 1% (row ready_after_settling) |
 | vdd, vss | 1.62 to 1.98 V supply, ground |
 

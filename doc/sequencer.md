@@ -16,7 +16,7 @@ The sequencer brings the filter out of power-down in three steps and then tells 
 
 ## Sequence
 
-en low clears both flip-flops of the reset synchroniser at once, and the second of them is release, which in turn clears everything else. Every output is therefore low as long as en is low, with no clock. When en rises, release follows on the second seqclk edge and acts as the synchronously released reset of a cycle counter and three set-only flags.
+en low clears both flip-flops of the reset synchroniser at once, and the second of them is release, which in turn clears everything else. Every output is therefore low as long as en is low, with no clock. en must be held low while vdd comes up. The sequencer has no power-on reset, so with en high from power-up it can raise ready with the integrator clocks stopped. When en rises, release follows on the second seqclk edge and acts as the synchronously released reset of a cycle counter and three set-only flags.
 
 | Output | Rises on seqclk edge | Cycles after release | Time after en |
 |---|---|---|---|
